@@ -1,0 +1,66 @@
+# ----------------------------------------------------------------------
+# Makefile   views, tests and sign-off runs of Plecta
+# ----------------------------------------------------------------------
+
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+BUILD    := build
+
+# ---------------------------------------------------------------- primitive instances
+
+# Each instance is a cell name and the generator call that draws it.
+# The signoff configurations list the same cell names.
+PRIM_CELLS := plecta_mim_cc_2x2_u1p0_r1 \
+              plecta_nsw_w10_l0p15_f2_d2_none \
+              plecta_psw_w6_l0p5_f2_d2_none
+
+plecta_mim_cc_2x2_u1p0_r1_ARGS       := prims/mim_array.tcl groups=2 units=2 unit=1.0 ring=1
+plecta_nsw_w10_l0p15_f2_d2_none_ARGS := prims/switch_pair.tcl type=n w=10 l=0.15 fingers=2 devices=2
+plecta_psw_w6_l0p5_f2_d2_none_ARGS   := prims/switch_pair.tcl type=p w=6 l=0.5 fingers=2 devices=2
+
+VIEW_KINDS := sym lef spice
+
+# ---------------------------------------------------------------- targets
+
+.PHONY: all prims views lock test clean
+
+all: prims
+
+prims: $(PRIM_CELLS:%=$(BUILD)/stamp/%)
+
+# A generator writes the cell named by its parameters; the stamp is only
+# made when that name is the one expected here.
+.SECONDEXPANSION:
+$(BUILD)/stamp/%: prims/lib.tcl $$(firstword $$($$*_ARGS))
+	@mkdir -p $(BUILD)/stamp $(BUILD)/log
+	@echo "draw $*"
+	@$(MAGIC) $($*_ARGS) </dev/null >$(BUILD)/log/$*.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/log/$*.log; exit 1; }
+	@for kind in gds $(VIEW_KINDS); do \
+	    test -s $(BUILD)/$$kind/$*.$$kind \
+	        || { echo "$*: no $$kind view written"; exit 1; }; \
+	done
+	@touch $@
+
+# Copies fresh views over the committed ones; run after a generator change
+# and commit the result (signoff's rebuilt check compares the two).
+views: prims
+	@for cell in $(PRIM_CELLS); do \
+	    for kind in $(VIEW_KINDS); do \
+	        mkdir -p views/$$kind; \
+	        cp $(BUILD)/$$kind/$$cell.$$kind views/$$kind/; \
+	    done; \
+	done
+
+lock:
+	rsync -rl --exclude pending ../shared/lock/signoff/ signoff/
+
+test: all
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf $(BUILD)

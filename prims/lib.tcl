@@ -1,0 +1,394 @@
+# ----------------------------------------------------------------------
+# lib.tcl   shared drawing procedures of the primitive generators
+# ----------------------------------------------------------------------
+
+namespace eval plecta {
+    variable root      [pwd]
+    variable generator ""
+    variable written   {}
+    variable kits      {sky130A}
+}
+
+# ---------------------------------------------------------------- errors
+
+proc plecta::fail {message} {
+    return -code error -errorcode {PLECTA USAGE} $message
+}
+
+# Runs a generator's body. Any error removes the files written so far
+# and exits 1, because Magic itself would drop to its prompt and exit 0.
+proc plecta::main {body} {
+    variable generator
+    variable written
+    set generator [file tail [info script]]
+    if {[catch {uplevel 1 $body} message options]} {
+        foreach path $written { file delete -force $path }
+        if {[lindex [dict get $options -errorcode] 0] ne "PLECTA"} {
+            append message "\n[dict get $options -errorinfo]"
+        }
+        puts stderr "$generator: error: $message"
+        exit 1
+    }
+    exit 0
+}
+
+# ---------------------------------------------------------------- parameters
+
+# Words after the generator's own path on Magic's command line.
+proc plecta::arguments {} {
+    set index [lsearch -exact $::argv [info script]]
+    if {$index < 0} {
+        set index [lsearch -glob $::argv *[file tail [info script]]]
+    }
+    if {$index < 0} {
+        plecta::fail "can't find the generator [info script] on the command line"
+    }
+    return [lrange $::argv [expr {$index + 1}] end]
+}
+
+# Parses key=value words against a table of rows
+#   name kind default minimum maximum
+# where kind is real, int or a list of allowed words, and an empty
+# default makes the key required. Returns a dict of checked values.
+proc plecta::parameters {table {words {}}} {
+    variable kits
+    if {[llength [info level 0]] < 3} { set words [plecta::arguments] }
+    lappend table kit word sky130A {} {}
+
+    set given [dict create]
+    foreach word $words {
+        if {![regexp {^([a-z][a-z0-9_]*)=(.*)$} $word -> key value]} {
+            plecta::fail "garbled parameter '$word' (expected key=value)"
+        }
+        if {[dict exists $given $key]} {
+            plecta::fail "parameter $key given twice"
+        }
+        dict set given $key $value
+    }
+
+    set known [dict create]
+    foreach {name kind default minimum maximum} $table {
+        dict set known $name [list $kind $default $minimum $maximum]
+    }
+    foreach key [dict keys $given] {
+        if {![dict exists $known $key]} {
+            plecta::fail "unknown parameter '$key' (known: [join [dict keys $known] {, }])"
+        }
+    }
+
+    set values [dict create]
+    dict for {name row} $known {
+        lassign $row kind default minimum maximum
+        if {[dict exists $given $name]} {
+            set value [dict get $given $name]
+        } elseif {$default ne ""} {
+            set value $default
+        } else {
+            plecta::fail "missing parameter '$name'"
+        }
+        dict set values $name [plecta::check_value $name $kind $value $minimum $maximum]
+    }
+
+    if {[dict get $values kit] ni $kits} {
+        plecta::fail "kit '[dict get $values kit]' is not supported (Plecta draws for [join $kits {, }])"
+    }
+    if {[info commands tech] ne "" && [tech name] ne [dict get $values kit]} {
+        plecta::fail "Magic has technology '[tech name]' loaded, not [dict get $values kit]; start it with the kit's magicrc"
+    }
+    return $values
+}
+
+proc plecta::check_value {name kind value minimum maximum} {
+    switch -- $kind {
+        word {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                plecta::fail "parameter $name = '$value' is not a name"
+            }
+            return $value
+        }
+        real {
+            if {![string is double -strict $value] || ![regexp {^[-+0-9.eE]+$} $value]} {
+                plecta::fail "parameter $name = '$value' is not a number"
+            }
+            set value [expr {double($value)}]
+        }
+        int {
+            if {![string is entier -strict $value] || ![regexp {^[-+]?[0-9]+$} $value]} {
+                plecta::fail "parameter $name = '$value' is not an integer"
+            }
+            set value [expr {$value + 0}]
+        }
+        default {
+            if {$value ni $kind} {
+                plecta::fail "parameter $name = '$value' is not one of: [join $kind {, }]"
+            }
+            return $value
+        }
+    }
+    if {$minimum ne "" && $value < $minimum} {
+        plecta::fail "parameter $name = $value is below its limit $minimum"
+    }
+    if {$maximum ne "" && $value > $maximum} {
+        plecta::fail "parameter $name = $value is above its limit $maximum"
+    }
+    return $value
+}
+
+# ---------------------------------------------------------------- naming
+
+# A number as a cell-name token: 1.0 -> 1p0, 0.15 -> 0p15, 10 -> 10.
+proc plecta::token {value} {
+    if {[string is entier -strict $value]} { return $value }
+    set text [string trimright [format %.4f $value] 0]
+    if {[string index $text end] eq "."} { append text 0 }
+    return [string map {. p - m} $text]
+}
+
+# ---------------------------------------------------------------- kit model
+
+# Reads a parameter's nominal value from the kit's MiM model corner file,
+# so unit sizes follow the model and not a typed-in coefficient.
+proc plecta::model_parameter {name {corner nom}} {
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous \
+        parameters_cap_$corner.spice]
+    if {![file readable $path]} {
+        plecta::fail "can't read the kit's capacitor parameters $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set pattern "\\.param\\s+$name\\s*=\\s*\\{(\[-+0-9.eE\]+)\\s*\\+\\s*corner_factor\\*(\[-+0-9.eE\]+)\\}"
+    if {![regexp $pattern $text -> nominal offset]} {
+        plecta::fail "no parameter $name in $path"
+    }
+    return [expr {$nominal + $offset}]
+}
+
+# Drawn side (um, on the 0.01 um grid) of a square cap_mim_m3_1 of the
+# given capacitance (pF), from C = ca·(w + dw)·(l + dw).
+proc plecta::mim_side {capacitance} {
+    set area_cap [plecta::model_parameter sw_cap_mim_ca]
+    set grow     [expr {[plecta::model_parameter sw_cap_mim_dw] * 1e6}]
+    set side [expr {sqrt($capacitance * 1e-12 / $area_cap) - $grow}]
+    return [expr {round($side * 100.0) / 100.0}]
+}
+
+proc plecta::mim_capacitance {width length} {
+    set area_cap [plecta::model_parameter sw_cap_mim_ca]
+    set grow     [expr {[plecta::model_parameter sw_cap_mim_dw] * 1e6}]
+    return [expr {$area_cap * ($width + $grow) * ($length + $grow) * 1e12}]
+}
+
+# ---------------------------------------------------------------- drawing
+
+# Boxes are given in um. Magic's sky130 scale makes bare numbers
+# half-lambda units, so every coordinate carries its unit.
+proc plecta::rect {x1 y1 x2 y2} {
+    magic::box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+}
+
+proc plecta::paint {layer x1 y1 x2 y2} {
+    plecta::rect $x1 $y1 $x2 $y2
+    magic::paint $layer
+}
+
+# Places a kit device through Magic's own generator at (x, y), its
+# lower left corner, and returns the use name.
+proc plecta::device {device use x y args} {
+    select clear
+    magic::box 0 0 0 0
+    magic::gencell sky130::$device $use {*}$args
+    select cell $use
+    set corner [magic::box values]
+    move [format %.3fum [expr {$x - [lindex $corner 0] * 0.005}]] \
+         [format %.3fum [expr {$y - [lindex $corner 1] * 0.005}]]
+    select clear
+    return $use
+}
+
+# Bounding box of a use in um.
+proc plecta::bounds {use} {
+    select cell $use
+    set values [magic::box values]
+    select clear
+    return [lmap value $values { expr {$value * 0.005} }]
+}
+
+# A port on a plain metal patch in the top cell. The patch is painted
+# here because a label over a contact can attach to the via layer.
+proc plecta::port {name layer x1 y1 x2 y2 index {direction inout}} {
+    plecta::paint $layer $x1 $y1 $x2 $y2
+    magic::label $name c $layer
+    magic::port $name make $index
+    magic::port $name class $direction
+}
+
+# ---------------------------------------------------------------- views
+
+proc plecta::record {path} {
+    variable written
+    lappend written $path
+    return $path
+}
+
+proc plecta::write_text {path text} {
+    file mkdir [file dirname $path]
+    plecta::record $path
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+proc plecta::banner {name description {comment "*"}} {
+    set rule [string repeat - 70]
+    return "$comment $rule\n$comment $name   $description\n$comment $rule\n"
+}
+
+# Writes every view of the top cell: the layout (.mag with its generated
+# subcells, and GDS), the LEF abstract, the SPICE subcircuit and the
+# xschem symbol. Ports is a list of {name direction}; devices holds the
+# subcircuit's body lines.
+proc plecta::write_views {cell ports devices description} {
+    variable root
+    variable generator
+    set build [file join $root build]
+    foreach folder {mag gds lef spice sym} { file mkdir [file join $build $folder] }
+
+    # layout
+    set here [pwd]
+    cd [file join $build mag]
+    foreach child [cellname list children $cell] {
+        load $child
+        plecta::record [file join $build mag $child.mag]
+        save $child
+    }
+    load $cell
+    plecta::record [file join $build mag $cell.mag]
+    save $cell
+    cd $here
+    select top cell
+    gds write [plecta::record [file join $build gds $cell.gds]]
+
+    # abstract
+    set lef [plecta::record [file join $build lef $cell.lef]]
+    lef write $lef
+    plecta::stamp_lef $lef $cell
+
+    # schematic
+    set names [lmap port $ports { lindex $port 0 }]
+    set text [plecta::banner $cell.spice "generated by prims/$generator"]
+    append text "\n.subckt $cell [join $names]\n"
+    foreach line $devices { append text "$line\n" }
+    append text ".ends $cell\n"
+    plecta::write_text [file join $build spice $cell.spice] $text
+
+    # symbol
+    plecta::write_text [file join $build sym $cell.sym] \
+        [plecta::symbol $cell $ports $description]
+}
+
+# Magic's LEF has no generator line; one is put after the header.
+proc plecta::stamp_lef {path cell} {
+    variable generator
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set text "# $cell.lef   generated by prims/$generator\n$text"
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# An xschem symbol: inputs on the left, the rest on the right, pins on
+# a 20-unit pitch.
+proc plecta::symbol {cell ports description} {
+    variable generator
+    set left  [lmap port $ports { expr {[lindex $port 1] eq "input" ? [lindex $port 0] : [continue]} }]
+    set right [lmap port $ports { expr {[lindex $port 1] ne "input" ? [lindex $port 0] : [continue]} }]
+    set rows [expr {max([llength $left], [llength $right], 1)}]
+    set height [expr {20 * $rows + 20}]
+    set top [expr {-$height / 2}]
+
+    set text "v {xschem version=3.4.5 file_version=1.2}\n"
+    append text "G {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
+    append text "template=\"name=x1\"\ngenerator=\"prims/$generator\"\n"
+    append text "description=\"$description\"\n}\nV {}\nS {}\nE {}\n"
+    append text "B 4 -80 $top 80 [expr {-$top}] {}\n"
+    set y [expr {$top + 20}]
+    foreach name $left {
+        append text "L 4 -100 $y -80 $y {}\n"
+        append text "B 5 -102.5 [expr {$y - 2.5}] -97.5 [expr {$y + 2.5}] {name=$name dir=in}\n"
+        append text "T {$name} -75 [expr {$y - 6}] 0 0 0.2 0.2 {}\n"
+        incr y 20
+    }
+    set y [expr {$top + 20}]
+    foreach name $right {
+        set direction [expr {[dict get [concat {*}$ports] $name] eq "output" ? "out" : "inout"}]
+        append text "L 4 80 $y 100 $y {}\n"
+        append text "B 5 97.5 [expr {$y - 2.5}] 102.5 [expr {$y + 2.5}] {name=$name dir=$direction}\n"
+        append text "T {$name} 75 [expr {$y - 6}] 0 1 0.2 0.2 {}\n"
+        incr y 20
+    }
+    append text "T {@symname} 0 [expr {$top - 20}] 0 0 0.3 0.3 {hcenter=true}\n"
+    append text "T {@name} 0 [expr {-$top + 5}] 0 0 0.2 0.2 {hcenter=true}\n"
+    return $text
+}
+
+# ---------------------------------------------------------------- tap rings
+
+# Closed tap ring of the given width around the inner box (x1 y1 x2 y2):
+# tap, li and metal1 all round, contact and mcon strips down the middle.
+# The side strips of contacts stop short of the top and bottom ones,
+# because overlapping strips would put cuts too close at the corners.
+proc plecta::tap_ring {tap contact x1 y1 x2 y2 width} {
+    set outer  [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
+                     [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    lassign $outer left bottom right top
+    set sides  [list \
+        [list $left  $bottom $right $y1] \
+        [list $left  $y2     $right $top] \
+        [list $left  $y1     $x1    $y2] \
+        [list $x2    $y1     $right $y2]]
+
+    # tap, li, metal1
+    foreach side $sides {
+        foreach layer [list $tap locali metal1] {
+            plecta::paint $layer {*}$side
+        }
+    }
+
+    # contact strips
+    set margin [expr {($width - 0.17) / 2.0}]
+    set gap    0.2
+    set strips [list \
+        [list [expr {$left + $margin}] [expr {$bottom + $margin}] \
+              [expr {$right - $margin}] [expr {$y1 - $margin}]] \
+        [list [expr {$left + $margin}] [expr {$y2 + $margin}] \
+              [expr {$right - $margin}] [expr {$top - $margin}]] \
+        [list [expr {$left + $margin}] [expr {$y1 - $margin + $gap}] \
+              [expr {$x1 - $margin}]   [expr {$y2 + $margin - $gap}]] \
+        [list [expr {$x2 + $margin}]   [expr {$y1 - $margin + $gap}] \
+              [expr {$right - $margin}] [expr {$y2 + $margin - $gap}]]]
+    foreach strip $strips {
+        plecta::paint $contact {*}$strip
+        plecta::paint mcon     {*}$strip
+    }
+    return $outer
+}
+
+# P+ tap ring on the substrate. Returns its outer box.
+proc plecta::ptap_ring {x1 y1 x2 y2 {width 0.41}} {
+    return [plecta::tap_ring psd psc $x1 $y1 $x2 $y2 $width]
+}
+
+# N-well over the inner box and an n+ tap ring inside its edge. Returns
+# the outer box of the well.
+proc plecta::ntap_ring {x1 y1 x2 y2 {width 0.41}} {
+    set enclosure 0.18
+    set grow [expr {$width + $enclosure}]
+    set well [list [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
+                   [expr {$x2 + $grow}] [expr {$y2 + $grow}]]
+    plecta::paint nwell {*}$well
+    plecta::tap_ring nsd nsc $x1 $y1 $x2 $y2 $width
+    return $well
+}
