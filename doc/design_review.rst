@@ -1,0 +1,132 @@
+=====================================
+Plecta design review: faults and cover
+=====================================
+
+1. Faults found in the plan
+===========================
+
+The plan was reviewed before design work for ordinary operation, limits and mode changes, and
+budgets. The table below lists each fault that held, the case that fails, its severity, the fix
+taken and the test or run that covers it. A cover that is not built yet names its row in
+signoff/pending, which CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - M11's body tied to its input with the dummies in the same well. At full scale (vinp
+       1.2 V, voutn 0.6 V) the dummy's junction is forward-biased by 0.6 V, and settling,
+       feedthrough and THD all fail.
+     - serious
+     - Body of M11 and both dummies at vss, in the p-well of the deep n-well ring.
+     - THD at ff_hot_high read 50 ns into hold, and the full-scale settling step. Not built yet
+       (plecta_th:spec:thd, plecta_th:spec:settling).
+   * - 2
+     - Stress measured in the THD deck. Under th_bootcap_tenth the layout is rebuilt, inner nets
+       of subcells cannot be probed and the fault counts as a crash.
+     - serious
+     - Own deck for stress. The THD deck probes ports only, and the bootstrap nets are labelled
+       in the top cell.
+     - Faults check of plecta_th in CI. Not built yet (plecta_th:spec:stress,
+       plecta_th:faults:th_bootcap_tenth).
+   * - 3
+     - Noise hand check against a fixed 52.4 uV floor. The kit's MiM gives 2.08 pF at tt and
+       2.33 pF at the cap-high corner, so a correct block fails.
+     - serious
+     - Noise is compared with kT/C of the hold node's own capacitance, 0.97 to 1.15 times, at
+       each corner. The budget for other noise is 24 uV at cap low.
+     - Noise bench printing noise_uv and ktc_uv, with a test just outside each end of the band.
+       Not built yet (plecta_th:spec:noise).
+   * - 4
+     - Start-up overstress of M3. With C3's top near 0 V the doubler's first pump gives
+       1.12·VDD at ss cold and 1.13·VDD at ff hot, past the 1.10 row.
+     - moderate
+     - M14 precharges C3's top to VDD − Vt.
+     - Stress bench starting from a vdd ramp. Not built yet (plecta_th:spec:stress).
+   * - 5
+     - THD read instant "5 ns before the successor edge" reads either late hold or the tracked
+       output.
+     - moderate
+     - Each sample is read 50 ns after its sampling edge. The FFT script refuses a sample read
+       while clk is high.
+     - A test case with one sample in track, which must fail. Not built yet (plecta:fft).
+   * - 6
+     - Slow-clock feedthrough written as Cov/(Cov+Cs)·(VH−VL), which gives 1.8 mV and not the
+       lecture's 0.4 mV.
+     - serious
+     - Cov/(Cov+Cs)·(Vin+Vth−VL) with gain error Cov/Cs; (VH−VL) stays in the fast-clock sum.
+     - Sizing tests reproducing 0.4 mV, and 13.1 mV against the lecture's 16.4 mV. Not built
+       yet (plecta:sizing).
+   * - 7
+     - Switch-pair matching rows at the plan's first sizes. The kit's mismatch gives a 3σ Ron
+       mismatch of 9.4 % for an nfet 1/0.15 and 5.4 % for a pfet 2/0.15, against 3 %.
+     - serious
+     - The benches measure the pairs that the blocks use: nfet 10/0.15 and pfet 6/0.5.
+     - Rows switch_match and pswitch_match of plecta_prims, 40 samples, in CI (section 3 of
+       the primitive library datasheet gives the figures).
+   * - 8
+     - MiM units sized from 2 fF/um2, and charge balance against a fixed 1.6 pF. The model adds
+       0.15 um a side and moves about ±12 % at the cap corners.
+     - serious
+     - Unit sides come from the model's ca and dw, read from the kit. The charge front end's
+       sensor is 16 kit MiM units of the unit's size, and its LSB is measured in the same run.
+     - tests/prims.test (unit side from the model, and the extracted 1 pF unit within 5 %). The
+       charge-balance row is not built yet (plecta_cfe:spec:charge_balance).
+   * - 9
+     - Pending rows written as NAME:*. A row whose check is * covers nothing, so CI fails from
+       the first landing, and an own row outside the lock fails the lock comparison.
+     - serious
+     - Every row names one check or item, own items go under plecta, and a configuration is
+       added with its first runnable bench.
+     - signoff/pending, the lock check of every signoff run, and CI printing SIGNOFF OPEN with
+       concrete rows.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan gave three more cases. The table below lists each case that
+held, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Error figures printed as magnitudes. For a zero-mean normal spread, the magnitudes have
+       mean 0.80σ and deviation 0.60σ, so a 3σ row reads 2.61σ and passes a part whose true 3σ
+       is about 13 % past the limit.
+     - serious
+     - Every bench of a row with a 3σ statistic or a negative minimum prints a signed error with
+       a fixed subtraction order (side 1 against side 2). Magnitudes are kept only for one-sided
+       rows such as settling.
+     - benches/mim_match.sp, switch_match.sp and pswitch_match.sp print signed values. The
+       hold-step, mirror and resistor benches are not built yet (plecta_th:spec:hold_step,
+       plecta_prims:spec:mirror_match, plecta_prims:spec:res_match) and follow the same rule.
+   * - 11
+     - Power-up with clk held high. M4 is off, so C3 is barely charged by M14, and the first
+       falling clk edge gives the discharged-C3 stress of 1.13·VDD at ff, 125 °C, 1.98 V. A ramp
+       that starts with clk low hides it.
+     - serious
+     - The stress bench powers up once with clk held low and once with clk held high and prints
+       the larger ratio. The start-up circuit is changed until both meet 1.10.
+     - Not built yet (plecta_th:spec:stress, plecta:th_startup_clk_high).
+   * - 12
+     - A reference code change in the charge front end can step up to 31 unit plates between
+       vss and vdd without an excitation edge, which a next stage that is integrating takes as
+       signal. The plan gave neither the resting level of an unselected plate nor a safe moment.
+     - moderate
+     - Unselected bottom plates rest at vss. The code is latched inside the block in the
+       half-period in which selected plates are at vss too, so a change moves no plate. The
+       block's ports are listed in its datasheet.
+     - A code-change bench. Not built yet (plecta:cfe_code_change).

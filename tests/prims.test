@@ -1,0 +1,233 @@
+# ----------------------------------------------------------------------
+# prims.test   primitive generators, their views and unit size
+# ----------------------------------------------------------------------
+
+package require tcltest
+namespace import tcltest::*
+configure {*}$argv
+
+set root    [file normalize [file join [file dirname [info script]] ..]]
+set pdk     [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+set env(PDK_ROOT) $pdk
+set magicrc [file join $pdk sky130A libs.tech magic sky130A.magicrc]
+set scratch [file join $root build test prims]
+file delete -force $scratch
+file mkdir $scratch
+
+source [file join $root checks pins.tcl]
+source [file join $root prims lib.tcl]
+
+# ---------------------------------------------------------------- helpers
+
+# Runs a generator in a folder of its own. Returns the exit code, the
+# output and the files it left under build/.
+proc generate {generator args} {
+    set folder [file join $::scratch run[incr ::runs]]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set code [catch {
+        exec magic -dnull -noconsole -rcfile $::magicrc \
+            [file join $::root prims $generator] {*}$args </dev/null 2>@1
+    } output]
+    cd $here
+    set files [glob -nocomplain -type f -directory [file join $folder build] */*]
+    return [list $code $output $files $folder]
+}
+
+# A refusal: exit 1, the message on its own line, nothing written.
+proc refused {generator arguments pattern} {
+    lassign [generate $generator {*}$arguments] code output files
+    set line [lsearch -inline -glob [split $output \n] "$generator: error:*"]
+    set result {}
+    if {$code == 0} { lappend result "exit 0" }
+    if {![regexp -- $pattern $line]} { lappend result "message '$line' lacks '$pattern'" }
+    if {[llength $files] > 0} { lappend result "left [llength $files] files" }
+    return [expr {$result eq "" ? "refused" : [join $result "; "]}]
+}
+
+# ---------------------------------------------------------------- refusals
+
+set mim_base    {unit=1.0 units=2 groups=2 ring=1}
+set switch_base {type=n w=10 l=0.15 fingers=2 devices=2}
+
+# generator, case, arguments in place of or beside the base, message
+set refusals {
+    mim_array.tcl    missing_unit     {-unit}               {missing parameter 'unit'}
+    mim_array.tcl    missing_units    {-units}              {missing parameter 'units'}
+    mim_array.tcl    missing_groups   {-groups}             {missing parameter 'groups'}
+    mim_array.tcl    unknown_key      {colour=red}          {unknown parameter 'colour'}
+    mim_array.tcl    garbled_word     {unit1.0}             {garbled parameter 'unit1.0'}
+    mim_array.tcl    garbled_unit     {unit=1.0pF}          {unit = '1.0pF' is not a number}
+    mim_array.tcl    garbled_units    {units=2.5}           {units = '2.5' is not an integer}
+    mim_array.tcl    twice            {unit=0.5}            {unit given twice}
+    mim_array.tcl    unit_low         {unit=0.0099}         {unit = 0.0099 is below its limit 0.01}
+    mim_array.tcl    unit_high        {unit=1.8001}         {unit = 1.8001 is above its limit 1.8}
+    mim_array.tcl    units_low        {units=0}             {units = 0 is below its limit 1}
+    mim_array.tcl    units_high       {units=33}            {units = 33 is above its limit 32}
+    mim_array.tcl    groups_low       {groups=0}            {groups = 0 is below its limit 1}
+    mim_array.tcl    groups_high      {groups=9}            {groups = 9 is above its limit 8}
+    mim_array.tcl    ring_low         {ring=-1}             {ring = -1 is below its limit 0}
+    mim_array.tcl    ring_high        {ring=3}              {ring = 3 is above its limit 2}
+    mim_array.tcl    nokit            {kit=nokit}           {kit 'nokit' is not supported}
+    switch_pair.tcl  missing_type     {-type}               {missing parameter 'type'}
+    switch_pair.tcl  missing_w        {-w}                  {missing parameter 'w'}
+    switch_pair.tcl  missing_l        {-l}                  {missing parameter 'l'}
+    switch_pair.tcl  unknown_key      {width=10}            {unknown parameter 'width'}
+    switch_pair.tcl  garbled_word     {w10}                 {garbled parameter 'w10'}
+    switch_pair.tcl  garbled_w        {w=10um}              {w = '10um' is not a number}
+    switch_pair.tcl  garbled_type     {type=x}              {type = 'x' is not one of: n, p}
+    switch_pair.tcl  garbled_share    {share=body}          {share = 'body' is not one of}
+    switch_pair.tcl  w_low            {w=0.4199}            {w = 0.4199 is below its limit 0.42}
+    switch_pair.tcl  w_high           {w=100.01}            {w = 100.01 is above its limit 100}
+    switch_pair.tcl  l_low            {l=0.1499}            {l = 0.1499 is below its limit 0.15}
+    switch_pair.tcl  l_high           {l=10.01}             {l = 10.01 is above its limit 10}
+    switch_pair.tcl  fingers_low      {fingers=0}           {fingers = 0 is below its limit 1}
+    switch_pair.tcl  fingers_high     {fingers=17}          {fingers = 17 is above its limit 16}
+    switch_pair.tcl  devices_low      {devices=0}           {devices = 0 is below its limit 1}
+    switch_pair.tcl  devices_high     {devices=3}           {devices = 3 is above its limit 2}
+    switch_pair.tcl  finger_width     {w=0.83}              {0.415 .*below.* 0.42}
+    switch_pair.tcl  share_single     {devices=1 share=gate} {share}
+    switch_pair.tcl  nokit            {kit=nokit}           {kit 'nokit' is not supported}
+}
+
+# A word -key drops that key from the base; key=value replaces it, or
+# is added twice where the case is about a repeated key.
+proc arguments {base change case} {
+    set words $base
+    foreach word $change {
+        if {[string index $word 0] eq "-"} {
+            set words [lsearch -all -inline -not -glob $words "[string range $word 1 end]=*"]
+        } elseif {$case ne "twice" && [regexp {^([a-z]+)=} $word -> key]} {
+            set words [lsearch -all -inline -not -glob $words "$key=*"]
+            lappend words $word
+        } else {
+            lappend words $word
+        }
+    }
+    return $words
+}
+
+foreach {generator case change pattern} $refusals {
+    set base [expr {$generator eq "mim_array.tcl" ? $mim_base : $switch_base}]
+    test refuse-[file rootname $generator]-$case "$generator refuses $case" \
+        -body [list refused $generator [arguments $base $change $case] $pattern] \
+        -result refused
+}
+
+# ---------------------------------------------------------------- cell names
+
+proc cell_names {generator arguments} {
+    lassign [generate $generator {*}$arguments] code output files
+    if {$code != 0} { return "failed: [lindex [split $output \n] end]" }
+    return [lsort -unique [lmap path $files {
+        if {[file extension $path] ne ".gds"} { continue }
+        file rootname [file tail $path]
+    }]]
+}
+
+test names-mim "two unit sizes give two MiM cell names" -body {
+    set first  [cell_names mim_array.tcl {unit=1.0 units=1 groups=1 ring=0}]
+    set second [cell_names mim_array.tcl {unit=0.5 units=1 groups=1 ring=0}]
+    list $first $second [expr {$first ne $second}]
+} -result {plecta_mim_cc_1x1_u1p0_r0 plecta_mim_cc_1x1_u0p5_r0 1}
+
+test names-switch "two widths give two switch cell names" -body {
+    set first  [cell_names switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1}]
+    set second [cell_names switch_pair.tcl {type=n w=1.5 l=0.15 fingers=1 devices=1}]
+    list $first $second [expr {$first ne $second}]
+} -result {plecta_nsw_w1_l0p15_f1_d1_none plecta_nsw_w1p5_l0p15_f1_d1_none 1}
+
+test names-token "name tokens keep every digit" -body {
+    list [plecta::token 0.12345] [plecta::token 0.12346] [plecta::token 10.0] [plecta::token 1.0 1]
+} -result {0p12345 0p12346 10 1p0}
+
+# ---------------------------------------------------------------- pin sets
+
+set cases [file join $root tests cases pins]
+
+test pins-equal "equal pin sets agree" -body {
+    pins::compare cellx $cases/cellx.sym $cases/cellx.spice $cases/cellx.lef
+} -result {}
+
+test pins-short-symbol "a symbol short of a pin differs" -body {
+    pins::compare cellx $cases/cellx_short.sym $cases/cellx.spice $cases/cellx.lef
+} -result {cellx: pin vss is in the subcircuit and not in the symbol}
+
+test pins-extra-lef "a LEF with an extra pin differs" -body {
+    pins::compare cellx $cases/cellx.sym $cases/cellx.spice $cases/cellx_extra.lef
+} -result {cellx: pin vdd is in the LEF and not in the subcircuit}
+
+test pins-garbled "a pin box without a name fails" -body {
+    pins::compare cellx $cases/cellx_garbled.sym $cases/cellx.spice $cases/cellx.lef
+} -returnCodes error -match glob -result {pins: pin box without a name*}
+
+test pins-missing "a missing view fails" -body {
+    pins::compare cellx $cases/nothing.sym $cases/cellx.spice $cases/cellx.lef
+} -returnCodes error -match glob -result {pins: can't read*}
+
+test pins-wrong-cell "a subcircuit of another name fails" -body {
+    pins::compare celly $cases/cellx.sym $cases/cellx.spice $cases/cellx.lef
+} -returnCodes error -match glob -result {pins: no subcircuit celly*}
+
+set committed [lsort [glob -nocomplain -directory [file join $root views spice] *.spice]]
+test pins-committed-present "committed views exist" -body {
+    expr {[llength $committed] >= 3}
+} -result 1
+
+foreach path $committed {
+    set cell [file rootname [file tail $path]]
+    test pins-$cell "symbol, subcircuit and LEF of $cell have one pin set" -body {
+        pins::compare $cell [file join $root views sym $cell.sym] $path \
+            [file join $root views lef $cell.lef]
+    } -result {}
+}
+
+# ---------------------------------------------------------------- unit capacitance
+
+# A single 1 pF unit, extracted by Magic and measured by an AC run,
+# against the kit's model equation evaluated here.
+proc unit_capacitance {} {
+    lassign [generate mim_array.tcl unit=1.0 units=1 groups=1 ring=0] code output files folder
+    if {$code != 0} { error "generator failed: $output" }
+    set cell plecta_mim_cc_1x1_u1p0_r0
+    set here [pwd]
+    cd [file join $folder build mag]
+    set script [file join $folder extract.tcl]
+    set handle [open $script w]
+    puts $handle "load $cell\nextract all\next2spice lvs\next2spice cthresh 0\next2spice -o $cell.ext.spice\nquit -noprompt"
+    close $handle
+    catch {exec magic -dnull -noconsole -rcfile $::magicrc $script </dev/null 2>@1} log
+    cd $here
+    set netlist [file join $folder build mag $cell.ext.spice]
+    if {![file exists $netlist]} { error "no extracted netlist: $log" }
+
+    set deck [file join $folder unit.sp]
+    set handle [open $deck w]
+    puts $handle "unit capacitance\n.lib $::pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
+    puts $handle ".include $netlist\nxdut top1 bot $cell\nvtop top1 0 dc 0.9 ac 1\nvbot bot 0 dc 0"
+    puts $handle ".control\nac lin 1 1meg 1meg\nlet c = -imag(i(vtop))/(2*pi*1e6)\nprint c\n.endc\n.end"
+    close $handle
+    set here [pwd]
+    cd $folder
+    catch {exec ngspice -b $deck 2>@1} log
+    cd $here
+    if {![regexp {\mc\s*=\s*([-+0-9.eE]+)} $log -> value]} { error "no capacitance printed: $log" }
+    return [expr {$value * 1e12}]
+}
+
+test unit-model-side "1 pF and 100 fF sides from the model equation" -body {
+    # C = ca (w + dw)(l + dw), ca = 2 fF/um2 and dw = 0.15 um at nominal
+    list [plecta::mim_side 1.0] [plecta::mim_side 0.1] \
+        [format %.4f [plecta::mim_capacitance 22.21 22.21]]
+} -result {22.21 6.92 0.9999}
+
+test unit-extracted "extracted 1 pF unit within 5 % of the model equation" -body {
+    set model     [plecta::mim_capacitance [plecta::mim_side 1.0] [plecta::mim_side 1.0]]
+    set extracted [unit_capacitance]
+    set error     [expr {100.0 * ($extracted / $model - 1)}]
+    puts "unit: model [format %.4f $model] pF, extracted [format %.4f $extracted] pF, [format %+.2f $error] %"
+    expr {abs($error) <= 5.0}
+} -result 1
+
+cleanupTests

@@ -1,0 +1,42 @@
+# Plecta
+
+Plecta is a library of parameterised SKY130 layout primitives, written in Tcl for Magic 8.3,
+and the sampling front end built only from it. Each generator draws one cell from key=value
+parameters and writes, from the same parameter set, the layout (Magic and GDS), an xschem
+symbol, a LEF abstract and the SPICE subcircuit that serves as its LVS schematic. The library
+holds common-centroid MiM arrays with dummy rings and nfet/pfet switch pairs with end dummies,
+and will hold mirrors, res_xhigh_po arrays and p-tap and deep-n-well guard rings. The blocks
+are a differential bootstrapped track-and-hold (10 MS/s, 1.8 V, 2 pF per side) and the charge
+front end of a capacitive-sensor readout.
+
+## 1. Tools
+
+The tools below must be on PATH. The kit is sky130A under $PDK_ROOT (default /opt/pdk).
+
+| Tool | Version | Use |
+|---|---|---|
+| Magic | 8.3 | generators, extraction for the tests |
+| xschem | 3.4 | schematics and symbols |
+| ngspice | 45 | benches |
+| tclsh | 8.6 with tcllib | tests, own checks, sizing code |
+| OpenVAF | installed | the behavioural model |
+| signoff | installed | the project's sign-off: DRC, LVS, extraction, LEF, specification rows, faults, committed views, lock |
+
+## 2. Use
+
+Two commands set the project up and test it:
+
+    make          # every view and GDS under build/
+    make test     # every test suite and the CI sign-off runs
+
+`make test` prints the open items of signoff/pending and ends with one line "N passed,
+M failed". Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything failing is on the pending list, which is not a sign-off.
+
+After a generator change, `make views` copies the fresh symbols, LEF and SPICE views to
+views/, where they are committed. `make lock` copies the locked limits into signoff/.
+
+## 3. Documents
+
+doc/prims.rst describes the generators and the figures of their signed-off instances.
+doc/design_review.rst lists the faults found in the plan and what covers each.
