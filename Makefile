@@ -26,7 +26,7 @@ VIEW_KINDS := sym lef spice
 
 # ---------------------------------------------------------------- targets
 
-.PHONY: all prims views lock test clean
+.PHONY: all prims views lock sizing devices test clean
 
 all: prims
 
@@ -35,7 +35,7 @@ prims: $(PRIM_CELLS:%=$(BUILD)/stamp/%)
 # A generator writes the cell named by its parameters; the stamp is only
 # made when that name is the one expected here.
 .SECONDEXPANSION:
-$(BUILD)/stamp/%: prims/lib.tcl $$(firstword $$($$*_ARGS))
+$(BUILD)/stamp/%: prims/lib.tcl sizing/sampling.tcl $$(firstword $$($$*_ARGS))
 	@mkdir -p $(BUILD)/stamp $(BUILD)/log
 	@echo "draw $*"
 	@$(MAGIC) $($*_ARGS) </dev/null >$(BUILD)/log/$*.log 2>&1 \
@@ -55,6 +55,19 @@ views: prims
 	        cp $(BUILD)/$$kind/$$cell.$$kind views/$$kind/; \
 	    done; \
 	done
+
+# ---------------------------------------------------------------- sizing
+
+# Device figures from ngspice, then the block sizes and doc/sizing.rst.
+# Commit the four generated files with their generators.
+devices:
+	@mkdir -p $(BUILD)/devices
+	tclsh sizing/device_figures.tcl sizing/devices.tcl $(BUILD)/devices
+
+sizing: devices
+	tclsh sizing/th_sizes.tcl blocks/th/sizes.tcl
+	tclsh sizing/cfe_sizes.tcl blocks/cfe/sizes.tcl
+	tclsh sizing/doc.tcl doc/sizing.rst
 
 lock:
 	rsync -rl --exclude pending ../shared/lock/signoff/ signoff/

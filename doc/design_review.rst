@@ -40,7 +40,8 @@ signoff/pending, which CI prints.
        2.33 pF at the cap-high corner, so a correct block fails.
      - serious
      - Noise is compared with kT/C of the hold node's own capacitance, 0.97 to 1.15 times, at
-       each corner. The budget for other noise is 24 uV at cap low.
+       each corner. The budget for other noise is 22.0 uV at cap low (Plecta sizing, section
+       4.2, from the kit's cap-low unit).
      - Noise bench printing noise_uv and ktc_uv, with a test just outside each end of the band.
        Not built yet (plecta_th:spec:noise).
    * - 4
@@ -61,8 +62,8 @@ signoff/pending, which CI prints.
        lecture's 0.4 mV.
      - serious
      - Cov/(Cov+Cs)·(Vin+Vth−VL) with gain error Cov/Cs; (VH−VL) stays in the fast-clock sum.
-     - Sizing tests reproducing 0.4 mV, and 13.1 mV against the lecture's 16.4 mV. Not built
-       yet (plecta:sizing).
+     - tests/sizing.test reproduces 0.4 mV and gives 13.14 mV against the lecture's 16.4 mV;
+       Plecta sizing, section 2, prints both with the reason for the difference.
    * - 7
      - Switch-pair matching rows at the plan's first sizes. The kit's mismatch gives a 3σ Ron
        mismatch of 9.4 % for an nfet 1/0.15 and 5.4 % for a pfet 2/0.15, against 3 %.
@@ -132,3 +133,42 @@ held, in the same form.
        half-period in which selected plates are at vss too, so a change moves no plate. The
        block's ports are listed in its datasheet.
      - A code-change bench. Not built yet (plecta:cfe_code_change).
+
+3. Findings of the sizing
+=========================
+
+The sizing code (Plecta sizing) recomputed the plan's budgets from the kit's device figures.
+The table below lists what it found against the plan, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The excitation pfet at the plan's 6/0.5 has 2017 Ω at the worst corner, and the drive
+       plate must settle to 0.1 % in 18 ns into 3 pF, which needs Ron ≤ 869 Ω. The plan's
+       switch would fail excite_settle.
+     - serious
+     - The sizing gives the excitation pair as nfet 1.5/0.15 and pfet 7.69/0.15, each with a
+       margin of 1.5 on Ron at every corner (Plecta sizing, section 5).
+     - Not built yet (plecta_cfe:spec:excite_settle, plecta:cfe_excitation_size).
+   * - 14
+     - Gate capacitance read from the model's operating-point output (cgg) is 10.2 fF for M11,
+       against 15.1 fF from the gate current of an ac run; sized from the former, C3 would be
+       a third too small for C3/(C3 + Cx) ≥ 0.9.
+     - moderate
+     - The device figures take every capacitance from an ac run.
+     - tests/sizing.test compares M11's Ron and Cgg from a second deck, written in the test,
+       with the device figures at tt.
+   * - 15
+     - The plan's noise budget takes 1.84 pF at the cap-low corner (kT/C 54.7 uV, 24 uV left);
+       the kit's cap-low unit gives 1.765 pF a side, kT/C 55.8 uV at 125 °C.
+     - moderate
+     - All other noise is budgeted at 22.0 uV rms.
+     - tests/sizing.test (noise budget by hand). The noise bench is not built yet
+       (plecta_th:spec:noise).

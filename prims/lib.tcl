@@ -151,37 +151,33 @@ proc plecta::token {value {point 0}} {
 
 # ---------------------------------------------------------------- kit model
 
-# Reads a parameter's nominal value from the kit's MiM model corner file,
-# so unit sizes follow the model and not a typed-in coefficient.
+# The MiM relations are the sizing package's (sizing/sampling.tcl); these
+# wrappers give them in pF and turn their errors into generator errors.
+lappend ::auto_path [file join [file dirname [file dirname [file normalize [info script]]]] sizing]
+package require plecta::sizing
+
 proc plecta::model_parameter {name {corner nom}} {
-    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous \
-        parameters_cap_$corner.spice]
-    if {![file readable $path]} {
-        plecta::fail "can't read the kit's capacitor parameters $path"
+    if {[catch {plecta::sizing::mim_parameter $name $corner} value]} {
+        plecta::fail $value
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    set pattern "\\.param\\s+$name\\s*=\\s*\\{(\[-+0-9.eE\]+)\\s*\\+\\s*corner_factor\\*(\[-+0-9.eE\]+)\\}"
-    if {![regexp $pattern $text -> nominal offset]} {
-        plecta::fail "no parameter $name in $path"
-    }
-    return [expr {$nominal + $offset}]
+    return $value
 }
 
 # Drawn side (um, on the 0.01 um grid) of a square cap_mim_m3_1 of the
 # given capacitance (pF), from C = ca·(w + dw)·(l + dw).
 proc plecta::mim_side {capacitance} {
-    set area_cap [plecta::model_parameter sw_cap_mim_ca]
-    set grow     [expr {[plecta::model_parameter sw_cap_mim_dw] * 1e6}]
-    set side [expr {sqrt($capacitance * 1e-12 / $area_cap) - $grow}]
-    return [expr {round($side * 100.0) / 100.0}]
+    if {[catch {plecta::sizing::mim_side -capacitance_f [expr {$capacitance * 1e-12}]} side]} {
+        plecta::fail $side
+    }
+    return $side
 }
 
+# Capacitance in pF of a drawn cap_mim_m3_1 at the nominal model.
 proc plecta::mim_capacitance {width length} {
-    set area_cap [plecta::model_parameter sw_cap_mim_ca]
-    set grow     [expr {[plecta::model_parameter sw_cap_mim_dw] * 1e6}]
-    return [expr {$area_cap * ($width + $grow) * ($length + $grow) * 1e12}]
+    if {[catch {plecta::sizing::mim_capacitance -width_um $width -length_um $length} value]} {
+        plecta::fail $value
+    }
+    return [expr {$value * 1e12}]
 }
 
 # ---------------------------------------------------------------- drawing

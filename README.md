@@ -33,6 +33,9 @@ Two commands set the project up and test it:
 M failed". Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything failing is on the pending list, which is not a sign-off.
 
+`make sizing` recomputes the device figures with ngspice, the block sizes (blocks/th/sizes.tcl,
+blocks/cfe/sizes.tcl) and doc/sizing.rst; commit what it writes.
+
 After a generator change, `make views` copies the fresh symbols, LEF and SPICE views to
 views/, where they are committed. `make lock` copies the locked limits into signoff/.
 
@@ -40,3 +43,5 @@ views/, where they are committed. `make lock` copies the locked limits into sign
 
 doc/prims.rst describes the generators and the figures of their signed-off instances.
 doc/design_review.rst lists the faults found in the plan and what covers each.
+doc/sizing.rst prints the lecture's relations beside the slide values and the block sizes
+with their budgets.
