@@ -7,6 +7,8 @@ namespace eval plecta {
     variable generator ""
     variable written   {}
     variable kits      {sky130A}
+    variable rings     {}
+    variable sites     {}
 }
 
 # ---------------------------------------------------------------- errors
@@ -261,6 +263,7 @@ proc plecta::write_views {cell ports devices description} {
         save $child
     }
     load $cell
+    plecta::declare
     plecta::record [file join $build mag $cell.mag]
     save $cell
     cd $here
@@ -283,6 +286,28 @@ proc plecta::write_views {cell ports devices description} {
     # symbol
     plecta::write_text [file join $build sym $cell.sym] \
         [plecta::symbol $cell $ports $description]
+}
+
+# Dummy sites of an array, each the centre {x y} in um of a site that
+# must hold a dummy unit.
+proc plecta::dummy_sites {centres} {
+    variable sites
+    foreach centre $centres {
+        lappend sites [lmap value $centre { format %.3f $value }]
+    }
+}
+
+# Rings and dummy sites are written as properties of the top cell, so
+# checks/ring_check.tcl can tell what the layout was meant to hold.
+proc plecta::declare {} {
+    variable rings
+    variable sites
+    if {[llength $rings] > 0} {
+        property plecta_rings $rings
+    }
+    if {[llength $sites] > 0} {
+        property plecta_dummy_sites $sites
+    }
 }
 
 # Magic's LEF has no generator line; one is put after the header.
@@ -347,6 +372,8 @@ proc plecta::symbol {cell ports description} {
 # The side strips of contacts stop short of the top and bottom ones,
 # because overlapping strips would put cuts too close at the corners.
 proc plecta::tap_ring {tap contact x1 y1 x2 y2 width} {
+    variable rings
+    lappend rings [list $tap {*}[lmap value [list $x1 $y1 $x2 $y2 $width] { format %.3f $value }]]
     set outer  [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
                      [expr {$x2 + $width}] [expr {$y2 + $width}]]
     lassign $outer left bottom right top

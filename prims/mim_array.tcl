@@ -176,6 +176,10 @@ plecta::main {
             if {[dict exists $owner $core]} {
                 lappend actives [list [dict get $owner $core] $column $row]
             } else {
+                lassign [plecta::bounds xc_${column}_$row] left bottom right top
+                plecta::dummy_sites [list [list [expr {($left + $right) / 2.0}] \
+                    [expr {($bottom + $top) / 2.0}]]]
+
                 # dummy top plate to its own bottom-plate strip
                 plecta::paint metal4 [expr {$x + $side}] [expr {$y + $plate_inset}] \
                     [expr {$x + $side + $strip_left + 0.2}] [expr {$y + $side + 0.005}]

@@ -48,8 +48,11 @@ proc refused {generator arguments pattern} {
 
 # ---------------------------------------------------------------- refusals
 
-set mim_base    {unit=1.0 units=2 groups=2 ring=1}
-set switch_base {type=n w=10 l=0.15 fingers=2 devices=2}
+# A valid parameter set of each generator, which each case changes.
+set bases {
+    mim_array.tcl    {unit=1.0 units=2 groups=2 ring=1}
+    switch_pair.tcl  {type=n w=10 l=0.15 fingers=2 devices=2}
+}
 
 # generator, case, arguments in place of or beside the base, message
 set refusals {
@@ -109,7 +112,7 @@ proc arguments {base change case} {
 }
 
 foreach {generator case change pattern} $refusals {
-    set base [expr {$generator eq "mim_array.tcl" ? $mim_base : $switch_base}]
+    set base [dict get $bases $generator]
     test refuse-[file rootname $generator]-$case "$generator refuses $case" \
         -body [list refused $generator [arguments $base $change $case] $pattern] \
         -result refused
