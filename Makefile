@@ -26,7 +26,7 @@ VIEW_KINDS := sym lef spice
 
 # ---------------------------------------------------------------- targets
 
-.PHONY: all prims views lock sizing devices test clean
+.PHONY: all prims views check-rings probe-rings lock sizing devices test clean
 
 all: prims
 
@@ -55,6 +55,18 @@ views: prims
 	        cp $(BUILD)/$$kind/$$cell.$$kind views/$$kind/; \
 	    done; \
 	done
+
+# ---------------------------------------------------------------- ring check
+
+# Every primitive holds a tap ring or a dummy ring.
+RING_CELLS := $(PRIM_CELLS)
+
+check-rings: prims
+	@tclsh checks/ring_check.tcl $(RING_CELLS:%=$(BUILD)/mag/%.mag)
+
+# A score, not a gate: random ring deletions against the check.
+probe-rings: prims
+	@tclsh tests/probes/ring_probe.tcl $(BUILD)/probe $(RING_CELLS:%=$(BUILD)/mag/%.mag)
 
 # ---------------------------------------------------------------- sizing
 

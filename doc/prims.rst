@@ -209,7 +209,47 @@ and the extracted unit measured 1.0461 pF (+4.62 %, limit 5 %). Most of the diff
 metal4 top-plate wiring, which Magic's extraction adds against the metal3 bottom plate at
 about 58 fF a unit. The same excess shows in the array's 2.118 pF a side.
 
-5. Limitations
+5. Ring check
+=============
+
+Every generator that draws a tap ring through prims/lib.tcl records it in the cell's
+``plecta_rings`` property as the ring's inner box, tap type and width, and the MiM array records
+the centre of each dummy site in ``plecta_dummy_sites``. ``make check-rings`` runs
+checks/ring_check.tcl on the .mag layout of every primitive instance and holds each layout to
+what it declares.
+
+A ring passes when the tap, li and metal1 cover its whole width all round, and the diffusion
+contact and mcon strips, 0.17 um wide down its middle, leave no gap of one contact pitch
+(0.34 um) or more. The side strips stop 0.2 um short of the corners by design, which passes.
+The coverage is tested along closed loops half a grid step apart across the ring, so a piece
+missing anywhere is found. A dummy site passes when a MiM unit covers its centre. The check
+prints "ring open" or "dummy ring incomplete" with the cell, the layer, the widest gap and its
+location, and exits 1. A missing, cut-short or unparsable layout, or one that declares no ring
+and no dummy site, fails as well.
+
+The table below lists the planted faults, which run as fault entries of the primitive library's
+sign-off in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Change, in a copy of the project
+     - Result of ``make check-rings``
+   * - ring_segment_deleted
+     - left side of the nfet switch pair's p-tap ring erased on every layer
+     - ring open
+   * - dummy_unit_deleted
+     - corner dummy unit of the 2x2 MiM array deleted
+     - dummy ring incomplete
+
+``make probe-rings`` erases one random piece of every declared ring in a copy of its layout,
+seeds 1 to 20, across the whole ring width for odd seeds and across a random part of it for
+even ones, and runs the check on each copy. On the three cells of section 3 it caught 20 of 20
+full-width and 20 of 20 part-width pieces (make probe-rings, 2026-12-24, before the mirror,
+resistor and ring cells were added).
+
+6. Limitations
 ==============
 
 - With an odd number of units a group's centroid moves off the array centre, and equal top-plate
