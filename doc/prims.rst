@@ -24,6 +24,10 @@ Devices are placed with Magic's own sky130 device generators and wired in the to
 are labelled on plain metal patches in the top cell. The symbols, LEF and SPICE views of the
 signed-off instances are committed in views/ and held equal to a fresh build by signoff.
 
+A symbol is of xschem type primitive, so a schematic's netlist holds one instance line with the
+symbol's pins in the subcircuit's order, and the cell's SPICE view from views/spice is included
+beside it. tests/prims.test netlists each committed symbol with xschem in batch.
+
 Numbers in a cell name are written in their shortest exact form with p for the point (w10,
 l0p15). The MiM unit keeps one decimal (u1p0).
 

@@ -325,6 +325,9 @@ proc plecta::stamp_lef {path cell} {
 # An xschem symbol: inputs on the left, the rest on the right, pins on
 # a 20-unit pitch. Pin boxes are written in port order, which xschem
 # takes for @pinlist, so the instance line matches the subcircuit.
+# The symbol is a primitive, so xschem writes the instance line and leaves
+# the subcircuit to the cell's SPICE view; as a subcircuit it would write
+# an empty one of the same name.
 proc plecta::symbol {cell ports description} {
     variable generator
     set rows(left)  0
@@ -337,7 +340,7 @@ proc plecta::symbol {cell ports description} {
     set top    [expr {-$height / 2}]
 
     set text "v {xschem version=3.4.5 file_version=1.2 generator=prims/$generator}\n"
-    append text "G {}\nK {type=subcircuit\nformat=\"@name @pinlist @symname\"\n"
+    append text "G {}\nK {type=primitive\nformat=\"@name @pinlist @symname\"\n"
     append text "template=\"name=x1\"\n"
     append text "description=\"$description\"\n}\nV {}\nS {}\nE {}\n"
     append text "B 4 -80 $top 80 [expr {-$top}] {}\n"

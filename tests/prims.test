@@ -186,6 +186,47 @@ foreach path $committed {
     } -result {}
 }
 
+# ---------------------------------------------------------------- xschem
+
+# Netlists a schematic holding one instance of a committed symbol with
+# xschem in batch. Returns the instance line and whether xschem wrote a
+# subcircuit of the cell's name, which would shadow its SPICE view.
+proc xschem_instance {cell} {
+    set folder [file join $::scratch xschem $cell]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $::root views sym $cell.sym] $folder
+    set handle [open [file join $folder top.sch] w]
+    puts $handle "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
+    puts $handle "C {$cell.sym} 0 0 0 0 {name=x1}"
+    close $handle
+    set handle [open [file join $folder xschemrc] w]
+    puts $handle "set XSCHEM_LIBRARY_PATH [list $folder]"
+    close $handle
+    set saved $::env(HOME)
+    set ::env(HOME) $folder
+    set code [catch {exec timeout 60 xschem --rcfile [file join $folder xschemrc] -q -x -n -s \
+        -o $folder [file join $folder top.sch] </dev/null} output]
+    set ::env(HOME) $saved
+    set netlist [file join $folder top.spice]
+    if {![file exists $netlist]} { error "xschem wrote no netlist: $output" }
+    set handle [open $netlist]
+    set text [read $handle]
+    close $handle
+    set line [lsearch -inline -regexp [split $text \n] {^x1 }]
+    return [list $line [regexp -line "^\\.subckt $cell\\M" $text]]
+}
+
+foreach path $committed {
+    set cell [file rootname [file tail $path]]
+    test xschem-$cell "xschem netlists $cell as one instance line of the subcircuit's pin count" -body {
+        lassign [xschem_instance $cell] line shadow
+        set pins [pins::subcircuit $path $cell]
+        list [llength $line] [lindex $line end] $shadow [llength $pins]
+    } -result [list [expr {[llength [pins::subcircuit $path $cell]] + 2}] $cell 0 \
+        [llength [pins::subcircuit $path $cell]]]
+}
+
 # ---------------------------------------------------------------- unit capacitance
 
 # A single 1 pF unit, extracted by Magic and measured by an AC run,

@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2 generator=prims/mim_array.tcl}
 G {}
-K {type=subcircuit
+K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
 description="MiM array, 2 groups of 2 x 1.0 pF, common centroid, ring 1"

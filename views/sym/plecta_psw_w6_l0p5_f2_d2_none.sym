@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2 generator=prims/switch_pair.tcl}
 G {}
-K {type=subcircuit
+K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
 description="pfet_01v8 switch pair, 2 fingers of 3/0.5 per device"
