@@ -136,13 +136,86 @@ more. The tracks of each pair swap at the row centre, so both devices see the sa
 and equal stub lengths. The gate-contact metal1 pads are extended to meet the minimum metal1
 area.
 
+2.3 Common-centroid res_xhigh_po array
+--------------------------------------
+
+prims/res_array.tcl draws a row of straight sky130_fd_pr__res_xhigh_po segments of one of the
+kit's fixed widths, joined in series in groups, with dummy segments at both ends of the row and a
+closed p-tap ring around it. Each segment is placed with Magic's generator for the fixed-width
+device (guard ring off) at the generator's own 0.48 um spacing. The parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Default
+     - Range
+     - Meaning
+   * - width
+     - um
+     - required
+     - 0.35, 0.69, 1.41, 2.85, 5.73
+     - drawn width of every segment
+   * - length
+     - um
+     - required
+     - 1 to 50
+     - body length of one segment, on the 0.01 um grid
+   * - segments
+     -
+     - required
+     - 1 to 16
+     - segments in series in each group
+   * - groups
+     -
+     - required
+     - 2 to 8
+     - groups, two ports each
+   * - dummies
+     -
+     - 1
+     - 1, 2
+     - dummy segments at each end of the row
+
+The cell is named plecta_rxh_w<width>_l<length>_s<segments>_g<groups>_d<dummies>. Its ports
+are a1 a2 for the first group, b1 b2 for the second and so on, on metal2 at the left and right
+ends of the row, and sub on metal1 beside the left side of the ring. The lower length limit is
+1 um because at 0.5 um the kit generator's drawing breaks P+ poly.1a in Magic's rules.
+
+The first half of the row deals the groups in snake order (AB BA) and the second half mirrors
+it, so with an even segment count every group's centroid is the row centre. Two groups of eight
+segments give ABBAABBAABBAABBA. With an odd count the last segment of each group is placed in
+the middle in plain order, which moves the centroid of group k by (k − (groups − 1)/2)/segments
+of a pitch.
+
+Each group is chained from left to right. Its first segment's bottom head is the group's first
+port, and the links between segments alternate between the top and the bottom heads. Every group
+has one metal2 track above the row and one below, reached from each head by a metal1 stub and
+via1. Group k takes track k above the row and track groups − 1 − k below it, counted from the
+row outwards, so every group's stubs add up to the same length. The links and the two port
+runs of one group cover the row from edge to edge exactly once, so every group has the same
+track length and 2 × segments vias. The head pads drawn by the kit generator are over 1 um2 of
+metal1, so no pad needs extending for met1.6. Both heads of each dummy are strapped on metal1
+to the ring, which ties the dummies to sub, and LVS drops them as shorted devices.
+
+The kit's continuous res_xhigh_po model carries mismatch in its tt_mm section (MC_MM_SWITCH =
+1), which signoff uses for mismatch samples. The body resistance of one segment varies with a
+relative σ of 4.64 %/√(w·l), and both heads together with 6.3 %/√w, with w and l in um. The mc
+section varies only the sheet and head resistance of the whole die (MC_PR_SWITCH), which cancels
+in a ratio. The heads are under 1 % of the resistance of a 5.73 × 25 um segment, so the ratio of
+two groups has σ ≈ 4.64 % × √(2/(w·l·segments)). This sets the signed-off instance at
+5.73 × 25 um with eight segments a group, for which the estimate is σ = 0.19 % (3σ = 0.58 %).
+
 3. Signed-off instances
 =======================
 
-The three instances below are used by the blocks: the track-and-hold's sampling array, its
-sampling switch M11 with the dummy of the same size, and the charge front end's excitation
-switch. The figures come from ``signoff run signoff/plecta_prims.toml`` (signoff 1.6c) on
-2026-12-24, on the tree of the commit that added this document.
+The first three instances below are used by the blocks: the track-and-hold's sampling array,
+its sampling switch M11 with the dummy of the same size, and the charge front end's excitation
+switch. The resistor array is the instance of the res_match row. The figures come from
+``signoff run signoff/plecta_prims.toml`` (signoff 1.6c) on 2026-12-24, on the tree of the
+commit that added this document, and for the resistor array on the tree of the commit that
+added its generator.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +240,11 @@ switch. The figures come from ``signoff run signoff/plecta_prims.toml`` (signoff
      - 106.5
      - 30.5
      - clean, matched, pass
+   * - plecta_rxh_w5p73_l25_s8_g2_d1
+     - 114.12 × 33.62
+     - 3,873.7
+     - 80.4
+     - clean, matched, pass
 
 The matching rows were run on the extracted netlists, 40 Monte Carlo samples at tt with fixed
 seeds. Each bench prints a signed error in a fixed order (side 1 against side 2), so the 3σ
@@ -178,7 +256,7 @@ figure is taken about the true mean. The results are given below.
    * - Row
      - Limit
      - 3σ figure
-     - Least, greatest sample
+     - Mean − 3σ, mean + 3σ
      - Status
    * - mim_match (top1 over top2)
      - ±0.25 %
@@ -195,10 +273,20 @@ figure is taken about the true mean. The results are given below.
      - −2.52 %
      - −2.52 %, 2.39 %
      - met
+   * - res_match (group A minus group B, over the mean)
+     - ±1 %
+     - −0.569 %
+     - −0.569 %, 0.524 %
+     - met
 
 In the first sample each side of the MiM array measured 2.118 pF, against 2.000 pF from the
-model equation for two units, the nfet devices 85.5 Ω and 84.9 Ω, and the pfet devices
-2.110 kΩ and 2.121 kΩ.
+model equation for two units, the nfet devices 85.5 Ω and 84.9 Ω, the pfet devices
+2.110 kΩ and 2.121 kΩ, and the resistor groups 70.739 kΩ and 70.792 kΩ (70.721 kΩ each without
+mismatch). The 40 resistor samples had σ = 0.182 % against the 0.19 % estimate of section 2.3,
+and ranged from −0.436 % to 0.335 %. On the schematic, which lists the segments in another
+order, the same row gave a 3σ figure of 0.657 %. Without mismatch, ``signoff sim`` gave
+81.31 kΩ a group at ss_cold_low (res high) and 60.06 kΩ at ff_hot_high (res low), both with a
+ratio error of 0.
 
 4. Unit capacitance
 ===================
@@ -223,5 +311,8 @@ about 58 fF a unit. The same excess shows in the array's 2.118 pF a side.
   port and each finger of the switch pairs, mostly in the contact stack, and the nfet pair's
   on-resistance rose from 85 Ω to 184 Ω at tt. Sign-off uses capacitance only. This was not
   examined further.
-- The mirror, resistor-array and guard-ring generators are not built yet. Their rows are listed
-  in signoff/pending.
+- With an odd segment count the resistor groups' centroids move apart, as given in section 2.3.
+- The resistor array's wiring resistance is not in the sign-off netlist, which holds capacitance
+  only. The groups' wiring is equal by construction and was not measured.
+- The mirror and guard-ring generators are not built yet. Their rows are listed in
+  signoff/pending.

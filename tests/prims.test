@@ -52,6 +52,7 @@ proc refused {generator arguments pattern} {
 set bases {
     mim_array.tcl    {unit=1.0 units=2 groups=2 ring=1}
     switch_pair.tcl  {type=n w=10 l=0.15 fingers=2 devices=2}
+    res_array.tcl    {width=5.73 length=25 segments=8 groups=2 dummies=1}
 }
 
 # generator, case, arguments in place of or beside the base, message
@@ -92,6 +93,26 @@ set refusals {
     switch_pair.tcl  finger_width     {w=0.83}              {0.415 .*below.* 0.42}
     switch_pair.tcl  share_single     {devices=1 share=gate} {share}
     switch_pair.tcl  nokit            {kit=nokit}           {kit 'nokit' is not supported}
+    res_array.tcl    missing_width    {-width}              {missing parameter 'width'}
+    res_array.tcl    missing_length   {-length}             {missing parameter 'length'}
+    res_array.tcl    missing_segments {-segments}           {missing parameter 'segments'}
+    res_array.tcl    missing_groups   {-groups}             {missing parameter 'groups'}
+    res_array.tcl    unknown_key      {pitch=6}             {unknown parameter 'pitch'}
+    res_array.tcl    garbled_word     {length25}            {garbled parameter 'length25'}
+    res_array.tcl    garbled_length   {length=25um}         {length = '25um' is not a number}
+    res_array.tcl    garbled_width    {width=1.4}           {width = '1.4' is not one of: 0.35, 0.69, 1.41, 2.85, 5.73}
+    res_array.tcl    garbled_segments {segments=2.5}        {segments = '2.5' is not an integer}
+    res_array.tcl    twice            {length=10}           {length given twice}
+    res_array.tcl    length_low       {length=0.99}         {length = 0.99 is below its limit 1}
+    res_array.tcl    length_high      {length=50.01}        {length = 50.01 is above its limit 50}
+    res_array.tcl    length_grid      {length=10.005}       {length = 10.005 um is not on the 0.01 um grid}
+    res_array.tcl    segments_low     {segments=0}          {segments = 0 is below its limit 1}
+    res_array.tcl    segments_high    {segments=17}         {segments = 17 is above its limit 16}
+    res_array.tcl    groups_low       {groups=1}            {groups = 1 is below its limit 2}
+    res_array.tcl    groups_high      {groups=9}            {groups = 9 is above its limit 8}
+    res_array.tcl    dummies_low      {dummies=0}           {dummies = 0 is below its limit 1}
+    res_array.tcl    dummies_high     {dummies=3}           {dummies = 3 is above its limit 2}
+    res_array.tcl    nokit            {kit=nokit}           {kit 'nokit' is not supported}
 }
 
 # A word -key drops that key from the base; key=value replaces it, or
@@ -140,6 +161,12 @@ test names-switch "two widths give two switch cell names" -body {
     set second [cell_names switch_pair.tcl {type=n w=1.5 l=0.15 fingers=1 devices=1}]
     list $first $second [expr {$first ne $second}]
 } -result {plecta_nsw_w1_l0p15_f1_d1_none plecta_nsw_w1p5_l0p15_f1_d1_none 1}
+
+test names-res "two widths give two resistor-array cell names" -body {
+    set first  [cell_names res_array.tcl {width=0.35 length=1 segments=1 groups=2}]
+    set second [cell_names res_array.tcl {width=0.69 length=1 segments=1 groups=2}]
+    list $first $second [expr {$first ne $second}]
+} -result {plecta_rxh_w0p35_l1_s1_g2_d1 plecta_rxh_w0p69_l1_s1_g2_d1 1}
 
 test names-token "name tokens keep every digit" -body {
     list [plecta::token 0.12345] [plecta::token 0.12346] [plecta::token 10.0] [plecta::token 1.0 1]
