@@ -12,7 +12,8 @@
 # hold a dummy unit. A ring passes when tap, li and metal1 cover its
 # whole width all round and the contact and mcon strips, 0.17 um wide
 # down its middle, leave no gap of a contact pitch or more; a dummy site
-# passes when a MiM unit covers its centre. A layout that declares nothing, can't be read, or holds a
+# passes when a kit device (a MiM unit, a resistor segment) covers its
+# centre. A layout that declares nothing, can't be read, or holds a
 # line the parser does not know fails too.
 
 namespace eval ring_check {
@@ -348,7 +349,7 @@ proc ring_check::sites {cell sites layout} {
     set units {}
     foreach use [dict get $layout uses] {
         lassign $use name box
-        if {[string match sky130_fd_pr__cap_mim_m3_1* $name]} { lappend units $box }
+        if {[string match sky130_fd_pr__* $name]} { lappend units $box }
     }
     foreach site $sites {
         if {[llength $site] != 2 || ![string is double -strict [lindex $site 0]] ||
@@ -366,7 +367,7 @@ proc ring_check::sites {cell sites layout} {
             }
         }
         if {!$found} {
-            lappend problems "dummy ring incomplete: $cell: no unit at the dummy site ([um $x] [um $y])"
+            lappend problems "dummy ring incomplete: $cell: no device at the dummy site ([um $x] [um $y])"
         }
     }
     return $problems

@@ -92,12 +92,12 @@ test dummies_complete {every declared dummy site holds a unit} -body {
 test dummy_short_of_one {a dummy ring short of one unit fails} -body {
     lassign [check [case dummies_short units [lrange $units 0 1] sites $sites]] code lines
     list $code [lindex $lines 0]
-} -result {1 {dummy ring incomplete: dummies_short: no unit at the dummy site (4.500 10.500)}}
+} -result {1 {dummy ring incomplete: dummies_short: no device at the dummy site (4.500 10.500)}}
 
 test dummy_short_first {the unit missing is the first declared one} -body {
     lassign [check [case dummies_first units [lrange $units 1 2] sites $sites]] code lines
     list $code [lindex $lines 0]
-} -result {1 {dummy ring incomplete: dummies_first: no unit at the dummy site (-5.500 2.500)}}
+} -result {1 {dummy ring incomplete: dummies_first: no device at the dummy site (-5.500 2.500)}}
 
 # ---------------------------------------------------------------- missing and garbled
 
