@@ -228,6 +228,22 @@ test th_settling_hand {the settling limit by hand: 40 ns / ln(4000) / 2.299 pF -
     list [near [dict get $r settling ron_max_ohm] $hand 1e-9] [format %.0f $hand]
 } {1 2048}
 
+test th_pedestal_hand {the pedestal and the bootstrap ratio at tt by hand from the device figures} {
+    set r [plecta::th::size]
+    set d [dict get $plecta::sizing::devices tt]
+    set cgg [dict get $d cgg_on_per_um 0.9]
+    set channel [expr {$cgg * (10 + 2)}]
+    set ground [expr {2 * ([dict get $d cdb_off_per_um] * (2 + 1) + 10e-15)}]
+    set k [expr {0.4e-12 / (0.4e-12 + $channel + $ground)}]
+    set vth [dict get $d vth_m11 0.9]
+    set q [expr {($cgg - [dict get $d cgg_off_per_um]) * 10 * (1.8 * $k - $vth)}]
+    set pedestal [expr {(0.5 * $q + [dict get $d cgd_off_per_um] * 10 * (0.9 + $vth)) / 2e-12}]
+    set sigma [expr {[dict get $plecta::sizing::devices mismatch device_sigma_pct] / 100.0}]
+    list [near [dict get $r hold_step pedestal_v] $pedestal 0.005] \
+        [near [dict get $r hold_step estimate_v] [expr {3 * sqrt(2) * $sigma * $pedestal}] 0.005] \
+        [format %.2f [expr {$pedestal * 1e3}]] [expr {[dict get $r bootstrap k_least] <= $k + 1e-9}]
+} {1 1 3.42 1}
+
 test cfe_excitation_hand {the excitation limit by hand: 18 ns / ln(1000) / 3 pF} {
     set r [plecta::cfe::size]
     set hand [expr {18e-9 / log(1000.0) / 3e-12}]
