@@ -17,10 +17,14 @@ BUILD    := build
 PRIM_CELLS := plecta_mim_cc_2x2_u1p0_r1 \
               plecta_nsw_w10_l0p15_f2_d2_none \
               plecta_psw_w6_l0p5_f2_d2_none
+PRIM_CELLS += plecta_ptap_w20_h10_r0p41 \
+              plecta_dnw_w12_h14_r0p41
 
 plecta_mim_cc_2x2_u1p0_r1_ARGS       := prims/mim_array.tcl groups=2 units=2 unit=1.0 ring=1
 plecta_nsw_w10_l0p15_f2_d2_none_ARGS := prims/switch_pair.tcl type=n w=10 l=0.15 fingers=2 devices=2
 plecta_psw_w6_l0p5_f2_d2_none_ARGS   := prims/switch_pair.tcl type=p w=6 l=0.5 fingers=2 devices=2
+plecta_ptap_w20_h10_r0p41_ARGS       := prims/ptap_ring.tcl w=20 h=10 ring=0.41
+plecta_dnw_w12_h14_r0p41_ARGS        := prims/dnw_ring.tcl w=12 h=14 ring=0.41
 
 VIEW_KINDS := sym lef spice
 

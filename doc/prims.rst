@@ -136,13 +136,115 @@ more. The tracks of each pair swap at the row centre, so both devices see the sa
 and equal stub lengths. The gate-contact metal1 pads are extended to meet the minimum metal1
 area.
 
+2.3 P-tap ring
+--------------
+
+prims/ptap_ring.tcl draws a closed p+ tap ring around an empty inner box, which is the box of
+the content the ring is to surround. Tap, li and metal1 run all round the ring, with a strip of
+licon and mcon down the middle of each side. The ring is drawn by plecta::ptap_ring and is
+declared in the cell property plecta_rings. The parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Default
+     - Range
+     - Meaning
+   * - w
+     - um
+     - required
+     - 1 to 500
+     - width of the inner box, on the 0.005 um grid
+   * - h
+     - um
+     - required
+     - 1 to 500
+     - height of the inner box, on the 0.005 um grid
+   * - ring
+     - um
+     - 0.41
+     - 0.41 to 2.0
+     - width of the tap ring, on the 0.01 um grid
+
+The cell is named plecta_ptap_w<w>_h<h>_r<ring>. The inner box has its lower left corner at the
+cell origin, so the ring runs from (−ring, −ring) to (w + ring, h + ring). The one port, sub, is
+labelled on metal1 at the middle of the left side, on the outer edge of the ring clear of the
+mcon strip. Magic extracts no device from the ring, so the subcircuit holds the port alone.
+
+2.4 Deep n-well ring
+--------------------
+
+prims/dnw_ring.tcl draws an isolated p-well for nfets whose body must be kept off the
+substrate, such as the track-and-hold's sampling switch M11 and its dummies. The inner box is
+surrounded by a closed p+ tap ring (p), then an n-well ring that lies over the edge of a deep
+n-well, with a closed n+ tap ring (n) in its middle. The deep n-well covers the whole cell
+inside the n-well ring's outer edge. Both tap rings are drawn through plecta::tap_ring and are
+declared in plecta_rings. The parameters w, h and ring are those of the p-tap ring (section 2.3),
+and ring sets the width of both tap rings. The cell is named plecta_dnw_w<w>_h<h>_r<ring>.
+
+The spacings come from the rules of the kit's Magic technology file. They are listed below as
+distances outwards from the inner box, for ring = 0.41 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shape
+     - From (um)
+     - To (um)
+     - Rule
+   * - p+ tap ring
+     - 0
+     - 0.41
+     - ring width
+   * - n-well ring
+     - 0.54
+     - 1.97
+     - p-tap to n-well 0.13 um (diff/tap.11)
+   * - n+ tap ring
+     - 1.05
+     - 1.46
+     - n-well over n-tap 0.18 um (diff/tap.10)
+   * - deep n-well
+     - whole inner area
+     - 1.57
+     - n-well over deep n-well 0.40 um outside and 1.03 um inside (nwell.5a, nwell.6)
+
+The n-well ring is 1.43 um wide, or the tap ring plus 0.18 um on each side where that is wider.
+The cell's outer edge is the n-well, so another n-well must be placed at least 4.1 um from it
+(4.5 um to the deep n-well) and another deep n-well ring at least 5.5 um from it (6.3 um
+between the deep n-wells). The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Tied to
+     - Meaning
+   * - n
+     - metal1, n+ tap ring
+     - vdd
+     - n-well ring and deep n-well
+   * - p
+     - metal1, p+ tap ring
+     - vss
+     - isolated p-well
+
+Both labels sit at the middle of the left side, on the outer edge of their ring. Magic extracts
+no device for the deep n-well, only its capacitance to the p-well and to the substrate, so the
+subcircuit holds the two ports alone.
+
 3. Signed-off instances
 =======================
 
-The three instances below are used by the blocks: the track-and-hold's sampling array, its
-sampling switch M11 with the dummy of the same size, and the charge front end's excitation
-switch. The figures come from ``signoff run signoff/plecta_prims.toml`` (signoff 1.6c) on
-2026-12-24, on the tree of the commit that added this document.
+The instances below are used by the blocks: the track-and-hold's sampling array, its
+sampling switch M11 with the dummy of the same size, the charge front end's excitation
+switch, a p-tap ring, and the deep n-well ring that holds M11. The figures come from
+``signoff run signoff/plecta_prims.toml`` (signoff 1.6c) on 2026-12-24, on the tree of the
+commit that added this document, and for the two ring cells on the tree of the commit that
+added their generators.
 
 .. list-table::
    :header-rows: 1
@@ -167,6 +269,24 @@ switch. The figures come from ``signoff run signoff/plecta_prims.toml`` (signoff
      - 106.5
      - 30.5
      - clean, matched, pass
+   * - plecta_ptap_w20_h10_r0p41
+     - 20.82 × 10.82
+     - 233.2
+     - 0.0
+     - clean, refused, pass
+   * - plecta_dnw_w12_h14_r0p41
+     - 15.94 × 17.94
+     - 286.0
+     - 69.2
+     - clean, refused, pass
+
+The area figure includes the implant around the outer tap, so it exceeds the LEF size of the
+p-tap ring. LVS refuses both ring cells with "the schematic holds no device", because neither
+holds a device in the layout or in the subcircuit. Both rows are listed in signoff/pending. The
+wiring of the deep n-well ring is well capacitance: 29.3 fF from n to p, 38.5 fF from n to the
+substrate and 1.4 fF from p to the substrate. Its 12 × 14 um inner box holds the nfet pair
+plecta_nsw_w10_l0p15_f2_d2_none (8.90 × 10.97 um) with about 1.5 um on every side. A trial
+cell with the pair placed there passed signoff's DRC.
 
 The matching rows were run on the extracted netlists, 40 Monte Carlo samples at tt with fixed
 seeds. Each bench prints a signed error in a fixed order (side 1 against side 2), so the 3σ
@@ -223,5 +343,8 @@ about 58 fF a unit. The same excess shows in the array's 2.118 pF a side.
   port and each finger of the switch pairs, mostly in the contact stack, and the nfet pair's
   on-resistance rose from 85 Ω to 184 Ω at tt. Sign-off uses capacitance only. This was not
   examined further.
-- The mirror, resistor-array and guard-ring generators are not built yet. Their rows are listed
-  in signoff/pending.
+- In a hierarchical Magic extraction, an nfet placed in the parent over the deep n-well ring
+  had its body on the substrate (VSUBS), because the ring cell holds no device and drops out of
+  the netlist. A flat extraction put the body on p. Signoff extracts flat.
+- The mirror and resistor-array generators are not built yet. Their rows are listed in
+  signoff/pending.

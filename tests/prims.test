@@ -52,6 +52,8 @@ proc refused {generator arguments pattern} {
 set bases {
     mim_array.tcl    {unit=1.0 units=2 groups=2 ring=1}
     switch_pair.tcl  {type=n w=10 l=0.15 fingers=2 devices=2}
+    ptap_ring.tcl    {w=20 h=10 ring=0.41}
+    dnw_ring.tcl     {w=12 h=14 ring=0.41}
 }
 
 # generator, case, arguments in place of or beside the base, message
@@ -92,6 +94,40 @@ set refusals {
     switch_pair.tcl  finger_width     {w=0.83}              {0.415 .*below.* 0.42}
     switch_pair.tcl  share_single     {devices=1 share=gate} {share}
     switch_pair.tcl  nokit            {kit=nokit}           {kit 'nokit' is not supported}
+    ptap_ring.tcl    missing_w        {-w}                  {missing parameter 'w'}
+    ptap_ring.tcl    missing_h        {-h}                  {missing parameter 'h'}
+    ptap_ring.tcl    unknown_key      {width=20}            {unknown parameter 'width'}
+    ptap_ring.tcl    garbled_word     {w20}                 {garbled parameter 'w20'}
+    ptap_ring.tcl    garbled_w        {w=20um}              {w = '20um' is not a number}
+    ptap_ring.tcl    garbled_h        {h=1e}                {h = '1e' is not a number}
+    ptap_ring.tcl    garbled_ring     {ring=wide}           {ring = 'wide' is not a number}
+    ptap_ring.tcl    twice            {h=12}                {h given twice}
+    ptap_ring.tcl    w_low            {w=0.995}             {w = 0.995 is below its limit 1.0}
+    ptap_ring.tcl    w_high           {w=500.005}           {w = 500.005 is above its limit 500}
+    ptap_ring.tcl    h_low            {h=0.995}             {h = 0.995 is below its limit 1.0}
+    ptap_ring.tcl    h_high           {h=500.005}           {h = 500.005 is above its limit 500}
+    ptap_ring.tcl    ring_low         {ring=0.4}            {ring = 0.4 is below its limit 0.41}
+    ptap_ring.tcl    ring_high        {ring=2.01}           {ring = 2.01 is above its limit 2.0}
+    ptap_ring.tcl    w_grid           {w=20.002}            {w = 20.002 um is not on the 0.005 um grid}
+    ptap_ring.tcl    ring_grid        {ring=0.415}          {ring = 0.415 um is not on the 0.01 um grid}
+    ptap_ring.tcl    nokit            {kit=nokit}           {kit 'nokit' is not supported}
+    dnw_ring.tcl     missing_w        {-w}                  {missing parameter 'w'}
+    dnw_ring.tcl     missing_h        {-h}                  {missing parameter 'h'}
+    dnw_ring.tcl     unknown_key      {width=20}            {unknown parameter 'width'}
+    dnw_ring.tcl     garbled_word     {w20}                 {garbled parameter 'w20'}
+    dnw_ring.tcl     garbled_w        {w=20um}              {w = '20um' is not a number}
+    dnw_ring.tcl     garbled_h        {h=1e}                {h = '1e' is not a number}
+    dnw_ring.tcl     garbled_ring     {ring=wide}           {ring = 'wide' is not a number}
+    dnw_ring.tcl     twice            {h=12}                {h given twice}
+    dnw_ring.tcl     w_low            {w=0.995}             {w = 0.995 is below its limit 1.0}
+    dnw_ring.tcl     w_high           {w=500.005}           {w = 500.005 is above its limit 500}
+    dnw_ring.tcl     h_low            {h=0.995}             {h = 0.995 is below its limit 1.0}
+    dnw_ring.tcl     h_high           {h=500.005}           {h = 500.005 is above its limit 500}
+    dnw_ring.tcl     ring_low         {ring=0.4}            {ring = 0.4 is below its limit 0.41}
+    dnw_ring.tcl     ring_high        {ring=2.01}           {ring = 2.01 is above its limit 2.0}
+    dnw_ring.tcl     w_grid           {w=20.002}            {w = 20.002 um is not on the 0.005 um grid}
+    dnw_ring.tcl     ring_grid        {ring=0.415}          {ring = 0.415 um is not on the 0.01 um grid}
+    dnw_ring.tcl     nokit            {kit=nokit}           {kit 'nokit' is not supported}
 }
 
 # A word -key drops that key from the base; key=value replaces it, or
@@ -140,6 +176,18 @@ test names-switch "two widths give two switch cell names" -body {
     set second [cell_names switch_pair.tcl {type=n w=1.5 l=0.15 fingers=1 devices=1}]
     list $first $second [expr {$first ne $second}]
 } -result {plecta_nsw_w1_l0p15_f1_d1_none plecta_nsw_w1p5_l0p15_f1_d1_none 1}
+
+test names-ptap "two ring widths give two p-tap ring cell names" -body {
+    set first  [cell_names ptap_ring.tcl {w=20 h=10}]
+    set second [cell_names ptap_ring.tcl {w=20 h=10 ring=0.5}]
+    list $first $second [expr {$first ne $second}]
+} -result {plecta_ptap_w20_h10_r0p41 plecta_ptap_w20_h10_r0p5 1}
+
+test names-dnw "swapped sides give two deep n-well ring cell names" -body {
+    set first  [cell_names dnw_ring.tcl {w=12 h=14}]
+    set second [cell_names dnw_ring.tcl {w=14 h=12}]
+    list $first $second [expr {$first ne $second}]
+} -result {plecta_dnw_w12_h14_r0p41 plecta_dnw_w14_h12_r0p41 1}
 
 test names-token "name tokens keep every digit" -body {
     list [plecta::token 0.12345] [plecta::token 0.12346] [plecta::token 10.0] [plecta::token 1.0 1]

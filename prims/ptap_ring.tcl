@@ -1,0 +1,51 @@
+# ----------------------------------------------------------------------
+# ptap_ring.tcl   closed p+ tap ring around a content box
+# ----------------------------------------------------------------------
+
+source [file join [file dirname [info script]] lib.tcl]
+
+namespace eval plecta::ptap {
+    variable label_width 0.10
+    variable label_size  0.20
+}
+
+proc plecta::ptap::on_grid {value grid} {
+    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
+}
+
+# ---------------------------------------------------------------- generator
+
+plecta::main {
+    set values [plecta::parameters {
+        w     real  ""    1.0   500
+        h     real  ""    1.0   500
+        ring  real  0.41  0.41  2.0
+    }]
+    dict with values {}
+
+    # grid
+    foreach name {w h} {
+        if {![plecta::ptap::on_grid [set $name] 0.005]} {
+            plecta::fail "$name = [set $name] um is not on the 0.005 um grid"
+        }
+    }
+    if {![plecta::ptap::on_grid $ring 0.01]} {
+        plecta::fail "ring = $ring um is not on the 0.01 um grid (its contacts are centred)"
+    }
+
+    set cell [format "plecta_ptap_w%s_h%s_r%s" \
+        [plecta::token $w] [plecta::token $h] [plecta::token $ring]]
+    namespace upvar plecta::ptap label_width label_width label_size label_size
+
+    load $cell
+    plecta::ptap_ring 0 0 $w $h $ring
+
+    # The label sits on the ring's outer edge, clear of the mcon strip,
+    # so it attaches to metal1 and not to the contact.
+    set middle [expr {$h / 2.0}]
+    plecta::port sub metal1 [expr {-$ring}] [expr {$middle - $label_size / 2.0}] \
+        [expr {-$ring + $label_width}] [expr {$middle + $label_size / 2.0}] 1 inout
+
+    plecta::write_views $cell {{sub inout}} {} \
+        [format "p+ tap ring, inner box %g x %g um, ring %g um" $w $h $ring]
+}
