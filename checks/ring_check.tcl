@@ -17,7 +17,7 @@
 # line the parser does not know fails too.
 
 namespace eval ring_check {
-    # um per database unit for "magscale 1 2" on sky130A
+    # lambda, um; "magscale 1 2" halves it
     variable lambda 0.01
 
     # Paint layers of a ring, by tap type, as Magic writes them. A contact
@@ -56,7 +56,8 @@ proc ring_check::read_layout {path} {
     if {[string trim [lindex $lines 0]] ne "magic"} {
         error "$path is not a Magic layout (first line '[lindex $lines 0]')"
     }
-    set layout [dict create tech "" scale "" paint {} uses {} properties {}]
+    # Magic leaves out "magscale 1 1", so lambda is the default unit.
+    set layout [dict create tech "" scale $lambda paint {} uses {} labels {} properties {}]
     set section ""
     set paint [dict create]
     set use ""
@@ -82,6 +83,9 @@ proc ring_check::read_layout {path} {
                 dict set layout tech [lindex $words 1]
             }
             magscale {
+                if {[dict size $paint] > 0 || [llength [dict get $layout uses]] > 0} {
+                    error "$path:$number_line: magscale after the first shape"
+                }
                 if {![regexp "^magscale ($number) ($number)\$" $line -> a b] || $a <= 0 || $b <= 0} {
                     error "$path:$number_line: garbled magscale '$line'"
                 }
@@ -94,9 +98,6 @@ proc ring_check::read_layout {path} {
                 }
                 if {$section eq ""} {
                     error "$path:$number_line: rect outside a layer section"
-                }
-                if {[dict get $layout scale] eq ""} {
-                    error "$path:$number_line: rect before magscale"
                 }
                 set s [dict get $layout scale]
                 dict lappend paint $section \
@@ -135,7 +136,16 @@ proc ring_check::read_layout {path} {
                           [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]]
                 set use ""
             }
-            array - flabel - rlabel - port {}
+            flabel - rlabel {
+                if {[llength $words] < 8 ||
+                        ![regexp "^\\S+ \\S+ ($number) ($number) ($number) ($number) " $line -> x1 y1 x2 y2]} {
+                    error "$path:$number_line: garbled label '$line'"
+                }
+                set s [dict get $layout scale]
+                dict lappend layout labels [list [lindex $words end] [lindex $words 1] \
+                    [list [expr {$x1 * $s}] [expr {$y1 * $s}] [expr {$x2 * $s}] [expr {$y2 * $s}]]]
+            }
+            array - port {}
             string {
                 if {$section ne "properties" || [llength $words] < 3} {
                     error "$path:$number_line: garbled property '$line'"
@@ -154,9 +164,6 @@ proc ring_check::read_layout {path} {
     }
     if {[dict get $layout tech] ne "sky130A"} {
         error "$path is drawn in technology '[dict get $layout tech]', not sky130A"
-    }
-    if {[dict get $layout scale] eq ""} {
-        error "$path has no magscale"
     }
     return $layout
 }
@@ -341,6 +348,32 @@ proc ring_check::ring {cell index ring layout} {
         }
     }
     return $problems
+}
+
+# The declared ring that a port's label sits on: the index of the first
+# ring whose band holds the whole label box, with its tap type, or {0 {}}
+# when the label is on no ring or is missing.
+proc ring_check::port_ring {layout port} {
+    set properties [dict get $layout properties]
+    set rings [expr {[dict exists $properties plecta_rings] ? [dict get $properties plecta_rings] : {}}]
+    foreach label [dict get $layout labels] {
+        lassign $label text layer box
+        if {$text ne $port} { continue }
+        lassign $box bx1 by1 bx2 by2
+        set index 0
+        foreach ring $rings {
+            incr index
+            lassign $ring tap x1 y1 x2 y2 width
+            set inside_outer [expr {$bx1 >= $x1 - $width - 1e-9 && $bx2 <= $x2 + $width + 1e-9 &&
+                                    $by1 >= $y1 - $width - 1e-9 && $by2 <= $y2 + $width + 1e-9}]
+            set clear_of_inner [expr {$bx2 <= $x1 + 1e-9 || $bx1 >= $x2 - 1e-9 ||
+                                      $by2 <= $y1 + 1e-9 || $by1 >= $y2 - 1e-9}]
+            if {$inside_outer && $clear_of_inner} {
+                return [list $index $tap]
+            }
+        }
+    }
+    return {0 {}}
 }
 
 # Checks every declared dummy site of a layout.

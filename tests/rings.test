@@ -152,6 +152,46 @@ test wrong_tech {a layout of another technology fails} -body {
     list $code [lindex $lines 0]
 } -match glob -result {1 {ring check: *technology 'nokit', not sky130A}}
 
+# ---------------------------------------------------------------- ports on rings
+
+# The stand-in for LVS of the ring cells, which hold no device: each
+# port label sits on the band of its own ring.
+test port_on_ring {a port labelled on the ring is found on it} -body {
+    ring_check::port_ring [ring_check::read_layout [case port_on]] sub
+} -result {1 psd}
+
+test port_inside_ring {a port labelled inside the inner box is on no ring} -body {
+    set path [case port_inside extra {}]
+    set handle [open $path]; set text [read $handle]; close $handle
+    regsub {flabel metal1 0 -60 40 -20} $text {flabel metal1 400 400 440 440} text
+    set handle [open $path w]; puts -nonewline $handle $text; close $handle
+    ring_check::port_ring [ring_check::read_layout $path] sub
+} -result {0 {}}
+
+test port_missing {a port without a label is on no ring} -body {
+    ring_check::port_ring [ring_check::read_layout [case port_missing]] vdd
+} -result {0 {}}
+
+foreach {pattern ports} {plecta_ptap_* {sub psd} plecta_dnw_* {n nsd p psd}} {
+    foreach path [lsort [glob -nocomplain [file join $root build mag $pattern.mag]]] {
+        set cell [file rootname [file tail $path]]
+        test ports-$cell "every port of $cell sits on a ring of its own tap" -body {
+            set layout [ring_check::read_layout $path]
+            set result {}
+            foreach {port tap} $ports {
+                lassign [ring_check::port_ring $layout $port] index found
+                lappend result $port [expr {$index > 0 && $found eq $tap}]
+            }
+            set result
+        } -result [concat {*}[lmap {port tap} $ports { list $port 1 }]]
+    }
+}
+
+test ports-cells-present {both ring cells are built} -body {
+    llength [glob -nocomplain [file join $root build mag plecta_ptap_*.mag] \
+        [file join $root build mag plecta_dnw_*.mag]]
+} -result 2
+
 # ---------------------------------------------------------------- built cells
 
 test built_cells {every built primitive passes} -body {

@@ -78,7 +78,7 @@ proc cases::write {path args} {
         append text "box [n -2.5] [n -2.5] [n 2.5] [n 2.5]\n"
         incr index
     }
-    append text "<< labels >>\nflabel metal1 0 -400 40 -360 0 FreeSans 160 0 0 0 sub\nport 1 nsew\n"
+    append text "<< labels >>\nflabel metal1 0 -60 40 -20 0 FreeSans 160 0 0 0 sub\nport 1 nsew\n"
     append text "<< properties >>\n"
     if {$option(rings) eq "default"} {
         append text "string plecta_rings {psd 0.000 0.000 10.000 5.000 0.410}\n"
