@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2 generator=prims/dnw_ring.tcl}
 G {}
-K {type=subcircuit
+K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
 description="deep n-well ring, isolated p-well 12 x 14 um, rings 0.41 um"

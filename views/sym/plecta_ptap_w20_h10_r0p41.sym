@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2 generator=prims/ptap_ring.tcl}
 G {}
-K {type=subcircuit
+K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
 description="p+ tap ring, inner box 20 x 10 um, ring 0.41 um"

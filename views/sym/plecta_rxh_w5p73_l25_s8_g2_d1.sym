@@ -1,6 +1,6 @@
 v {xschem version=3.4.5 file_version=1.2 generator=prims/res_array.tcl}
 G {}
-K {type=subcircuit
+K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
 description="res_xhigh_po array, 2 groups of 8 x 5.73/25, common centroid, dummies 1"
