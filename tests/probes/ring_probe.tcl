@@ -33,12 +33,13 @@ proc subtract {a b} {
     return $out
 }
 
-# Copies a .mag with every rect of the top cell cut by the box (um).
-proc erase {source target box} {
+# Copies a .mag with every rect of the top cell cut by the box (um),
+# at the layout's own database unit.
+proc erase {source target box scale} {
     set handle [open $source]
     set text [read $handle]
     close $handle
-    set cut [lmap value $box { expr {round($value / 0.005)} }]
+    set cut [lmap value $box { expr {round($value / $scale)} }]
     set out {}
     foreach line [split $text \n] {
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
@@ -112,7 +113,7 @@ foreach path $paths {
         for {set seed 1} {$seed <= 20} {incr seed} {
             lassign [piece $ring $seed] box full
             set copy [file join $outdir ${cell}.mag]
-            erase $path $copy $box
+            erase $path $copy $box [dict get $layout scale]
             lassign [ring_check::layout $copy] problems
             set caught [expr {[llength [lsearch -all -glob $problems "ring open: $cell ring $index *"]] > 0}]
             set kind [expr {$full ? "full" : "partial"}]
