@@ -16,11 +16,13 @@ BUILD    := build
 # The signoff configurations list the same cell names.
 PRIM_CELLS := plecta_mim_cc_2x2_u1p0_r1 \
               plecta_nsw_w10_l0p15_f2_d2_none \
-              plecta_psw_w6_l0p5_f2_d2_none
+              plecta_psw_w6_l0p5_f2_d2_none \
+              plecta_nmir_w2_l16_r4_d1
 
 plecta_mim_cc_2x2_u1p0_r1_ARGS       := prims/mim_array.tcl groups=2 units=2 unit=1.0 ring=1
 plecta_nsw_w10_l0p15_f2_d2_none_ARGS := prims/switch_pair.tcl type=n w=10 l=0.15 fingers=2 devices=2
 plecta_psw_w6_l0p5_f2_d2_none_ARGS   := prims/switch_pair.tcl type=p w=6 l=0.5 fingers=2 devices=2
+plecta_nmir_w2_l16_r4_d1_ARGS        := prims/mirror.tcl type=n w=2 l=16 ratio=4 dummies=1
 
 VIEW_KINDS := sym lef spice
 

@@ -111,11 +111,11 @@ held, in the same form.
      - Every bench of a row with a 3σ statistic or a negative minimum prints a signed error with
        a fixed subtraction order (side 1 against side 2). Magnitudes are kept only for one-sided
        rows such as settling.
-     - benches/mim_match.sp, switch_match.sp and pswitch_match.sp print signed values. In the
-       run of signoff/plecta_prims.toml that the primitive library datasheet cites, the 40
-       switch_match samples give 2.36 % signed and would have read 2.01 % as magnitudes. The
-       hold-step, mirror and resistor benches are not built yet (plecta_th:spec:hold_step,
-       plecta_prims:spec:mirror_match, plecta_prims:spec:res_match) and follow the same rule.
+     - benches/mim_match.sp, switch_match.sp, pswitch_match.sp and mirror.sp print signed
+       values. In the run of signoff/plecta_prims.toml that the primitive library datasheet
+       cites, the 40 switch_match samples give 2.36 % signed and would have read 2.01 % as
+       magnitudes. The hold-step and resistor benches are not built yet
+       (plecta_th:spec:hold_step, plecta_prims:spec:res_match) and follow the same rule.
    * - 11
      - Power-up with clk held high. M4 is off, so C3 is barely charged by M14, and the first
        falling clk edge gives the discharged-C3 stress of 1.13·VDD at ff, 125 °C, 1.98 V. A ramp

@@ -136,13 +136,92 @@ more. The tracks of each pair swap at the row centre, so both devices see the sa
 and equal stub lengths. The gate-contact metal1 pads are extended to meet the minimum metal1
 area.
 
+2.3 Current mirror
+------------------
+
+prims/mirror.tcl draws an nfet_01v8 or pfet_01v8 current mirror as a row of single-finger unit
+devices, all in the same orientation. The diode-connected input unit is placed in the middle of
+the row with the output units split on both sides (O O I O O for 1:4), so an even ratio puts
+both centroids on the input unit. Each end of the row holds one or two dummy units of the same
+size. The nfet row sits in a closed p-tap ring, and the pfet row in an n-well with a closed
+n-tap ring. The parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Default
+     - Range
+     - Meaning
+   * - type
+     -
+     - required
+     - n, p
+     - device type
+   * - w
+     - um
+     - required
+     - 0.42 to 20
+     - width of one unit
+   * - l
+     - um
+     - required
+     - 0.15 to 20
+     - channel length of one unit
+   * - ratio
+     -
+     - required
+     - 1 to 16
+     - output units per input unit
+   * - dummies
+     -
+     - 1
+     - 1, 2
+     - dummy units at each end of the row
+
+The cell is named plecta_<n|p>mir_w<w>_l<l>_r<ratio>_d<dummies>, and w and l must lie on the
+0.005 um grid. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Direction
+     - Connection
+   * - in
+     - metal2
+     - input
+     - drain of the input unit and every gate
+   * - out
+     - metal2
+     - output
+     - drains of the output units
+   * - s
+     - metal2
+     - inout
+     - every source
+   * - b
+     - metal1
+     - inout
+     - tap ring and dummies
+
+Drain and source strips run down to three metal2 tracks (in, out and s, from the row outwards),
+and the gate pads up to a gate track that also carries in. A metal2 riser over the input
+unit's drain joins the in track to the gate track. The gate pads are extended up to the gate
+track, which also meets the minimum metal1 area. Gate, drain and source of every dummy are tied
+to the ring on metal1, so LVS drops the dummies as shorted devices. The dummy centres are
+written to the cell property plecta_dummy_sites.
+
 3. Signed-off instances
 =======================
 
-The three instances below are used by the blocks: the track-and-hold's sampling array, its
-sampling switch M11 with the dummy of the same size, and the charge front end's excitation
-switch. The figures come from ``signoff run signoff/plecta_prims.toml`` (signoff 1.6c) on
-2026-12-24, on the tree of the commit that added this document.
+The first three instances below are used by the blocks: the track-and-hold's sampling array,
+its sampling switch M11 with the dummy of the same size, and the charge front end's excitation
+switch. The fourth is the 1:4 nfet mirror of 2/16 units that the mirror rows measure. The
+figures come from ``signoff run signoff/plecta_prims.toml`` (signoff 1.6c) on 2026-12-24, on
+the tree of the commit that added each cell.
 
 .. list-table::
    :header-rows: 1
@@ -166,6 +245,11 @@ switch. The figures come from ``signoff run signoff/plecta_prims.toml`` (signoff
      - 11.36 × 9.38
      - 106.5
      - 30.5
+     - clean, matched, pass
+   * - plecta_nmir_w2_l16_r4_d1
+     - 119.38 × 6.59
+     - 818.3
+     - 65.2
      - clean, matched, pass
 
 The matching rows were run on the extracted netlists, 40 Monte Carlo samples at tt with fixed
@@ -195,10 +279,47 @@ figure is taken about the true mean. The results are given below.
      - −2.52 %
      - −2.52 %, 2.39 %
      - met
+   * - mirror_match (Iout over 4·Iin)
+     - ±5 %
+     - 1.58 %
+     - −1.00 %, 1.07 %
+     - met
 
 In the first sample each side of the MiM array measured 2.118 pF, against 2.000 pF from the
 model equation for two units, the nfet devices 85.5 Ω and 84.9 Ω, and the pfet devices
 2.110 kΩ and 2.121 kΩ.
+
+benches/mirror.sp feeds 1 uA from vdd into in, holds out at VDD/2 and s and b at ground, and
+prints 100·(Iout/(4·Iin) − 1). The mirror_ratio row runs it on the extracted netlist at every
+corner, with the results given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD, temperature
+     - Iout (uA)
+     - Output error
+     - Limit
+   * - tt
+     - 1.8 V, 27 °C
+     - 4.0072
+     - 0.180 %
+     - ±2 %
+   * - ss_cold_low
+     - 1.62 V, −40 °C
+     - 3.9982
+     - −0.046 %
+     - ±2 %
+   * - ff_hot_high
+     - 1.98 V, 125 °C
+     - 4.0133
+     - 0.333 %
+     - ±2 %
+
+The 40 mismatch samples of the mirror have a mean of 0.13 % and σ of 0.48 %. The unit length
+was set by the matching row. With 2/10 units the same bench gave 3.49 % for mirror_match in a
+``signoff sim`` run, and 2/16 brings σ down at the cost of a 119 um row.
 
 4. Unit capacitance
 ===================
@@ -223,5 +344,9 @@ about 58 fF a unit. The same excess shows in the array's 2.118 pF a side.
   port and each finger of the switch pairs, mostly in the contact stack, and the nfet pair's
   on-resistance rose from 85 Ω to 184 Ω at tt. Sign-off uses capacitance only. This was not
   examined further.
-- The mirror, resistor-array and guard-ring generators are not built yet. Their rows are listed
-  in signoff/pending.
+- With an odd ratio the output centroid lies (ratio + 1)/(2·ratio) of a unit pitch to the
+  right of the input unit, a whole pitch at 1:1.
+- Only the 1:4 nfet mirror is simulated. pfet mirrors, other ratios and two dummies a side were
+  drawn in a trial configuration and passed DRC, LVS and LEF there.
+- The resistor-array and guard-ring generators are not built yet. Their rows are listed in
+  signoff/pending.

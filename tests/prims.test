@@ -52,6 +52,7 @@ proc refused {generator arguments pattern} {
 set bases {
     mim_array.tcl    {unit=1.0 units=2 groups=2 ring=1}
     switch_pair.tcl  {type=n w=10 l=0.15 fingers=2 devices=2}
+    mirror.tcl       {type=n w=2 l=16 ratio=4 dummies=1}
 }
 
 # generator, case, arguments in place of or beside the base, message
@@ -92,6 +93,28 @@ set refusals {
     switch_pair.tcl  finger_width     {w=0.83}              {0.415 .*below.* 0.42}
     switch_pair.tcl  share_single     {devices=1 share=gate} {share}
     switch_pair.tcl  nokit            {kit=nokit}           {kit 'nokit' is not supported}
+    mirror.tcl       missing_type     {-type}               {missing parameter 'type'}
+    mirror.tcl       missing_w        {-w}                  {missing parameter 'w'}
+    mirror.tcl       missing_l        {-l}                  {missing parameter 'l'}
+    mirror.tcl       missing_ratio    {-ratio}              {missing parameter 'ratio'}
+    mirror.tcl       unknown_key      {fingers=2}           {unknown parameter 'fingers'}
+    mirror.tcl       garbled_word     {ratio4}              {garbled parameter 'ratio4'}
+    mirror.tcl       garbled_w        {w=2um}               {w = '2um' is not a number}
+    mirror.tcl       garbled_type     {type=x}              {type = 'x' is not one of: n, p}
+    mirror.tcl       garbled_ratio    {ratio=4.5}           {ratio = '4.5' is not an integer}
+    mirror.tcl       garbled_dummies  {dummies=one}         {dummies = 'one' is not an integer}
+    mirror.tcl       twice            {ratio=2}             {ratio given twice}
+    mirror.tcl       w_low            {w=0.4199}            {w = 0.4199 is below its limit 0.42}
+    mirror.tcl       w_high           {w=20.01}             {w = 20.01 is above its limit 20}
+    mirror.tcl       l_low            {l=0.1499}            {l = 0.1499 is below its limit 0.15}
+    mirror.tcl       l_high           {l=20.01}             {l = 20.01 is above its limit 20}
+    mirror.tcl       ratio_low        {ratio=0}             {ratio = 0 is below its limit 1}
+    mirror.tcl       ratio_high       {ratio=17}            {ratio = 17 is above its limit 16}
+    mirror.tcl       dummies_low      {dummies=0}           {dummies = 0 is below its limit 1}
+    mirror.tcl       dummies_high     {dummies=3}           {dummies = 3 is above its limit 2}
+    mirror.tcl       w_grid           {w=2.001}             {w = 2.001 um is not on the 0.005 um grid}
+    mirror.tcl       l_grid           {l=16.002}            {l = 16.002 um is not on the 0.005 um grid}
+    mirror.tcl       nokit            {kit=nokit}           {kit 'nokit' is not supported}
 }
 
 # A word -key drops that key from the base; key=value replaces it, or
@@ -140,6 +163,12 @@ test names-switch "two widths give two switch cell names" -body {
     set second [cell_names switch_pair.tcl {type=n w=1.5 l=0.15 fingers=1 devices=1}]
     list $first $second [expr {$first ne $second}]
 } -result {plecta_nsw_w1_l0p15_f1_d1_none plecta_nsw_w1p5_l0p15_f1_d1_none 1}
+
+test names-mirror "two ratios give two mirror cell names" -body {
+    set first  [cell_names mirror.tcl {type=n w=2 l=4 ratio=4}]
+    set second [cell_names mirror.tcl {type=n w=2 l=4 ratio=2}]
+    list $first $second [expr {$first ne $second}]
+} -result {plecta_nmir_w2_l4_r4_d1 plecta_nmir_w2_l4_r2_d1 1}
 
 test names-token "name tokens keep every digit" -body {
     list [plecta::token 0.12345] [plecta::token 0.12346] [plecta::token 10.0] [plecta::token 1.0 1]
