@@ -311,16 +311,95 @@ Both labels sit at the middle of the left side, on the outer edge of their ring.
 no device for the deep n-well, only its capacitance to the p-well and to the substrate, so the
 subcircuit holds the two ports alone.
 
+2.6 Current mirror
+------------------
+
+prims/mirror.tcl draws an nfet_01v8 or pfet_01v8 current mirror as a row of single-finger unit
+devices, all in the same orientation. The diode-connected input unit is placed in the middle of
+the row with the output units split on both sides (O O I O O for 1:4), so an even ratio puts
+both centroids on the input unit. Each end of the row holds one or two dummy units of the same
+size. The nfet row sits in a closed p-tap ring, and the pfet row in an n-well with a closed
+n-tap ring. The parameters are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Unit
+     - Default
+     - Range
+     - Meaning
+   * - type
+     -
+     - required
+     - n, p
+     - device type
+   * - w
+     - um
+     - required
+     - 0.42 to 20
+     - width of one unit
+   * - l
+     - um
+     - required
+     - 0.15 to 20
+     - channel length of one unit
+   * - ratio
+     -
+     - required
+     - 1 to 16
+     - output units per input unit
+   * - dummies
+     -
+     - 1
+     - 1, 2
+     - dummy units at each end of the row
+
+The cell is named plecta_<n|p>mir_w<w>_l<l>_r<ratio>_d<dummies>, and w and l must lie on the
+0.005 um grid. The ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Direction
+     - Connection
+   * - in
+     - metal2
+     - input
+     - drain of the input unit and every gate
+   * - out
+     - metal2
+     - output
+     - drains of the output units
+   * - s
+     - metal2
+     - inout
+     - every source
+   * - b
+     - metal1
+     - inout
+     - tap ring and dummies
+
+Drain and source strips run down to three metal2 tracks (in, out and s, from the row outwards),
+and the gate pads up to a gate track that also carries in. A metal2 riser over the input
+unit's drain joins the in track to the gate track. The gate pads are extended up to the gate
+track, which also meets the minimum metal1 area. Gate, drain and source of every dummy are tied
+to the ring on metal1, so LVS drops the dummies as shorted devices. The dummy centres are
+written to the cell property plecta_dummy_sites.
+
 3. Signed-off instances
 =======================
 
 The first three instances below are used by the blocks: the track-and-hold's sampling array,
 its sampling switch M11 with the dummy of the same size, and the charge front end's excitation
 switch, a p-tap ring, and the deep n-well ring that holds M11. The resistor array is the
-instance of the res_match row. The figures come from
+instance of the res_match row, and the 1:4 nfet mirror of 2/16 units the instance of the mirror
+rows. The figures come from
 ``signoff run signoff/plecta_prims.toml`` (signoff 1.6c) on 2026-12-24, on the tree of the
-commit that added this document, and for the resistor array and the two ring cells on the trees
-of the commits that added their generators.
+commit that added this document, and for the resistor array, the two ring cells and the mirror
+on the trees of the commits that added their generators.
 
 .. list-table::
    :header-rows: 1
@@ -349,6 +428,11 @@ of the commits that added their generators.
      - 114.12 × 33.62
      - 3,873.7
      - 80.4
+     - clean, matched, pass
+   * - plecta_nmir_w2_l16_r4_d1
+     - 119.38 × 6.59
+     - 818.3
+     - 65.2
      - clean, matched, pass
    * - plecta_ptap_w20_h10_r0p41
      - 20.82 × 10.82
@@ -409,6 +493,11 @@ figure is taken about the true mean. The results are given below.
      - −0.569 %
      - −0.569 %, 0.524 %
      - met
+   * - mirror_match (Iout over 4·Iin, less 1)
+     - ±5 %
+     - 1.58 %
+     - −1.31 %, 1.58 %
+     - met
 
 In the first sample each side of the MiM array measured 2.118 pF, against 2.000 pF from the
 model equation for two units, the nfet devices 85.5 Ω and 84.9 Ω, the pfet devices
@@ -418,6 +507,39 @@ and ranged from −0.436 % to 0.335 %. On the schematic, which lists the segment
 order, the same row gave a 3σ figure of 0.657 %. Without mismatch, ``signoff sim`` gave
 81.31 kΩ a group at ss_cold_low (res high) and 60.06 kΩ at ff_hot_high (res low), both with a
 ratio error of 0.
+
+benches/mirror.sp feeds 1 uA from vdd into in, holds out at VDD/2 and s and b at ground, and
+prints 100·(Iout/(4·Iin) − 1). The mirror_ratio row runs it on the extracted netlist at every
+corner, with the results given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD, temperature
+     - Iout (uA)
+     - Output error
+     - Limit
+   * - tt
+     - 1.8 V, 27 °C
+     - 4.0072
+     - 0.180 %
+     - ±2 %
+   * - ss_cold_low
+     - 1.62 V, −40 °C
+     - 3.9982
+     - −0.046 %
+     - ±2 %
+   * - ff_hot_high
+     - 1.98 V, 125 °C
+     - 4.0133
+     - 0.333 %
+     - ±2 %
+
+The 40 mismatch samples of the mirror have a mean of 0.13 % and σ of 0.48 %, and range from
+−1.00 % to 1.07 %. The unit length
+was set by the matching row. With 2/10 units the same bench gave 3.49 % for mirror_match in a
+``signoff sim`` run, and 2/16 brings σ down at the cost of a 119 um row.
 
 4. Unit capacitance
 ===================
@@ -490,5 +612,7 @@ resistor and ring cells were added).
 - In a hierarchical Magic extraction, an nfet placed in the parent over the deep n-well ring
   had its body on the substrate (VSUBS), because the ring cell holds no device and drops out of
   the netlist. A flat extraction put the body on p. Signoff extracts flat.
-- The mirror generator is not built yet. Its rows are listed in
-  signoff/pending.
+- With an odd ratio the output centroid lies (ratio + 1)/(2·ratio) of a unit pitch to the
+  right of the input unit, a whole pitch at 1:1.
+- Only the 1:4 nfet mirror is simulated. pfet mirrors, other ratios and two dummies a side were
+  drawn in a trial configuration and passed DRC, LVS and LEF there.

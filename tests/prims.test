@@ -55,6 +55,7 @@ set bases {
     res_array.tcl    {width=5.73 length=25 segments=8 groups=2 dummies=1}
     ptap_ring.tcl    {w=20 h=10 ring=0.41}
     dnw_ring.tcl     {w=12 h=14 ring=0.41}
+    mirror.tcl       {type=n w=2 l=16 ratio=4 dummies=1}
 }
 
 # generator, case, arguments in place of or beside the base, message
@@ -149,6 +150,28 @@ set refusals {
     dnw_ring.tcl     w_grid           {w=20.002}            {w = 20.002 um is not on the 0.005 um grid}
     dnw_ring.tcl     ring_grid        {ring=0.415}          {ring = 0.415 um is not on the 0.01 um grid}
     dnw_ring.tcl     nokit            {kit=nokit}           {kit 'nokit' is not supported}
+    mirror.tcl       missing_type     {-type}               {missing parameter 'type'}
+    mirror.tcl       missing_w        {-w}                  {missing parameter 'w'}
+    mirror.tcl       missing_l        {-l}                  {missing parameter 'l'}
+    mirror.tcl       missing_ratio    {-ratio}              {missing parameter 'ratio'}
+    mirror.tcl       unknown_key      {fingers=2}           {unknown parameter 'fingers'}
+    mirror.tcl       garbled_word     {ratio4}              {garbled parameter 'ratio4'}
+    mirror.tcl       garbled_w        {w=2um}               {w = '2um' is not a number}
+    mirror.tcl       garbled_type     {type=x}              {type = 'x' is not one of: n, p}
+    mirror.tcl       garbled_ratio    {ratio=4.5}           {ratio = '4.5' is not an integer}
+    mirror.tcl       garbled_dummies  {dummies=one}         {dummies = 'one' is not an integer}
+    mirror.tcl       twice            {ratio=2}             {ratio given twice}
+    mirror.tcl       w_low            {w=0.4199}            {w = 0.4199 is below its limit 0.42}
+    mirror.tcl       w_high           {w=20.01}             {w = 20.01 is above its limit 20}
+    mirror.tcl       l_low            {l=0.1499}            {l = 0.1499 is below its limit 0.15}
+    mirror.tcl       l_high           {l=20.01}             {l = 20.01 is above its limit 20}
+    mirror.tcl       ratio_low        {ratio=0}             {ratio = 0 is below its limit 1}
+    mirror.tcl       ratio_high       {ratio=17}            {ratio = 17 is above its limit 16}
+    mirror.tcl       dummies_low      {dummies=0}           {dummies = 0 is below its limit 1}
+    mirror.tcl       dummies_high     {dummies=3}           {dummies = 3 is above its limit 2}
+    mirror.tcl       w_grid           {w=2.001}             {w = 2.001 um is not on the 0.005 um grid}
+    mirror.tcl       l_grid           {l=16.002}            {l = 16.002 um is not on the 0.005 um grid}
+    mirror.tcl       nokit            {kit=nokit}           {kit 'nokit' is not supported}
 }
 
 # A word -key drops that key from the base; key=value replaces it, or
@@ -215,6 +238,12 @@ test names-dnw "swapped sides give two deep n-well ring cell names" -body {
     set second [cell_names dnw_ring.tcl {w=14 h=12}]
     list $first $second [expr {$first ne $second}]
 } -result {plecta_dnw_w12_h14_r0p41 plecta_dnw_w14_h12_r0p41 1}
+
+test names-mirror "two ratios give two mirror cell names" -body {
+    set first  [cell_names mirror.tcl {type=n w=2 l=4 ratio=4}]
+    set second [cell_names mirror.tcl {type=n w=2 l=4 ratio=2}]
+    list $first $second [expr {$first ne $second}]
+} -result {plecta_nmir_w2_l4_r4_d1 plecta_nmir_w2_l4_r2_d1 1}
 
 test names-token "name tokens keep every digit" -body {
     list [plecta::token 0.12345] [plecta::token 0.12346] [plecta::token 10.0] [plecta::token 1.0 1]

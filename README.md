@@ -4,8 +4,9 @@ Plecta is a library of parameterised SKY130 layout primitives, written in Tcl fo
 and the sampling front end built only from it. Each generator draws one cell from key=value
 parameters and writes, from the same parameter set, the layout (Magic and GDS), an xschem
 symbol, a LEF abstract and the SPICE subcircuit that serves as its LVS schematic. The library
-holds common-centroid MiM arrays with dummy rings and nfet/pfet switch pairs with end dummies,
-and will hold mirrors, res_xhigh_po arrays and p-tap and deep-n-well guard rings. The blocks
+holds common-centroid MiM arrays with dummy rings, nfet/pfet switch pairs and current mirrors
+with end dummies, common-centroid res_xhigh_po arrays, and p-tap and deep-n-well guard rings,
+whose closure `make check-rings` checks. The blocks
 are a differential bootstrapped track-and-hold (10 MS/s, 1.8 V, 2 pF per side) and the charge
 front end of a capacitive-sensor readout.
 
