@@ -16,10 +16,6 @@ namespace eval plecta::dnw {
     variable label_size      0.20
 }
 
-proc plecta::dnw::on_grid {value grid} {
-    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
-}
-
 proc plecta::dnw::grow {box amount} {
     lassign $box x1 y1 x2 y2
     return [list [expr {$x1 - $amount}] [expr {$y1 - $amount}] \
@@ -38,11 +34,11 @@ plecta::main {
 
     # grid
     foreach name {w h} {
-        if {![plecta::dnw::on_grid [set $name] 0.005]} {
+        if {![plecta::on_grid [set $name] 0.005]} {
             plecta::fail "$name = [set $name] um is not on the 0.005 um grid"
         }
     }
-    if {![plecta::dnw::on_grid $ring 0.01]} {
+    if {![plecta::on_grid $ring 0.01]} {
         plecta::fail "ring = $ring um is not on the 0.01 um grid (its contacts are centred)"
     }
 

@@ -368,6 +368,65 @@ proc plecta::symbol {cell ports description} {
     return $text
 }
 
+# ---------------------------------------------------------------- generated devices
+
+proc plecta::on_grid {value grid} {
+    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
+}
+
+# A device parameter as the kit's generators take it, without trailing
+# zeros.
+proc plecta::number {value} {
+    set text [string trimright [format %.4f $value] 0]
+    return [string trimright $text .]
+}
+
+# Bounding box (um) of one layer of a cell, from the lower left corner
+# of the cell's own bounding box, optionally clipped to a region.
+proc plecta::layer_box {cell layer {region {}}} {
+    load $cell
+    select top cell
+    lassign [magic::box values] left bottom
+    if {$region ne ""} {
+        lassign $region x1 y1 x2 y2
+        plecta::rect [expr {$left / 200.0 + $x1}] [expr {$bottom / 200.0 + $y1}] \
+            [expr {$left / 200.0 + $x2}] [expr {$bottom / 200.0 + $y2}]
+    }
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    if {[llength $found] != 4} {
+        plecta::fail "no $layer found in the generated device $cell"
+    }
+    lassign $found x1 y1 x2 y2
+    return [list [expr {($x1 - $left) / 200.0}] [expr {($y1 - $bottom) / 200.0}] \
+                 [expr {($x2 - $left) / 200.0}] [expr {($y2 - $bottom) / 200.0}]]
+}
+
+# Diffusion, source and drain strips and gate pad of a generated
+# transistor finger, all in um from the finger's lower left corner.
+proc plecta::fet_shape {cell diffusion} {
+    set diff [plecta::layer_box $cell $diffusion]
+    lassign $diff x1 y1 x2 y2
+    set middle [expr {($x1 + $x2) / 2.0}]
+    set left   [plecta::layer_box $cell metal1 [list $x1 $y1 $middle $y2]]
+    set right  [plecta::layer_box $cell metal1 [list $middle $y1 $x2 $y2]]
+    set pad    [plecta::layer_box $cell metal1 [list $x1 [expr {$y2 + 0.01}] $x2 [expr {$y2 + 2.0}]]]
+    return [dict create diff $diff left $left right $right pad $pad]
+}
+
+# A port patch of the given width centred on x, as x1 y1 x2 y2.
+proc plecta::patch {x y1 y2 width} {
+    return [list [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2]
+}
+
+# Centre (um, top cell) of a finger's left or right source/drain strip.
+proc plecta::strip_centre {shape x side} {
+    lassign [dict get $shape $side] x1 y1 x2 y2
+    return [expr {$x + ($x1 + $x2) / 2.0}]
+}
+
 # ---------------------------------------------------------------- tap rings
 
 # Closed tap ring of the given width around the inner box (x1 y1 x2 y2):

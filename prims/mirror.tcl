@@ -24,66 +24,12 @@ namespace eval plecta::mirror {
 # The finger measurements follow the switch pair's, which keeps its
 # helpers in its own script; they are repeated here.
 
-proc plecta::mirror::on_grid {value} {
-    variable grid
-    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
-}
-
-proc plecta::mirror::number {value} {
-    set text [string trimright [format %.4f $value] 0]
-    return [string trimright $text .]
-}
-
 # Role of every active unit along the row, i for the input and o for an
 # output. The input sits between the two halves of the outputs, so both
 # centroids fall on the input when the ratio is even.
 proc plecta::mirror::pattern {ratio} {
     set left [expr {$ratio / 2}]
     return [concat [lrepeat $left o] i [lrepeat [expr {$ratio - $left}] o]]
-}
-
-# Bounding box (um) of one layer of a cell, from the lower left corner
-# of the cell's own bounding box, optionally clipped to a region.
-proc plecta::mirror::layer_box {cell layer {region {}}} {
-    load $cell
-    select top cell
-    lassign [magic::box values] left bottom
-    if {$region ne ""} {
-        lassign $region x1 y1 x2 y2
-        plecta::rect [expr {$left / 200.0 + $x1}] [expr {$bottom / 200.0 + $y1}] \
-            [expr {$left / 200.0 + $x2}] [expr {$bottom / 200.0 + $y2}]
-    }
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    if {[llength $found] != 4} {
-        plecta::fail "no $layer found in the generated device $cell"
-    }
-    lassign $found x1 y1 x2 y2
-    return [list [expr {($x1 - $left) / 200.0}] [expr {($y1 - $bottom) / 200.0}] \
-                 [expr {($x2 - $left) / 200.0}] [expr {($y2 - $bottom) / 200.0}]]
-}
-
-# Diffusion, source and drain strips and gate pad of a generated unit,
-# all in um from the unit's lower left corner.
-proc plecta::mirror::measure {cell diffusion} {
-    set diff [plecta::mirror::layer_box $cell $diffusion]
-    lassign $diff x1 y1 x2 y2
-    set middle [expr {($x1 + $x2) / 2.0}]
-    set left   [plecta::mirror::layer_box $cell metal1 [list $x1 $y1 $middle $y2]]
-    set right  [plecta::mirror::layer_box $cell metal1 [list $middle $y1 $x2 $y2]]
-    set pad    [plecta::mirror::layer_box $cell metal1 [list $x1 [expr {$y2 + 0.01}] $x2 [expr {$y2 + 2.0}]]]
-    return [dict create diff $diff left $left right $right pad $pad]
-}
-
-proc plecta::mirror::patch {x y1 y2 width} {
-    return [list [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2]
-}
-
-proc plecta::mirror::strip_centre {shape x side} {
-    lassign [dict get $shape $side] x1 y1 x2 y2
-    return [expr {$x + ($x1 + $x2) / 2.0}]
 }
 
 # ---------------------------------------------------------------- generator
@@ -99,10 +45,10 @@ plecta::main {
     dict with values {}
 
     # refusals
-    if {![plecta::mirror::on_grid $w]} {
+    if {![plecta::on_grid $w $plecta::mirror::grid]} {
         plecta::fail "w = $w um is not on the 0.005 um grid"
     }
-    if {![plecta::mirror::on_grid $l]} {
+    if {![plecta::on_grid $l $plecta::mirror::grid]} {
         plecta::fail "l = $l um is not on the 0.005 um grid"
     }
 
@@ -123,11 +69,11 @@ plecta::main {
     set order   [plecta::mirror::pattern $ratio]
     set ends    [lrepeat $dummies d]
     set row     [concat $ends $order $ends]
-    set options [list w [plecta::mirror::number $w] l [plecta::mirror::number $l] \
+    set options [list w [plecta::number $w] l [plecta::number $l] \
                      nf 1 m 1 guard 0 topc 1 botc 0]
     plecta::device $model unit0 0 0 {*}$options
     set child [lindex [cellname list children $cell] 0]
-    set shape [plecta::mirror::measure $child $diffusion]
+    set shape [plecta::fet_shape $child $diffusion]
     load $cell
     lassign [dict get $shape diff] diff_x1 diff_y1 diff_x2 diff_y2
     lassign [dict get $shape pad]  pad_x1 pad_y1 pad_x2 pad_y2
@@ -147,8 +93,8 @@ plecta::main {
     set input   [lsearch -index 0 -inline $active i]
     set input_x [lindex $input 1]
     set half    [expr {$stub_width / 2.0}]
-    set span_x1 [expr {[plecta::mirror::strip_centre $shape [lindex $active 0 1] left] - $half - $overhang}]
-    set span_x2 [expr {[plecta::mirror::strip_centre $shape [lindex $active end 1] right] + $half + $overhang}]
+    set span_x1 [expr {[plecta::strip_centre $shape [lindex $active 0 1] left] - $half - $overhang}]
+    set span_x2 [expr {[plecta::strip_centre $shape [lindex $active end 1] right] + $half + $overhang}]
 
     # ------------------------------------------------------------ tracks
 
@@ -175,7 +121,7 @@ plecta::main {
     foreach unit $active {
         lassign $unit role x
         foreach strip {left right} net [list [expr {$role eq "i" ? "in" : "out"}] s] {
-            set centre [plecta::mirror::strip_centre $shape $x $strip]
+            set centre [plecta::strip_centre $shape $x $strip]
             plecta::paint metal1 [expr {$centre - $half}] $low \
                 [expr {$centre + $half}] [expr {$diff_y1 + 0.05}]
             lassign [dict get $tracks $net] track_y1 track_y2
@@ -192,7 +138,7 @@ plecta::main {
 
     # Diode connection: a metal2 riser over the input drain joins the in
     # track below the row to the gate track above it.
-    set riser_x [plecta::mirror::strip_centre $shape $input_x left]
+    set riser_x [plecta::strip_centre $shape $input_x left]
     plecta::paint metal2 [expr {$riser_x - $half}] [lindex [dict get $tracks in] 0] \
         [expr {$riser_x + $half}] $gate_y2
 
@@ -221,7 +167,7 @@ plecta::main {
         foreach unit $units {
             set x [lindex $unit 1]
             foreach strip {left right} {
-                set centre [plecta::mirror::strip_centre $shape $x $strip]
+                set centre [plecta::strip_centre $shape $x $strip]
                 plecta::paint metal1 [expr {$centre - $half}] $bar_y1 \
                     [expr {$centre + $half}] [expr {$diff_y1 + 0.05}]
                 lappend stubs [expr {$centre - $half}] [expr {$centre + $half}]
@@ -250,7 +196,7 @@ plecta::main {
             plecta::port b metal1 [expr {$ring_x1 + 0.05}] $bar_y1 \
                 [expr {$diff_x1 - 0.05}] $bar_y2 $index inout
         } else {
-            plecta::port $net metal2 {*}[plecta::mirror::patch $port_x \
+            plecta::port $net metal2 {*}[plecta::patch $port_x \
                 {*}[dict get $tracks $net] $port_width] $index $direction
         }
         incr index
@@ -258,7 +204,7 @@ plecta::main {
 
     # ------------------------------------------------------------ netlist
 
-    set size  [format "W=%s L=%s" [plecta::mirror::number $w] [plecta::mirror::number $l]]
+    set size  [format "W=%s L=%s" [plecta::number $w] [plecta::number $l]]
     set lines {}
     set count 0
     foreach role $order {
@@ -270,5 +216,5 @@ plecta::main {
     }
 
     plecta::write_views $cell $ports $lines [format "%sfet_01v8 current mirror 1:%d, units of %s/%s" \
-        $type $ratio [plecta::mirror::number $w] [plecta::mirror::number $l]]
+        $type $ratio [plecta::number $w] [plecta::number $l]]
 }

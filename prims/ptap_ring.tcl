@@ -9,10 +9,6 @@ namespace eval plecta::ptap {
     variable label_size  0.20
 }
 
-proc plecta::ptap::on_grid {value grid} {
-    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
-}
-
 # ---------------------------------------------------------------- generator
 
 plecta::main {
@@ -25,11 +21,11 @@ plecta::main {
 
     # grid
     foreach name {w h} {
-        if {![plecta::ptap::on_grid [set $name] 0.005]} {
+        if {![plecta::on_grid [set $name] 0.005]} {
             plecta::fail "$name = [set $name] um is not on the 0.005 um grid"
         }
     }
-    if {![plecta::ptap::on_grid $ring 0.01]} {
+    if {![plecta::on_grid $ring 0.01]} {
         plecta::fail "ring = $ring um is not on the 0.01 um grid (its contacts are centred)"
     }
 

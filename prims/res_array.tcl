@@ -20,32 +20,6 @@ namespace eval plecta::rxh {
 
 # ---------------------------------------------------------------- helpers
 
-proc plecta::rxh::number {value} {
-    set text [string trimright [format %.4f $value] 0]
-    return [string trimright $text .]
-}
-
-# Bounding box (um) of one layer of a cell inside a region, both taken
-# from the lower left corner of the cell's own bounding box.
-proc plecta::rxh::layer_box {cell layer region} {
-    load $cell
-    select top cell
-    lassign [magic::box values] left bottom
-    lassign $region x1 y1 x2 y2
-    plecta::rect [expr {$left / 200.0 + $x1}] [expr {$bottom / 200.0 + $y1}] \
-        [expr {$left / 200.0 + $x2}] [expr {$bottom / 200.0 + $y2}]
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    if {[llength $found] != 4} {
-        plecta::fail "no $layer found in the generated segment $cell"
-    }
-    lassign $found x1 y1 x2 y2
-    return [list [expr {($x1 - $left) / 200.0}] [expr {($y1 - $bottom) / 200.0}] \
-                 [expr {($x2 - $left) / 200.0}] [expr {($y2 - $bottom) / 200.0}]]
-}
-
 # Size of a generated segment and the metal1 of its two heads.
 proc plecta::rxh::measure {cell} {
     load $cell
@@ -54,8 +28,8 @@ proc plecta::rxh::measure {cell} {
     set width  [expr {($x2 - $x1) / 200.0}]
     set height [expr {($y2 - $y1) / 200.0}]
     set middle [expr {$height / 2.0}]
-    set bottom [plecta::rxh::layer_box $cell metal1 [list 0 0 $width $middle]]
-    set top    [plecta::rxh::layer_box $cell metal1 [list 0 $middle $width $height]]
+    set bottom [plecta::layer_box $cell metal1 [list 0 0 $width $middle]]
+    set top    [plecta::layer_box $cell metal1 [list 0 $middle $width $height]]
     return [dict create width $width height $height bottom $bottom top $top]
 }
 
@@ -111,7 +85,7 @@ plecta::main {
     load $cell
     set order [plecta::rxh::pattern $groups $segments]
     set row   [concat [lrepeat $dummies -1] $order [lrepeat $dummies -1]]
-    set options [list w [plecta::rxh::number $width] l [plecta::rxh::number $length] \
+    set options [list w [plecta::number $width] l [plecta::number $length] \
         nx 1 m 1 guard 0]
 
     plecta::device $model xr0 0 0 {*}$options
@@ -249,12 +223,12 @@ plecta::main {
         for {set index 1} {$index <= $segments} {incr index} {
             set to [expr {$index == $segments ? "${name}2" : "${name}_$index"}]
             lappend lines [format "XR%s%d %s %s sub %s L=%s mult=1" \
-                $upper $index $from $to $model [plecta::rxh::number $length]]
+                $upper $index $from $to $model [plecta::number $length]]
             set from $to
         }
     }
 
     plecta::write_views $cell $ports $lines [format \
         "res_xhigh_po array, %d groups of %d x %s/%s, common centroid, dummies %d" \
-        $groups $segments [plecta::rxh::number $width] [plecta::rxh::number $length] $dummies]
+        $groups $segments [plecta::number $width] [plecta::number $length] $dummies]
 }

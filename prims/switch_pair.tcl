@@ -24,16 +24,6 @@ namespace eval plecta::switch {
 
 # ---------------------------------------------------------------- helpers
 
-proc plecta::switch::on_grid {value} {
-    variable grid
-    return [expr {abs($value / $grid - round($value / $grid)) < 1e-6}]
-}
-
-proc plecta::switch::number {value} {
-    set text [string trimright [format %.4f $value] 0]
-    return [string trimright $text .]
-}
-
 # Device index (1 or 2) of every active finger along the row. Pairs
 # alternate AB and BA, so even finger counts give a common centroid.
 proc plecta::switch::pattern {devices fingers} {
@@ -48,52 +38,6 @@ proc plecta::switch::pattern {devices fingers} {
         }
     }
     return $order
-}
-
-# Bounding box (um) of one layer of a cell, from the lower left corner
-# of the cell's own bounding box, optionally clipped to a region.
-proc plecta::switch::layer_box {cell layer {region {}}} {
-    load $cell
-    select top cell
-    lassign [magic::box values] left bottom
-    if {$region ne ""} {
-        lassign $region x1 y1 x2 y2
-        plecta::rect [expr {$left / 200.0 + $x1}] [expr {$bottom / 200.0 + $y1}] \
-            [expr {$left / 200.0 + $x2}] [expr {$bottom / 200.0 + $y2}]
-    }
-    select clear
-    select area $layer
-    set found [select bbox]
-    select clear
-    if {[llength $found] != 4} {
-        plecta::fail "no $layer found in the generated device $cell"
-    }
-    lassign $found x1 y1 x2 y2
-    return [list [expr {($x1 - $left) / 200.0}] [expr {($y1 - $bottom) / 200.0}] \
-                 [expr {($x2 - $left) / 200.0}] [expr {($y2 - $bottom) / 200.0}]]
-}
-
-# Diffusion, source and drain strips and gate pad of a generated finger,
-# all in um from the finger's lower left corner.
-proc plecta::switch::measure {cell diffusion} {
-    set diff [plecta::switch::layer_box $cell $diffusion]
-    lassign $diff x1 y1 x2 y2
-    set middle [expr {($x1 + $x2) / 2.0}]
-    set left   [plecta::switch::layer_box $cell metal1 [list $x1 $y1 $middle $y2]]
-    set right  [plecta::switch::layer_box $cell metal1 [list $middle $y1 $x2 $y2]]
-    set pad    [plecta::switch::layer_box $cell metal1 [list $x1 [expr {$y2 + 0.01}] $x2 [expr {$y2 + 2.0}]]]
-    return [dict create diff $diff left $left right $right pad $pad]
-}
-
-# A port patch of the given width centred on x, as x1 y1 x2 y2.
-proc plecta::switch::patch {x y1 y2 width} {
-    return [list [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2]
-}
-
-# Centre (um, top cell) of a finger's left or right source/drain strip.
-proc plecta::switch::strip_centre {shape x side} {
-    lassign [dict get $shape $side] x1 y1 x2 y2
-    return [expr {$x + ($x1 + $x2) / 2.0}]
 }
 
 # Track of a terminal under a finger left or right of the row's centre.
@@ -156,12 +100,12 @@ plecta::main {
     # refusals
     set finger_w [expr {$w / $fingers}]
     if {$finger_w < 0.42 - 1e-9} {
-        plecta::fail "w/fingers = [plecta::switch::number $finger_w] um is below the 0.42 um minimum finger width"
+        plecta::fail "w/fingers = [plecta::number $finger_w] um is below the 0.42 um minimum finger width"
     }
-    if {![plecta::switch::on_grid $finger_w]} {
+    if {![plecta::on_grid $finger_w $plecta::switch::grid]} {
         plecta::fail "w/fingers = [format %.6g $finger_w] um is not on the 0.005 um grid"
     }
-    if {![plecta::switch::on_grid $l]} {
+    if {![plecta::on_grid $l $plecta::switch::grid]} {
         plecta::fail "l = $l um is not on the 0.005 um grid"
     }
     if {$devices == 1 && $share ne "none"} {
@@ -204,11 +148,11 @@ plecta::main {
     set order    [plecta::switch::pattern $devices $fingers]
     set row      [concat 0 $order 0]
     set middle   [expr {[llength $order] / 2}]
-    set options  [list w [plecta::switch::number $finger_w] l [plecta::switch::number $l] \
+    set options  [list w [plecta::number $finger_w] l [plecta::number $l] \
                       nf 1 m 1 guard 0 topc 1 botc 0]
     plecta::device $model finger0 0 0 {*}$options
     set child    [lindex [cellname list children $cell] 0]
-    set shape    [plecta::switch::measure $child $diffusion]
+    set shape    [plecta::fet_shape $child $diffusion]
     load $cell
     lassign [dict get $shape diff] diff_x1 diff_y1 diff_x2 diff_y2
     lassign [dict get $shape pad]  pad_x1 pad_y1 pad_x2 pad_y2
@@ -228,8 +172,8 @@ plecta::main {
     }
     set active  [lrange $placed 1 end-1]
     set half    [expr {$stub_width / 2.0}]
-    set span_x1 [expr {[plecta::switch::strip_centre $shape [lindex $active 0 1] left] - $half - $overhang}]
-    set span_x2 [expr {[plecta::switch::strip_centre $shape [lindex $active end 1] right] + $half + $overhang}]
+    set span_x1 [expr {[plecta::strip_centre $shape [lindex $active 0 1] left] - $half - $overhang}]
+    set span_x2 [expr {[plecta::strip_centre $shape [lindex $active end 1] right] + $half + $overhang}]
     if {$devices == 2} {
         set centre_x [expr {([lindex $active $middle-1 1] + $diff_x2 + [lindex $active $middle 1] + $diff_x1) / 2.0}]
     } else {
@@ -256,7 +200,7 @@ plecta::main {
     foreach finger $active {
         lassign $finger owner x side
         foreach strip {left right} terminal {d s} {
-            set centre [plecta::switch::strip_centre $shape $x $strip]
+            set centre [plecta::strip_centre $shape $x $strip]
             plecta::paint metal1 [expr {$centre - $half}] $low \
                 [expr {$centre + $half}] [expr {$diff_y1 + 0.05}]
             set track [plecta::switch::track_of $devices $terminal $owner $side]
@@ -281,7 +225,7 @@ plecta::main {
             plecta::paint metal2 $span_x1 [lindex $track 0] $span_x2 [lindex $track 1]
         }
         foreach net {d s g} track [list [lindex $tracks 0] [lindex $tracks 1] [lindex $gate_tracks 0]] {
-            dict set patches $net [plecta::switch::patch $centre_x {*}$track $port_width]
+            dict set patches $net [plecta::patch $centre_x {*}$track $port_width]
         }
     } else {
         foreach pair [list [list $tracks 0 1 d1 d2] [list $tracks 2 3 s2 s1] \
@@ -299,12 +243,12 @@ plecta::main {
             set left_x  [expr {$centre_x - $port_offset}]
             set right_x [expr {$centre_x + $port_offset}]
             if {$first eq $second} {
-                dict set patches $first [plecta::switch::patch $right_x \
+                dict set patches $first [plecta::patch $right_x \
                     [expr {min([lindex $near 0], [lindex $far 0])}] \
                     [expr {max([lindex $near 1], [lindex $far 1])}] $port_width]
             } else {
-                dict set patches $first  [plecta::switch::patch $left_x {*}$near $port_width]
-                dict set patches $second [plecta::switch::patch $right_x {*}$near $port_width]
+                dict set patches $first  [plecta::patch $left_x {*}$near $port_width]
+                dict set patches $second [plecta::patch $right_x {*}$near $port_width]
             }
         }
     }
@@ -326,7 +270,7 @@ plecta::main {
         set x [lindex $finger 1]
         set stubs {}
         foreach strip {left right} {
-            set centre [plecta::switch::strip_centre $shape $x $strip]
+            set centre [plecta::strip_centre $shape $x $strip]
             plecta::paint metal1 [expr {$centre - $half}] $bar_y1 \
                 [expr {$centre + $half}] [expr {$diff_y1 + 0.05}]
             lappend stubs [expr {$centre - $half}] [expr {$centre + $half}]
@@ -358,10 +302,10 @@ plecta::main {
         lappend lines [format "XM%d_%d %s %s %s b %s W=%s L=%s" \
             $owner [dict get $count $owner] \
             [dict get $nets d$owner] [dict get $nets g$owner] [dict get $nets s$owner] \
-            $model [plecta::switch::number $finger_w] [plecta::switch::number $l]]
+            $model [plecta::number $finger_w] [plecta::number $l]]
     }
 
     set kind [expr {$devices == 1 ? "switch" : "switch pair"}]
     plecta::write_views $cell $ports $lines [format "%sfet_01v8 %s, %d fingers of %s/%s per device" \
-        $type $kind $fingers [plecta::switch::number $finger_w] [plecta::switch::number $l]]
+        $type $kind $fingers [plecta::number $finger_w] [plecta::number $l]]
 }
