@@ -429,6 +429,26 @@ proc plecta::strip_centre {shape x side} {
 
 # ---------------------------------------------------------------- tap rings
 
+# Parameters of a ring cell: the inner box w by h on the 0.005 um grid
+# and the ring width on the 0.01 um grid, so its contacts stay centred.
+proc plecta::ring_parameters {} {
+    set values [plecta::parameters {
+        w     real  ""    1.0   500
+        h     real  ""    1.0   500
+        ring  real  0.41  0.41  2.0
+    }]
+    foreach name {w h} {
+        if {![plecta::on_grid [dict get $values $name] 0.005]} {
+            plecta::fail "$name = [dict get $values $name] um is not on the 0.005 um grid"
+        }
+    }
+    set ring [dict get $values ring]
+    if {![plecta::on_grid $ring 0.01]} {
+        plecta::fail "ring = $ring um is not on the 0.01 um grid (its contacts are centred)"
+    }
+    return $values
+}
+
 # Closed tap ring of the given width around the inner box (x1 y1 x2 y2):
 # tap, li and metal1 all round, contact and mcon strips down the middle.
 # The side strips of contacts stop short of the top and bottom ones,

@@ -12,22 +12,8 @@ namespace eval plecta::ptap {
 # ---------------------------------------------------------------- generator
 
 plecta::main {
-    set values [plecta::parameters {
-        w     real  ""    1.0   500
-        h     real  ""    1.0   500
-        ring  real  0.41  0.41  2.0
-    }]
+    set values [plecta::ring_parameters]
     dict with values {}
-
-    # grid
-    foreach name {w h} {
-        if {![plecta::on_grid [set $name] 0.005]} {
-            plecta::fail "$name = [set $name] um is not on the 0.005 um grid"
-        }
-    }
-    if {![plecta::on_grid $ring 0.01]} {
-        plecta::fail "ring = $ring um is not on the 0.01 um grid (its contacts are centred)"
-    }
 
     set cell [format "plecta_ptap_w%s_h%s_r%s" \
         [plecta::token $w] [plecta::token $h] [plecta::token $ring]]
