@@ -1,11 +1,11 @@
 res_match: ratio of the two halves of the res_xhigh_po common-centroid array
 * ----------------------------------------------------------------------
-* res_match.sp   RA and RB of plecta_rxh_w5p73_l25_s8_g2_d1
+* res_match.sp   RA and RB of plecta_res_xhpo_w5p73_l25_s8_g2_d1
 * ----------------------------------------------------------------------
 
 * Both groups carry vdd from their first end to ground, so the voltage
 * and substrate coefficients act alike on each.
-xdut a1 a2 b1 b2 sub plecta_rxh_w5p73_l25_s8_g2_d1
+xdut a1 a2 b1 b2 sub plecta_res_xhpo_w5p73_l25_s8_g2_d1
 va1  a1  0 dc {vdd}
 vb1  b1  0 dc {vdd}
 va2  a2  0 dc 0

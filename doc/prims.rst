@@ -182,7 +182,7 @@ device (guard ring off) at the generator's own 0.48 um spacing. The parameters a
      - 1, 2
      - dummy segments at each end of the row
 
-The cell is named plecta_rxh_w<width>_l<length>_s<segments>_g<groups>_d<dummies>. Its ports
+The cell is named plecta_res_xhpo_w<width>_l<length>_s<segments>_g<groups>_d<dummies>. Its ports
 are a1 a2 for the first group, b1 b2 for the second and so on, on metal2 at the left and right
 ends of the row, and sub on metal1 beside the left side of the ring. The lower length limit is
 1 um because at 0.5 um the kit generator's drawing breaks P+ poly.1a in Magic's rules.
@@ -214,8 +214,8 @@ two groups has σ ≈ 4.64 % × √(2/(w·l·segments)). This sets the signed-of
 2.4 P-tap ring
 --------------
 
-prims/ptap_ring.tcl draws a closed p+ tap ring around an empty inner box, which is the box of
-the content the ring is to surround. Tap, li and metal1 run all round the ring, with a strip of
+prims/ptap_ring.tcl draws a closed p+ tap ring around a content cell, or around an empty inner
+box for a group that is placed later. Tap, li and metal1 run all round the ring, with a strip of
 licon and mcon down the middle of each side. The ring is drawn by plecta::ptap_ring and is
 declared in the cell property plecta_rings. The parameters are listed below.
 
@@ -227,14 +227,19 @@ declared in the cell property plecta_rings. The parameters are listed below.
      - Default
      - Range
      - Meaning
+   * - content
+     - cell
+     - none
+     - a primitive in build/mag
+     - cell placed inside the ring
    * - w
      - um
-     - required
+     - required without content
      - 1 to 500
      - width of the inner box, on the 0.005 um grid
    * - h
      - um
-     - required
+     - required without content
      - 1 to 500
      - height of the inner box, on the 0.005 um grid
    * - ring
@@ -243,10 +248,21 @@ declared in the cell property plecta_rings. The parameters are listed below.
      - 0.41 to 2.0
      - width of the tap ring, on the 0.01 um grid
 
-The cell is named plecta_ptap_w<w>_h<h>_r<ring>. The inner box has its lower left corner at the
-cell origin, so the ring runs from (−ring, −ring) to (w + ring, h + ring). The one port, sub, is
-labelled on metal1 at the middle of the left side, on the outer edge of the ring clear of the
-mcon strip. Magic extracts no device from the ring, so the subcircuit holds the port alone.
+With content, the content cell must have been drawn first, and the ring is sized to it. The
+content is placed as a subcell with 0.5 um of clearance inside the ring, so the inner box is the
+content's bounding box grown by 0.5 um on each side, and w and h are refused. Every port of the
+content is labelled again in the ring cell on the same metal. The content's body port b is
+joined to the ring's port sub when the content's own tap ring is a p+ tap, because both taps then
+sit on the same substrate. A content with an n-well body (a pfet pair) keeps b as a port of its
+own. The subcircuit holds the content as one instance, so LVS proves that the body is tied
+where the subcircuit says.
+
+The cell is named plecta_ptap_ring_r<ring>_<content> around a content, with the content's name
+after its plecta\_ prefix, and plecta_ptap_ring_w<w>_h<h>_r<ring> around an empty box. The inner
+box has its lower left corner at the cell origin, so the ring runs from (−ring, −ring) to
+(w + ring, h + ring). The port sub is labelled on metal1 at the middle of the left side, on the
+outer edge of the ring clear of the mcon strip, and comes after the content's ports. A ring
+around an empty box holds no device, so LVS refuses it (section 6).
 
 2.5 Deep n-well ring
 --------------------
@@ -256,8 +272,11 @@ substrate, such as the track-and-hold's sampling switch M11 and its dummies. The
 surrounded by a closed p+ tap ring (p), then an n-well ring that lies over the edge of a deep
 n-well, with a closed n+ tap ring (n) in its middle. The deep n-well covers the whole cell
 inside the n-well ring's outer edge. Both tap rings are drawn through plecta::tap_ring and are
-declared in plecta_rings. The parameters w, h and ring are those of the p-tap ring (section 2.4),
-and ring sets the width of both tap rings. The cell is named plecta_dnw_w<w>_h<h>_r<ring>.
+declared in plecta_rings. The parameters content, w, h and ring are those of the p-tap ring
+(section 2.4), and ring sets the width of both tap rings. A content's body port b is joined to p
+when its own tap ring is a p+ tap, and to n when it is an n+ tap, because an n-well inside the
+deep n-well is part of it. The cell is named plecta_dnw_ring_r<ring>_<content>, or
+plecta_dnw_ring_w<w>_h<h>_r<ring> around an empty box.
 
 The spacings come from the rules of the kit's Magic technology file. They are listed below as
 distances outwards from the inner box, for ring = 0.41 um.
@@ -307,9 +326,9 @@ between the deep n-wells). The ports are listed below.
      - vss
      - isolated p-well
 
-Both labels sit at the middle of the left side, on the outer edge of their ring. Magic extracts
-no device for the deep n-well, only its capacitance to the p-well and to the substrate, so the
-subcircuit holds the two ports alone.
+Both labels sit at the middle of the left side, on the outer edge of their ring, and n and p come
+after the content's ports. Magic extracts no device for the deep n-well, only its capacitance to
+the p-well and to the substrate.
 
 2.6 Current mirror
 ------------------
@@ -392,14 +411,15 @@ written to the cell property plecta_dummy_sites.
 3. Signed-off instances
 =======================
 
-The first three instances below are used by the blocks: the track-and-hold's sampling array,
-its sampling switch M11 with the dummy of the same size, and the charge front end's excitation
-switch, a p-tap ring, and the deep n-well ring that holds M11. The resistor array is the
-instance of the res_match row, and the 1:4 nfet mirror of 2/16 units the instance of the mirror
-rows. The figures come from
-``signoff run signoff/plecta_prims.toml`` (signoff 1.6c) on 2026-12-24, on the tree of the
-commit that added this document, and for the resistor array, the two ring cells and the mirror
-on the trees of the commits that added their generators.
+The first two instances below are used by the track-and-hold: its sampling array, and its
+sampling switch M11 with the dummy of the same size. The deep n-well ring holds that nfet pair,
+as M11 and its dummy will sit in the block. The pfet pair is drawn at the plan's size of the
+charge front end's excitation switch (6/0.5), which is too weak for that block's settling
+(design review row 13), so the block will use a pair of the sized 7.69/0.15 pfet.
+The resistor array is the instance of the res_match row, the 1:4 nfet mirror of 2/16 units the
+instance of the mirror rows, and the p-tap ring surrounds that mirror. The figures come from
+``signoff run signoff/plecta_prims.toml`` (signoff 1.6c), run by ``make test`` on 2026-12-25 on
+the tree of the commit that put both rings around content cells.
 
 .. list-table::
    :header-rows: 1
@@ -424,46 +444,38 @@ on the trees of the commits that added their generators.
      - 106.5
      - 30.5
      - clean, matched, pass
-   * - plecta_rxh_w5p73_l25_s8_g2_d1
+   * - plecta_res_xhpo_w5p73_l25_s8_g2_d1
      - 114.12 × 33.62
      - 3,873.7
      - 80.4
      - clean, matched, pass
-   * - plecta_nmir_w2_l16_r4_d1
+   * - plecta_nmirror_w2_l16_r4_d1
      - 119.38 × 6.59
      - 818.3
      - 65.2
      - clean, matched, pass
-   * - plecta_ptap_w20_h10_r0p41
-     - 20.82 × 10.82
-     - 233.2
-     - 0.0
-     - clean, refused, pass
-   * - plecta_dnw_w12_h14_r0p41
-     - 15.94 × 17.94
-     - 286.0
-     - 69.2
-     - clean, refused, pass
+   * - plecta_ptap_ring_r0p41_nmirror_w2_l16_r4_d1
+     - 121.20 × 8.41
+     - 1,051.8
+     - 65.4
+     - clean, matched, pass
+   * - plecta_dnw_ring_r0p41_nsw_w10_l0p15_f2_d2_none
+     - 13.84 × 15.91
+     - 220.2
+     - 70.5
+     - clean, matched, pass
 
-The area figure includes the implant around the outer tap, so it exceeds the LEF size of the
-p-tap ring. LVS refuses both ring cells with "the schematic holds no device", because neither
-holds a device in the layout or in the subcircuit. Both rows are listed in signoff/pending with
-reasons that start with "tool:". In their place, ``make check-rings`` holds every ring closed
-and tests/rings.test holds each port label on the band of its own ring (sub and p on a p-tap
-ring, n on the n-tap ring). The
-wiring of the deep n-well ring is well capacitance: 29.3 fF from n to p, 38.5 fF from n to the
-substrate and 1.4 fF from p to the substrate. Its 12 × 14 um inner box holds the nfet pair
-plecta_nsw_w10_l0p15_f2_d2_none (8.90 × 10.97 um) with about 1.5 um on every side. A trial
-cell with the pair placed there passed signoff's DRC.
+The area figure includes the implant around the outer tap, so it exceeds the LEF size. LVS
+matched the p-tap ring cell with the mirror's body on sub (5 devices, 4 ports), and the deep
+n-well ring cell with both switches and their dummies on p (4 devices after the shorted dummies
+are dropped, 8 ports), so the isolated p-well carries the body and n is a net of its own. The
+wiring of the deep n-well ring cell holds the pair's 17.1 fF and the well capacitance: 22.0 fF
+from n to p, 30.1 fF from n to the substrate and 1.1 fF from p to the substrate.
 
 The matching rows were run on the extracted netlists, 40 Monte Carlo samples at tt with fixed
 seeds. Each bench prints a signed error in a fixed order (side 1 against side 2), so the 3σ
 figure is taken about the true mean. The results are given below.
 
-
-The matching rows were run on the extracted netlists, 40 Monte Carlo samples at tt with fixed
-seeds. Each bench prints a signed error in a fixed order (side 1 against side 2), so the 3σ
-figure is taken about the true mean. The results are given below.
 
 .. list-table::
    :header-rows: 1
@@ -590,7 +602,7 @@ sign-off in CI.
 seeds 1 to 20, across the whole ring width for odd seeds and across a random part of it for
 even ones, and runs the check on each copy. On the seven cells of section 3, which hold seven
 rings, it caught 70 of 70 full-width and 70 of 70 part-width pieces (make probe-rings,
-2026-12-24), so no survivor is listed.
+2026-12-25), so no survivor is listed.
 
 6. Limitations
 ==============
@@ -609,9 +621,15 @@ rings, it caught 70 of 70 full-width and 70 of 70 part-width pieces (make probe-
 - With an odd segment count the resistor groups' centroids move apart, as given in section 2.3.
 - The resistor array's wiring resistance is not in the sign-off netlist, which holds capacitance
   only. The groups' wiring is equal by construction and was not measured.
-- In a hierarchical Magic extraction, an nfet placed in the parent over the deep n-well ring
-  had its body on the substrate (VSUBS), because the ring cell holds no device and drops out of
-  the netlist. A flat extraction put the body on p. Signoff extracts flat.
+- A ring around an empty box holds no device, and signoff's LVS refuses such a cell ("the
+  schematic holds no device"), so a ring is signed off only around its content. In a
+  hierarchical Magic extraction, an nfet placed in the parent over an empty deep n-well ring had
+  its body on the substrate (VSUBS), because the ring cell drops out of the netlist. A flat
+  extraction put the body on p. Signoff extracts flat.
+- A content's body is found by the port name b and by the tap of the content's own ring, which
+  every generator of this library follows. A content cell drawn otherwise keeps b as a port of
+  the ring cell. In a trial with the join removed from a copy of the p-tap ring generator,
+  signoff's LVS failed the mirror's ring cell with "the ports b and sub are shorted".
 - With an odd ratio the output centroid lies (ratio + 1)/(2·ratio) of a unit pitch to the
   right of the input unit, a whole pitch at 1:1.
 - Only the 1:4 nfet mirror is simulated. pfet mirrors, other ratios and two dummies a side were

@@ -12,6 +12,7 @@ namespace eval plecta::dnw {
     variable nwell_over_ntap 0.18
     variable nwell_outside   0.40
     variable nwell_inside    1.03
+    variable clearance       0.50
     variable label_width     0.10
     variable label_size      0.20
 }
@@ -27,13 +28,27 @@ proc plecta::dnw::grow {box amount} {
 plecta::main {
     set values [plecta::ring_parameters]
     dict with values {}
-
-    set cell [format "plecta_dnw_w%s_h%s_r%s" \
-        [plecta::token $w] [plecta::token $h] [plecta::token $ring]]
     namespace upvar plecta::dnw \
         ptap_to_nwell ptap_to_nwell nwell_over_ntap nwell_over_ntap \
         nwell_outside nwell_outside nwell_inside nwell_inside \
-        label_width label_width label_size label_size
+        clearance clearance label_width label_width label_size label_size
+
+    set cell [plecta::ring_name plecta_dnw_ring $values]
+    load $cell
+
+    # ------------------------------------------------------------ content
+
+    set ports   {}
+    set devices {}
+    set first   1
+    if {$content ne "none"} {
+        set inside [plecta::place $content $clearance $clearance]
+        set w [expr {[dict get $inside width] + 2 * $clearance}]
+        set h [expr {[dict get $inside height] + 2 * $clearance}]
+        lassign [plecta::content_ports $content $inside {psd p nsd n}] ports line
+        lappend devices $line
+        set first [expr {[llength $ports] + 1}]
+    }
 
     # ------------------------------------------------------------ floorplan
 
@@ -46,8 +61,6 @@ plecta::main {
     set ntap_inner [plecta::dnw::grow $hole $tap_offset]
     set well       [plecta::dnw::grow $hole $well_width]
     set deep       [plecta::dnw::grow $hole [expr {$well_width - $nwell_outside}]]
-
-    load $cell
 
     # ------------------------------------------------------------ wells
 
@@ -75,9 +88,14 @@ plecta::main {
     set top    [expr {$middle + $label_size / 2.0}]
     set n_edge [expr {[lindex $ntap_inner 0] - $ring}]
     set p_edge [expr {-$ring}]
-    plecta::port n metal1 $n_edge $bottom [expr {$n_edge + $label_width}] $top 1 inout
-    plecta::port p metal1 $p_edge $bottom [expr {$p_edge + $label_width}] $top 2 inout
+    plecta::port n metal1 $n_edge $bottom [expr {$n_edge + $label_width}] $top $first inout
+    plecta::port p metal1 $p_edge $bottom [expr {$p_edge + $label_width}] $top [expr {$first + 1}] inout
+    lappend ports {n inout} {p inout}
 
-    plecta::write_views $cell {{n inout} {p inout}} {} \
-        [format "deep n-well ring, isolated p-well %g x %g um, rings %g um" $w $h $ring]
+    if {$content eq "none"} {
+        set description [format "deep n-well ring, isolated p-well %g x %g um, rings %g um" $w $h $ring]
+    } else {
+        set description [format "deep n-well ring, rings %g um, around %s" $ring $content]
+    }
+    plecta::write_views $cell $ports $devices $description
 }

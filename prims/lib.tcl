@@ -9,6 +9,7 @@ namespace eval plecta {
     variable kits      {sky130A}
     variable rings     {}
     variable sites     {}
+    variable placed    {}
 }
 
 # ---------------------------------------------------------------- errors
@@ -251,6 +252,7 @@ proc plecta::write_text {path text} {
 proc plecta::write_views {cell ports devices description} {
     variable root
     variable generator
+    variable placed
     set build [file join $root build]
     foreach folder {mag gds lef spice sym} { file mkdir [file join $build $folder] }
 
@@ -258,6 +260,7 @@ proc plecta::write_views {cell ports devices description} {
     set here [pwd]
     cd [file join $build mag]
     foreach child [cellname list children $cell] {
+        if {$child in $placed} { continue }
         load $child
         plecta::record [file join $build mag $child.mag]
         save $child
@@ -427,18 +430,27 @@ proc plecta::strip_centre {shape x side} {
     return [expr {$x + ($x1 + $x2) / 2.0}]
 }
 
-# ---------------------------------------------------------------- tap rings
+# ---------------------------------------------------------------- ring cells
 
-# Parameters of a ring cell: the inner box w by h on the 0.005 um grid
-# and the ring width on the 0.01 um grid, so its contacts stay centred.
+# Parameters of a ring cell. A bare ring takes its inner box w by h on
+# the 0.005 um grid; a ring around a content cell takes the box from the
+# content. The ring width is on the 0.01 um grid, so its contacts stay
+# centred.
 proc plecta::ring_parameters {} {
-    set values [plecta::parameters {
-        w     real  ""    1.0   500
-        h     real  ""    1.0   500
-        ring  real  0.41  0.41  2.0
-    }]
+    set words [plecta::arguments]
+    set rows {
+        ring     real  0.41  0.41  2.0
+        content  word  none  {}    {}
+    }
+    if {[lsearch -regexp $words {^content=(?!none$)}] < 0} {
+        set rows [concat {w real "" 1.0 500 h real "" 1.0 500} $rows]
+    } elseif {[lsearch -regexp $words {^[wh]=}] >= 0} {
+        plecta::fail "w and h follow from the content cell; give either content or w and h"
+    }
+    set values [plecta::parameters $rows $words]
+
     foreach name {w h} {
-        if {![plecta::on_grid [dict get $values $name] 0.005]} {
+        if {[dict exists $values $name] && ![plecta::on_grid [dict get $values $name] 0.005]} {
             plecta::fail "$name = [dict get $values $name] um is not on the 0.005 um grid"
         }
     }
@@ -448,6 +460,113 @@ proc plecta::ring_parameters {} {
     }
     return $values
 }
+
+# Name of a ring cell: the bare ring's box, or the content's name.
+proc plecta::ring_name {prefix values} {
+    dict with values {}
+    if {$content eq "none"} {
+        return [format "%s_w%s_h%s_r%s" $prefix [plecta::token $w] [plecta::token $h] [plecta::token $ring]]
+    }
+    regsub {^plecta_} $content {} tail
+    return [format "%s_r%s_%s" $prefix [plecta::token $ring] $tail]
+}
+
+# ---------------------------------------------------------------- content cells
+
+# Reads a primitive drawn earlier from build/mag, places it in the edit
+# cell with its bounding box's lower left corner at (x, y), and returns
+# its size, its ports and the taps of its own rings. Each port is
+# {name layer box direction} with the box (um) where the label now
+# sits. The content keeps its own views, so write_views does not save it
+# again.
+proc plecta::place {content x y} {
+    variable root
+    variable placed
+    set folder [file join $root build mag]
+    if {![file readable [file join $folder $content.mag]]} {
+        plecta::fail "content cell $content has no layout in build/mag (draw it first)"
+    }
+    addpath $folder
+    set top [cellname list self]
+
+    # ports and rings of the content
+    load $content
+    select top cell
+    lassign [magic::box values] left bottom right upper
+    set ports {}
+    for {set index [magic::port first]} {$index >= 0} {set index [magic::port $index next]} {
+        set name [magic::port $index name]
+        findlabel $name
+        set box [lmap value [magic::box values] { expr {$value * 0.005} }]
+        select clear
+        select area label
+        set layer [lindex [lindex [what -list] 1 0] 1]
+        select clear
+        lappend ports [list $name $layer $box [magic::port $index class]]
+    }
+    if {[llength $ports] == 0} {
+        plecta::fail "content cell $content has no ports"
+    }
+    set rings [property plecta_rings]
+
+    # placement
+    load $top
+    select clear
+    plecta::rect $x $y $x $y
+    getcell $content
+    identify xcontent
+    select cell xcontent
+    set corner [magic::box values]
+    move [format %.3fum [expr {$x - [lindex $corner 0] * 0.005}]] \
+         [format %.3fum [expr {$y - [lindex $corner 1] * 0.005}]]
+    select clear
+    lappend placed $content
+
+    set dx [expr {$x - $left * 0.005}]
+    set dy [expr {$y - $bottom * 0.005}]
+    set moved {}
+    foreach port $ports {
+        lassign $port name layer box direction
+        lassign $box x1 y1 x2 y2
+        lappend moved [list $name $layer \
+            [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]] \
+            $direction]
+    }
+    return [dict create width [expr {($right - $left) * 0.005}] \
+                        height [expr {($upper - $bottom) * 0.005}] ports $moved \
+                        taps [lsort -unique [lmap ring $rings { lindex $ring 0 }]]]
+}
+
+# Labels the placed content's ports in the top cell and returns the
+# ports left open, as {name direction}, and the content's subcircuit
+# line. The content's body port b sits on its own tap ring, which
+# shares a well with the outer ring when their taps are alike, so b is
+# then joined to the outer ring's net. Joins maps a tap layer to that
+# net (psd sub, for a p-tap ring). Ports are numbered from 1.
+proc plecta::content_ports {content inside joins} {
+    set taps [dict get $inside taps]
+    set body ""
+    if {[llength $taps] == 1 && [dict exists $joins $taps]} {
+        set body [dict get $joins $taps]
+    }
+    set open  {}
+    set names {}
+    set index 1
+    foreach port [dict get $inside ports] {
+        lassign $port name layer box direction
+        if {$name eq "b" && $body ne ""} {
+            lappend names $body
+            continue
+        }
+        plecta::port $name $layer {*}$box $index $direction
+        incr index
+        lappend names $name
+        lappend open [list $name $direction]
+    }
+    return [list $open "Xcontent [join $names] $content"]
+}
+
+# ---------------------------------------------------------------- tap rings
 
 # Closed tap ring of the given width around the inner box (x1 y1 x2 y2):
 # tap, li and metal1 all round, contact and mcon strips down the middle.

@@ -52,7 +52,7 @@ plecta::main {
         plecta::fail "l = $l um is not on the 0.005 um grid"
     }
 
-    set cell [format "plecta_%smir_w%s_l%s_r%d_d%d" $type \
+    set cell [format "plecta_%smirror_w%s_l%s_r%d_d%d" $type \
         [plecta::token $w] [plecta::token $l] $ratio $dummies]
     set model     sky130_fd_pr__${type}fet_01v8
     set diffusion [expr {$type eq "n" ? "ndiff" : "pdiff"}]

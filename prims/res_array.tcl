@@ -69,7 +69,7 @@ plecta::main {
         plecta::fail "length = $length um is not on the 0.01 um grid"
     }
 
-    set cell  [format "plecta_rxh_w%s_l%s_s%d_g%d_d%d" [plecta::token $width] \
+    set cell  [format "plecta_res_xhpo_w%s_l%s_s%d_g%d_d%d" [plecta::token $width] \
         [plecta::token $length] $segments $groups $dummies]
     set model sky130_fd_pr__res_xhigh_po_[plecta::token $width]
     set names [lrange {a b c d e f g h} 0 [expr {$groups - 1}]]

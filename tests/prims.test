@@ -95,6 +95,8 @@ set refusals {
     switch_pair.tcl  devices_high     {devices=3}           {devices = 3 is above its limit 2}
     switch_pair.tcl  finger_width     {w=0.83}              {0.415 .*below.* 0.42}
     switch_pair.tcl  share_single     {devices=1 share=gate} {share}
+    switch_pair.tcl  l_grid           {l=0.152}             {l = 0.152 um is not on the 0.005 um grid}
+    switch_pair.tcl  finger_grid      {fingers=3}           {w/fingers = 3.33333 um is not on the 0.005 um grid}
     switch_pair.tcl  nokit            {kit=nokit}           {kit 'nokit' is not supported}
     res_array.tcl    missing_width    {-width}              {missing parameter 'width'}
     res_array.tcl    missing_length   {-length}             {missing parameter 'length'}
@@ -131,8 +133,12 @@ set refusals {
     ptap_ring.tcl    ring_low         {ring=0.4}            {ring = 0.4 is below its limit 0.41}
     ptap_ring.tcl    ring_high        {ring=2.01}           {ring = 2.01 is above its limit 2.0}
     ptap_ring.tcl    w_grid           {w=20.002}            {w = 20.002 um is not on the 0.005 um grid}
+    ptap_ring.tcl    h_grid           {h=10.001}            {h = 10.001 um is not on the 0.005 um grid}
     ptap_ring.tcl    ring_grid        {ring=0.415}          {ring = 0.415 um is not on the 0.01 um grid}
     ptap_ring.tcl    nokit            {kit=nokit}           {kit 'nokit' is not supported}
+    ptap_ring.tcl    content_and_box  {content=plecta_nsw_w1_l0p15_f1_d1_none} {w and h follow from the content cell}
+    ptap_ring.tcl    content_missing  {-w -h content=plecta_nothing} {content cell plecta_nothing has no layout in build/mag}
+    ptap_ring.tcl    content_garbled  {-w -h content=../plecta_nothing} {content = '../plecta_nothing' is not a name}
     dnw_ring.tcl     missing_w        {-w}                  {missing parameter 'w'}
     dnw_ring.tcl     missing_h        {-h}                  {missing parameter 'h'}
     dnw_ring.tcl     unknown_key      {width=20}            {unknown parameter 'width'}
@@ -148,8 +154,12 @@ set refusals {
     dnw_ring.tcl     ring_low         {ring=0.4}            {ring = 0.4 is below its limit 0.41}
     dnw_ring.tcl     ring_high        {ring=2.01}           {ring = 2.01 is above its limit 2.0}
     dnw_ring.tcl     w_grid           {w=20.002}            {w = 20.002 um is not on the 0.005 um grid}
+    dnw_ring.tcl     h_grid           {h=14.001}            {h = 14.001 um is not on the 0.005 um grid}
     dnw_ring.tcl     ring_grid        {ring=0.415}          {ring = 0.415 um is not on the 0.01 um grid}
     dnw_ring.tcl     nokit            {kit=nokit}           {kit 'nokit' is not supported}
+    dnw_ring.tcl     content_and_box  {content=plecta_nsw_w1_l0p15_f1_d1_none} {w and h follow from the content cell}
+    dnw_ring.tcl     content_missing  {-w -h content=plecta_nothing} {content cell plecta_nothing has no layout in build/mag}
+    dnw_ring.tcl     content_garbled  {-w -h content=../plecta_nothing} {content = '../plecta_nothing' is not a name}
     mirror.tcl       missing_type     {-type}               {missing parameter 'type'}
     mirror.tcl       missing_w        {-w}                  {missing parameter 'w'}
     mirror.tcl       missing_l        {-l}                  {missing parameter 'l'}
@@ -225,25 +235,111 @@ test names-res "two widths give two resistor-array cell names" -body {
     set first  [cell_names res_array.tcl {width=0.35 length=1 segments=1 groups=2}]
     set second [cell_names res_array.tcl {width=0.69 length=1 segments=1 groups=2}]
     list $first $second [expr {$first ne $second}]
-} -result {plecta_rxh_w0p35_l1_s1_g2_d1 plecta_rxh_w0p69_l1_s1_g2_d1 1}
+} -result {plecta_res_xhpo_w0p35_l1_s1_g2_d1 plecta_res_xhpo_w0p69_l1_s1_g2_d1 1}
 
 test names-ptap "two ring widths give two p-tap ring cell names" -body {
     set first  [cell_names ptap_ring.tcl {w=20 h=10}]
     set second [cell_names ptap_ring.tcl {w=20 h=10 ring=0.5}]
     list $first $second [expr {$first ne $second}]
-} -result {plecta_ptap_w20_h10_r0p41 plecta_ptap_w20_h10_r0p5 1}
+} -result {plecta_ptap_ring_w20_h10_r0p41 plecta_ptap_ring_w20_h10_r0p5 1}
 
 test names-dnw "swapped sides give two deep n-well ring cell names" -body {
     set first  [cell_names dnw_ring.tcl {w=12 h=14}]
     set second [cell_names dnw_ring.tcl {w=14 h=12}]
     list $first $second [expr {$first ne $second}]
-} -result {plecta_dnw_w12_h14_r0p41 plecta_dnw_w14_h12_r0p41 1}
+} -result {plecta_dnw_ring_w12_h14_r0p41 plecta_dnw_ring_w14_h12_r0p41 1}
 
 test names-mirror "two ratios give two mirror cell names" -body {
     set first  [cell_names mirror.tcl {type=n w=2 l=4 ratio=4}]
     set second [cell_names mirror.tcl {type=n w=2 l=4 ratio=2}]
     list $first $second [expr {$first ne $second}]
-} -result {plecta_nmir_w2_l4_r4_d1 plecta_nmir_w2_l4_r2_d1 1}
+} -result {plecta_nmirror_w2_l4_r4_d1 plecta_nmirror_w2_l4_r2_d1 1}
+
+# Every naming parameter changed alone gives a name of its own.
+set name_changes {
+    mim_array.tcl   {unit=0.1 units=1 groups=1 ring=0}
+                    {unit=0.2 units=2 groups=2 ring=1}
+    switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1}
+                    {type=p w=2 l=0.2 fingers=2 devices=2 {devices=2 share=gate}}
+    res_array.tcl   {width=0.35 length=1 segments=1 groups=2}
+                    {width=0.69 length=2 segments=2 groups=3 dummies=2}
+    ptap_ring.tcl   {w=2 h=2}
+                    {w=3 h=3 ring=0.5}
+    dnw_ring.tcl    {w=2 h=2}
+                    {w=3 h=3 ring=0.5}
+    mirror.tcl      {type=n w=1 l=0.5 ratio=1}
+                    {type=p w=2 l=1 ratio=2 dummies=2}
+}
+
+foreach {generator base changes} $name_changes {
+    test names-each-[file rootname $generator] "$generator gives a new name for each parameter changed alone" -body {
+        set names [list [cell_names $generator $base]]
+        foreach change $changes {
+            lappend names [cell_names $generator [arguments $base $change {}]]
+        }
+        list [llength $names] [llength [lsort -unique $names]] \
+            [llength [lsearch -all -glob $names failed*]]
+    } -result [list [expr {[llength $changes] + 1}] [expr {[llength $changes] + 1}] 0]
+}
+
+# ---------------------------------------------------------------- rings around content
+
+# Draws a content cell, then a ring around it, in one run folder.
+# Returns the ring's subcircuit text and LEF size, and the content's
+# LEF size.
+proc ring_around {ring content_generator content_arguments content} {
+    set folder [file join $::scratch ring[incr ::runs]]
+    file mkdir $folder
+    set here [pwd]
+    cd $folder
+    set code [catch {
+        exec magic -dnull -noconsole -rcfile $::magicrc \
+            [file join $::root prims $content_generator] {*}$content_arguments </dev/null 2>@1
+        exec magic -dnull -noconsole -rcfile $::magicrc \
+            [file join $::root prims $ring] content=$content </dev/null 2>@1
+    } output]
+    cd $here
+    if {$code != 0} { return "failed: [lindex [split $output \n] end]" }
+    set spice [lindex [glob -directory [file join $folder build spice] plecta_*ring_*.spice] 0]
+    set cell  [file rootname [file tail $spice]]
+    set handle [open $spice]
+    set text [read $handle]
+    close $handle
+    set sizes {}
+    foreach name [list $cell $content] {
+        set handle [open [file join $folder build lef $name.lef]]
+        regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [read $handle] -> width height
+        close $handle
+        lappend sizes [list $width $height]
+    }
+    return [list $cell $text {*}$sizes]
+}
+
+test ring-content-nfet "a p-tap ring joins an nfet content's body to its own port" -body {
+    lassign [ring_around ptap_ring.tcl switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1} \
+        plecta_nsw_w1_l0p15_f1_d1_none] cell text
+    list $cell [regexp -line {^\.subckt \S+ d g s sub$} $text] \
+        [regexp -line {^Xcontent d g s sub plecta_nsw_w1_l0p15_f1_d1_none$} $text]
+} -result {plecta_ptap_ring_r0p41_nsw_w1_l0p15_f1_d1_none 1 1}
+
+test ring-content-pfet "a p-tap ring leaves a pfet content's n-well body as its own port" -body {
+    lassign [ring_around ptap_ring.tcl switch_pair.tcl {type=p w=1 l=0.15 fingers=1 devices=1} \
+        plecta_psw_w1_l0p15_f1_d1_none] cell text
+    list $cell [regexp -line {^\.subckt \S+ d g s b sub$} $text]
+} -result {plecta_ptap_ring_r0p41_psw_w1_l0p15_f1_d1_none 1}
+
+test ring-content-dnw "a deep n-well ring joins an nfet content's body to the isolated p-well" -body {
+    lassign [ring_around dnw_ring.tcl switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1} \
+        plecta_nsw_w1_l0p15_f1_d1_none] cell text
+    list $cell [regexp -line {^\.subckt \S+ d g s n p$} $text] \
+        [regexp -line {^Xcontent d g s p plecta_nsw_w1_l0p15_f1_d1_none$} $text]
+} -result {plecta_dnw_ring_r0p41_nsw_w1_l0p15_f1_d1_none 1 1}
+
+test ring-content-size "a p-tap ring is its content grown by 0.5 um of clearance and the ring" -body {
+    lassign [ring_around ptap_ring.tcl mirror.tcl {type=n w=2 l=4 ratio=2} \
+        plecta_nmirror_w2_l4_r2_d1] cell text ring content
+    lmap outer $ring inner $content { format %.2f [expr {$outer - $inner}] }
+} -result {1.82 1.82}
 
 test names-token "name tokens keep every digit" -body {
     list [plecta::token 0.12345] [plecta::token 0.12346] [plecta::token 10.0] [plecta::token 1.0 1]
@@ -354,7 +450,7 @@ proc unit_capacitance {} {
     set handle [open $deck w]
     puts $handle "unit capacitance\n.lib $::pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
     puts $handle ".include $netlist\nxdut top1 bot $cell\nvtop top1 0 dc 0.9 ac 1\nvbot bot 0 dc 0"
-    puts $handle ".control\nac lin 1 1meg 1meg\nlet c = -imag(i(vtop))/(2*pi*1e6)\nprint c\n.endc\n.end"
+    puts $handle ".control\nset num_threads=1\nac lin 1 1meg 1meg\nlet c = -imag(i(vtop))/(2*pi*1e6)\nprint c\n.endc\n.end"
     close $handle
     set here [pwd]
     cd $folder

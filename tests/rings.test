@@ -172,7 +172,7 @@ test port_missing {a port without a label is on no ring} -body {
     ring_check::port_ring [ring_check::read_layout [case port_missing]] vdd
 } -result {0 {}}
 
-foreach {pattern ports} {plecta_ptap_* {sub psd} plecta_dnw_* {n nsd p psd}} {
+foreach {pattern ports} {plecta_ptap_ring_* {sub psd} plecta_dnw_ring_* {n nsd p psd}} {
     foreach path [lsort [glob -nocomplain [file join $root build mag $pattern.mag]]] {
         set cell [file rootname [file tail $path]]
         test ports-$cell "every port of $cell sits on a ring of its own tap" -body {
@@ -188,8 +188,8 @@ foreach {pattern ports} {plecta_ptap_* {sub psd} plecta_dnw_* {n nsd p psd}} {
 }
 
 test ports-cells-present {both ring cells are built} -body {
-    llength [glob -nocomplain [file join $root build mag plecta_ptap_*.mag] \
-        [file join $root build mag plecta_dnw_*.mag]]
+    llength [glob -nocomplain [file join $root build mag plecta_ptap_ring_*.mag] \
+        [file join $root build mag plecta_dnw_ring_*.mag]]
 } -result 2
 
 # ---------------------------------------------------------------- built cells

@@ -5,8 +5,8 @@ and the sampling front end built only from it. Each generator draws one cell fro
 parameters and writes, from the same parameter set, the layout (Magic and GDS), an xschem
 symbol, a LEF abstract and the SPICE subcircuit that serves as its LVS schematic. The library
 holds common-centroid MiM arrays with dummy rings, nfet/pfet switch pairs and current mirrors
-with end dummies, common-centroid res_xhigh_po arrays, and p-tap and deep-n-well guard rings,
-whose closure `make check-rings` checks. The blocks
+with end dummies, common-centroid res_xhigh_po arrays, and p-tap and deep-n-well guard rings
+drawn around a content cell, whose closure `make check-rings` checks. The blocks
 are a differential bootstrapped track-and-hold (10 MS/s, 1.8 V, 2 pF per side) and the charge
 front end of a capacitive-sensor readout.
 
@@ -21,6 +21,7 @@ The tools below must be on PATH. The kit is sky130A under $PDK_ROOT (default /op
 | ngspice | 45 | benches |
 | tclsh | 8.6 with tcllib | tests, own checks, sizing code |
 | OpenVAF | installed | the behavioural model |
+| KLayout, netgen | installed | run by signoff only |
 | signoff | installed | the project's sign-off: DRC, LVS, extraction, LEF, specification rows, faults, committed views, lock |
 
 ## 2. Use
