@@ -18,19 +18,19 @@ PRIM_CELLS := plecta_mim_cc_2x2_u1p0_r1 \
               plecta_nsw_w10_l0p15_f2_d2_none \
               plecta_psw_w6_l0p5_f2_d2_none \
               plecta_res_xhpo_w5p73_l25_s8_g2_d1 \
-              plecta_nmirror_w2_l16_r4_d1 \
-              plecta_ptap_ring_r0p41_nmirror_w2_l16_r4_d1 \
+              plecta_nmirror_w2_l16_f1_r4_d1 \
+              plecta_ptap_ring_r0p41_nmirror_w2_l16_f1_r4_d1 \
               plecta_dnw_ring_r0p41_nsw_w10_l0p15_f2_d2_none
 
 plecta_mim_cc_2x2_u1p0_r1_ARGS       := prims/mim_array.tcl groups=2 units=2 unit=1.0 ring=1
 plecta_nsw_w10_l0p15_f2_d2_none_ARGS := prims/switch_pair.tcl type=n w=10 l=0.15 fingers=2 devices=2
 plecta_psw_w6_l0p5_f2_d2_none_ARGS   := prims/switch_pair.tcl type=p w=6 l=0.5 fingers=2 devices=2
 plecta_res_xhpo_w5p73_l25_s8_g2_d1_ARGS := prims/res_array.tcl width=5.73 length=25 segments=8 groups=2 dummies=1
-plecta_nmirror_w2_l16_r4_d1_ARGS     := prims/mirror.tcl type=n w=2 l=16 ratio=4 dummies=1
+plecta_nmirror_w2_l16_f1_r4_d1_ARGS     := prims/mirror.tcl type=n w=2 l=16 fingers=1 ratio=4 dummies=1
 
 # A ring cell around a content cell is drawn after its content.
-plecta_ptap_ring_r0p41_nmirror_w2_l16_r4_d1_ARGS := prims/ptap_ring.tcl content=plecta_nmirror_w2_l16_r4_d1
-plecta_ptap_ring_r0p41_nmirror_w2_l16_r4_d1_NEEDS := $(BUILD)/stamp/plecta_nmirror_w2_l16_r4_d1
+plecta_ptap_ring_r0p41_nmirror_w2_l16_f1_r4_d1_ARGS := prims/ptap_ring.tcl content=plecta_nmirror_w2_l16_f1_r4_d1
+plecta_ptap_ring_r0p41_nmirror_w2_l16_f1_r4_d1_NEEDS := $(BUILD)/stamp/plecta_nmirror_w2_l16_f1_r4_d1
 plecta_dnw_ring_r0p41_nsw_w10_l0p15_f2_d2_none_ARGS := prims/dnw_ring.tcl content=plecta_nsw_w10_l0p15_f2_d2_none
 plecta_dnw_ring_r0p41_nsw_w10_l0p15_f2_d2_none_NEEDS := $(BUILD)/stamp/plecta_nsw_w10_l0p15_f2_d2_none
 

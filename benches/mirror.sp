@@ -1,11 +1,11 @@
 mirror: output error of the 1:4 nfet_01v8 current mirror
 * ----------------------------------------------------------------------
-* mirror.sp   output error of plecta_nmirror_w2_l16_r4_d1
+* mirror.sp   output error of plecta_nmirror_w2_l16_f1_r4_d1
 * ----------------------------------------------------------------------
 
 * 1 uA into the diode-connected input, output held at VDD/2, source
 * and body at ground.
-xdut in out s b plecta_nmirror_w2_l16_r4_d1
+xdut in out s b plecta_nmirror_w2_l16_f1_r4_d1
 vdd   vdd 0    dc {vdd}
 iin   vdd feed dc 1u
 vin   feed in  dc 0

@@ -25,8 +25,11 @@ signoff/pending, which CI prints.
        feedthrough and THD all fail.
      - serious
      - Body of M11 and both dummies at vss, in the p-well of the deep n-well ring.
-     - THD at ff_hot_high read 50 ns into hold, and the full-scale settling step. Not built yet
-       (plecta_th:spec:thd, plecta_th:spec:settling).
+     - LVS of plecta_dnw_ring_r0p41_nsw_w10_l0p15_f2_d2_none, M11's pair inside the deep n-well
+       ring, matches both switches and their dummies with the body on p (signoff run
+       signoff/plecta_prims.toml, 2026-12-25). THD at ff_hot_high read 50 ns into hold, and the
+       full-scale settling step, are not built yet (plecta_th:spec:thd,
+       plecta_th:spec:settling).
    * - 2
      - Stress measured in the THD deck. Under th_bootcap_tenth the layout is rebuilt, inner nets
        of subcells cannot be probed and the fault counts as a crash.

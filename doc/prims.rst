@@ -333,12 +333,15 @@ the p-well and to the substrate.
 2.6 Current mirror
 ------------------
 
-prims/mirror.tcl draws an nfet_01v8 or pfet_01v8 current mirror as a row of single-finger unit
-devices, all in the same orientation. The diode-connected input unit is placed in the middle of
-the row with the output units split on both sides (O O I O O for 1:4), so an even ratio puts
-both centroids on the input unit. Each end of the row holds one or two dummy units of the same
-size. The nfet row sits in a closed p-tap ring, and the pfet row in an n-well with a closed
-n-tap ring. The parameters are listed below.
+prims/mirror.tcl draws an nfet_01v8 or pfet_01v8 current mirror as one row of fingers, all in
+the same orientation. The input device and each of the ratio output devices have the same
+fingers. In one block of the row the diode-connected input finger is placed in the middle, with
+the output fingers split on both sides (O O I O O for 1:4), so an even ratio puts both centroids
+on the input. A device of several fingers repeats the block, every other copy reversed
+(O I O O, O O I O for 1:3 in two fingers), so an even finger count centres both devices for any
+ratio. Each end of the row holds one or two dummy fingers of the same size. The nfet row sits
+in a closed p-tap ring, and the pfet row in an n-well with a closed n-tap ring. The parameters
+are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -357,25 +360,31 @@ n-tap ring. The parameters are listed below.
      - um
      - required
      - 0.42 to 20
-     - width of one unit
+     - width of the input device, and of each output device
    * - l
      - um
      - required
      - 0.15 to 20
-     - channel length of one unit
+     - channel length
+   * - fingers
+     -
+     - 1
+     - 1 to 8
+     - fingers of each device
    * - ratio
      -
      - required
      - 1 to 16
-     - output units per input unit
+     - output devices per input device
    * - dummies
      -
      - 1
      - 1, 2
-     - dummy units at each end of the row
+     - dummy fingers at each end of the row
 
-The cell is named plecta_<n|p>mir_w<w>_l<l>_r<ratio>_d<dummies>, and w and l must lie on the
-0.005 um grid. The ports are listed below.
+The cell is named plecta_<n|p>mirror_w<w>_l<l>_f<fingers>_r<ratio>_d<dummies>. The finger width
+w/fingers must be at least 0.42 um and lie on the 0.005 um grid, as must l. The ports are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -387,11 +396,11 @@ The cell is named plecta_<n|p>mir_w<w>_l<l>_r<ratio>_d<dummies>, and w and l mus
    * - in
      - metal2
      - input
-     - drain of the input unit and every gate
+     - drain of the input device and every gate
    * - out
      - metal2
      - output
-     - drains of the output units
+     - drains of the output devices
    * - s
      - metal2
      - inout
@@ -449,12 +458,12 @@ the tree of the commit that put both rings around content cells.
      - 3,873.7
      - 80.4
      - clean, matched, pass
-   * - plecta_nmirror_w2_l16_r4_d1
+   * - plecta_nmirror_w2_l16_f1_r4_d1
      - 119.38 × 6.59
      - 818.3
      - 65.2
      - clean, matched, pass
-   * - plecta_ptap_ring_r0p41_nmirror_w2_l16_r4_d1
+   * - plecta_ptap_ring_r0p41_nmirror_w2_l16_f1_r4_d1
      - 121.20 × 8.41
      - 1,051.8
      - 65.4
@@ -630,7 +639,11 @@ rings, it caught 70 of 70 full-width and 70 of 70 part-width pieces (make probe-
   every generator of this library follows. A content cell drawn otherwise keeps b as a port of
   the ring cell. In a trial with the join removed from a copy of the p-tap ring generator,
   signoff's LVS failed the mirror's ring cell with "the ports b and sub are shorted".
-- With an odd ratio the output centroid lies (ratio + 1)/(2·ratio) of a unit pitch to the
-  right of the input unit, a whole pitch at 1:1.
-- Only the 1:4 nfet mirror is simulated. pfet mirrors, other ratios and two dummies a side were
-  drawn in a trial configuration and passed DRC, LVS and LEF there.
+- With an odd ratio and one finger the output centroid lies (ratio + 1)/(2·ratio) of a finger
+  pitch to the right of the input's, a whole pitch at 1:1 (tests/prims.test reads −0.5 and
+  +0.167 pitches from the row centre at 1:3). An even finger count centres both.
+- Only the 1:4 nfet mirror is simulated. A 1:4 pfet mirror of 2/16 fingers, a 1:2 pfet mirror in
+  two fingers with two dummies a side, a 1:3 nfet mirror in two fingers and a 1:1 nfet mirror in
+  three fingers were drawn in a trial configuration on 2026-12-25 and passed signoff's DRC, LVS
+  and LEF there, and ``make check-rings``. tests/prims.test draws a pfet mirror and checks its
+  devices and its n-tap ring.

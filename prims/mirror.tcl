@@ -24,12 +24,19 @@ namespace eval plecta::mirror {
 # The finger measurements follow the switch pair's, which keeps its
 # helpers in its own script; they are repeated here.
 
-# Role of every active unit along the row, i for the input and o for an
-# output. The input sits between the two halves of the outputs, so both
-# centroids fall on the input when the ratio is even.
-proc plecta::mirror::pattern {ratio} {
-    set left [expr {$ratio / 2}]
-    return [concat [lrepeat $left o] i [lrepeat [expr {$ratio - $left}] o]]
+# Role of every active finger along the row, i for the input and o for
+# an output. In one block the input sits between the two halves of the
+# outputs, so both centroids fall on it when the ratio is even. A device
+# of several fingers repeats the block, every other copy reversed, so an
+# even finger count centres both devices for any ratio.
+proc plecta::mirror::pattern {ratio fingers} {
+    set left  [expr {$ratio / 2}]
+    set block [concat [lrepeat $left o] i [lrepeat [expr {$ratio - $left}] o]]
+    set order {}
+    for {set copy 0} {$copy < $fingers} {incr copy} {
+        lappend order {*}[expr {$copy % 2 ? [lreverse $block] : $block}]
+    }
+    return $order
 }
 
 # ---------------------------------------------------------------- generator
@@ -39,21 +46,26 @@ plecta::main {
         type    {n p}  ""  {}    {}
         w       real   ""  0.42  20
         l       real   ""  0.15  20
+        fingers int    1   1     8
         ratio   int    ""  1     16
         dummies int    1   1     2
     }]
     dict with values {}
 
     # refusals
-    if {![plecta::on_grid $w $plecta::mirror::grid]} {
-        plecta::fail "w = $w um is not on the 0.005 um grid"
+    set finger_w [expr {$w / $fingers}]
+    if {$finger_w < 0.42 - 1e-9} {
+        plecta::fail "w/fingers = [plecta::number $finger_w] um is below the 0.42 um minimum finger width"
+    }
+    if {![plecta::on_grid $finger_w $plecta::mirror::grid]} {
+        plecta::fail "w/fingers = [format %.6g $finger_w] um is not on the 0.005 um grid"
     }
     if {![plecta::on_grid $l $plecta::mirror::grid]} {
         plecta::fail "l = $l um is not on the 0.005 um grid"
     }
 
-    set cell [format "plecta_%smirror_w%s_l%s_r%d_d%d" $type \
-        [plecta::token $w] [plecta::token $l] $ratio $dummies]
+    set cell [format "plecta_%smirror_w%s_l%s_f%d_r%d_d%d" $type \
+        [plecta::token $w] [plecta::token $l] $fingers $ratio $dummies]
     set model     sky130_fd_pr__${type}fet_01v8
     set diffusion [expr {$type eq "n" ? "ndiff" : "pdiff"}]
     set ports     {{in input} {out output} {s inout} {b inout}}
@@ -66,10 +78,10 @@ plecta::main {
 
     # ------------------------------------------------------------ row
 
-    set order   [plecta::mirror::pattern $ratio]
+    set order   [plecta::mirror::pattern $ratio $fingers]
     set ends    [lrepeat $dummies d]
     set row     [concat $ends $order $ends]
-    set options [list w [plecta::number $w] l [plecta::number $l] \
+    set options [list w [plecta::number $finger_w] l [plecta::number $l] \
                      nf 1 m 1 guard 0 topc 1 botc 0]
     plecta::device $model unit0 0 0 {*}$options
     set child [lindex [cellname list children $cell] 0]
@@ -204,17 +216,18 @@ plecta::main {
 
     # ------------------------------------------------------------ netlist
 
-    set size  [format "W=%s L=%s" [plecta::number $w] [plecta::number $l]]
+    set size  [format "W=%s L=%s" [plecta::number $finger_w] [plecta::number $l]]
     set lines {}
-    set count 0
+    set inputs  0
+    set outputs 0
     foreach role $order {
         if {$role eq "i"} {
-            lappend lines "XI in in s b $model $size"
+            lappend lines "XI[incr inputs] in in s b $model $size"
         } else {
-            lappend lines "XO[incr count] out in s b $model $size"
+            lappend lines "XO[incr outputs] out in s b $model $size"
         }
     }
 
-    plecta::write_views $cell $ports $lines [format "%sfet_01v8 current mirror 1:%d, units of %s/%s" \
-        $type $ratio [plecta::number $w] [plecta::number $l]]
+    plecta::write_views $cell $ports $lines [format "%sfet_01v8 current mirror 1:%d, units of %s/%s in %d fingers" \
+        $type $ratio [plecta::number $w] [plecta::number $l] $fingers]
 }

@@ -164,7 +164,7 @@ set refusals {
     mirror.tcl       missing_w        {-w}                  {missing parameter 'w'}
     mirror.tcl       missing_l        {-l}                  {missing parameter 'l'}
     mirror.tcl       missing_ratio    {-ratio}              {missing parameter 'ratio'}
-    mirror.tcl       unknown_key      {fingers=2}           {unknown parameter 'fingers'}
+    mirror.tcl       unknown_key      {pitch=2}             {unknown parameter 'pitch'}
     mirror.tcl       garbled_word     {ratio4}              {garbled parameter 'ratio4'}
     mirror.tcl       garbled_w        {w=2um}               {w = '2um' is not a number}
     mirror.tcl       garbled_type     {type=x}              {type = 'x' is not one of: n, p}
@@ -175,11 +175,15 @@ set refusals {
     mirror.tcl       w_high           {w=20.01}             {w = 20.01 is above its limit 20}
     mirror.tcl       l_low            {l=0.1499}            {l = 0.1499 is below its limit 0.15}
     mirror.tcl       l_high           {l=20.01}             {l = 20.01 is above its limit 20}
+    mirror.tcl       fingers_low      {fingers=0}           {fingers = 0 is below its limit 1}
+    mirror.tcl       fingers_high     {fingers=9}           {fingers = 9 is above its limit 8}
+    mirror.tcl       finger_width     {w=0.83 fingers=2}    {w/fingers = 0.415 um is below the 0.42 um minimum finger width}
+    mirror.tcl       finger_grid      {fingers=3}           {w/fingers = 0.666667 um is not on the 0.005 um grid}
     mirror.tcl       ratio_low        {ratio=0}             {ratio = 0 is below its limit 1}
     mirror.tcl       ratio_high       {ratio=17}            {ratio = 17 is above its limit 16}
     mirror.tcl       dummies_low      {dummies=0}           {dummies = 0 is below its limit 1}
     mirror.tcl       dummies_high     {dummies=3}           {dummies = 3 is above its limit 2}
-    mirror.tcl       w_grid           {w=2.001}             {w = 2.001 um is not on the 0.005 um grid}
+    mirror.tcl       w_grid           {w=2.001}             {w/fingers = 2.001 um is not on the 0.005 um grid}
     mirror.tcl       l_grid           {l=16.002}            {l = 16.002 um is not on the 0.005 um grid}
     mirror.tcl       nokit            {kit=nokit}           {kit 'nokit' is not supported}
 }
@@ -253,7 +257,7 @@ test names-mirror "two ratios give two mirror cell names" -body {
     set first  [cell_names mirror.tcl {type=n w=2 l=4 ratio=4}]
     set second [cell_names mirror.tcl {type=n w=2 l=4 ratio=2}]
     list $first $second [expr {$first ne $second}]
-} -result {plecta_nmirror_w2_l4_r4_d1 plecta_nmirror_w2_l4_r2_d1 1}
+} -result {plecta_nmirror_w2_l4_f1_r4_d1 plecta_nmirror_w2_l4_f1_r2_d1 1}
 
 # Every naming parameter changed alone gives a name of its own.
 set name_changes {
@@ -268,7 +272,7 @@ set name_changes {
     dnw_ring.tcl    {w=2 h=2}
                     {w=3 h=3 ring=0.5}
     mirror.tcl      {type=n w=1 l=0.5 ratio=1}
-                    {type=p w=2 l=1 ratio=2 dummies=2}
+                    {type=p w=2 l=1 ratio=2 dummies=2 {w=2 fingers=2}}
 }
 
 foreach {generator base changes} $name_changes {
@@ -281,6 +285,63 @@ foreach {generator base changes} $name_changes {
             [llength [lsearch -all -glob $names failed*]]
     } -result [list [expr {[llength $changes] + 1}] [expr {[llength $changes] + 1}] 0]
 }
+
+# ---------------------------------------------------------------- mirror rows
+
+# Roles of the active fingers along a mirror's row, read from its
+# subcircuit, whose lines follow the row from left to right.
+proc mirror_row {arguments} {
+    lassign [generate mirror.tcl {*}$arguments] code output files
+    if {$code != 0} { return "failed: [lindex [split $output \n] end]" }
+    set spice [lsearch -inline -glob $files *.spice]
+    set handle [open $spice]
+    set text [read $handle]
+    close $handle
+    set roles {}
+    set models {}
+    foreach line [split $text \n] {
+        if {[regexp {^X([IO])[0-9]+ \S+ \S+ \S+ \S+ (\S+)} $line -> role model]} {
+            lappend roles [string tolower $role]
+            lappend models $model
+        }
+    }
+    return [list $roles [lsort -unique $models]]
+}
+
+# Centroid of one role, in finger pitches from the row's centre.
+proc centroid {roles role} {
+    set sum 0.0
+    set count 0
+    set index 0
+    foreach item $roles {
+        if {$item eq $role} {
+            set sum [expr {$sum + $index}]
+            incr count
+        }
+        incr index
+    }
+    return [format %.3f [expr {$sum / $count - ([llength $roles] - 1) / 2.0}]]
+}
+
+test mirror-fingers-even "two fingers centre both devices of a 1:3 mirror" -body {
+    lassign [mirror_row {type=n w=4 l=1 fingers=2 ratio=3}] roles models
+    list $roles [centroid $roles i] [centroid $roles o] $models
+} -result {{o i o o o o i o} 0.000 0.000 sky130_fd_pr__nfet_01v8}
+
+test mirror-fingers-one "one finger leaves a 1:3 mirror's centroids apart" -body {
+    lassign [mirror_row {type=n w=2 l=1 ratio=3}] roles
+    list $roles [centroid $roles i] [centroid $roles o]
+} -result {{o i o o} -0.500 0.167}
+
+test mirror-pfet "a pfet mirror holds pfet_01v8 fingers in an n-tap ring" -body {
+    lassign [generate mirror.tcl type=p w=2 l=1 ratio=2] code output files
+    set mag [lsearch -inline -glob $files *plecta_pmirror*.mag]
+    set handle [open $mag]
+    set text [read $handle]
+    close $handle
+    lassign [mirror_row {type=p w=2 l=1 ratio=2}] roles models
+    list $code $roles $models [regexp {string plecta_rings \{nsd } $text]
+} -result {0 {o i o} sky130_fd_pr__pfet_01v8 1}
 
 # ---------------------------------------------------------------- rings around content
 
@@ -337,7 +398,7 @@ test ring-content-dnw "a deep n-well ring joins an nfet content's body to the is
 
 test ring-content-size "a p-tap ring is its content grown by 0.5 um of clearance and the ring" -body {
     lassign [ring_around ptap_ring.tcl mirror.tcl {type=n w=2 l=4 ratio=2} \
-        plecta_nmirror_w2_l4_r2_d1] cell text ring content
+        plecta_nmirror_w2_l4_f1_r2_d1] cell text ring content
     lmap outer $ring inner $content { format %.2f [expr {$outer - $inner}] }
 } -result {1.82 1.82}
 

@@ -7,7 +7,7 @@
 # p-tap ring in the copy's layout of the cell below, so that
 # make check-rings must report "ring open".
 
-set cell plecta_ptap_ring_r0p41_nmirror_w2_l16_r4_d1
+set cell plecta_ptap_ring_r0p41_nmirror_w2_l16_f1_r4_d1
 
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 exec make prims >@stdout 2>@stderr

@@ -1,9 +1,9 @@
-v {xschem version=3.4.5 file_version=1.2 generator=prims/ptap_ring.tcl}
+v {xschem version=3.4.5 file_version=1.2 generator=prims/mirror.tcl}
 G {}
 K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
-description="p+ tap ring 0.41 um around plecta_nmirror_w2_l16_r4_d1"
+description="nfet_01v8 current mirror 1:4, units of 2/16 in 1 fingers"
 }
 V {}
 S {}
@@ -19,7 +19,7 @@ L 4 80 0 100 0 {}
 B 5 97.5 -2.5 102.5 2.5 {name=s dir=inout}
 T {s} 75 -6 0 1 0.2 0.2 {}
 L 4 80 20 100 20 {}
-B 5 97.5 17.5 102.5 22.5 {name=sub dir=inout}
-T {sub} 75 14 0 1 0.2 0.2 {}
+B 5 97.5 17.5 102.5 22.5 {name=b dir=inout}
+T {b} 75 14 0 1 0.2 0.2 {}
 T {@symname} 0 -60 0 0 0.3 0.3 {hcenter=true}
 T {@name} 0 45 0 0 0.2 0.2 {hcenter=true}
