@@ -623,7 +623,7 @@ rings, it caught 70 of 70 full-width and 70 of 70 part-width pieces (make probe-
 - The outer device of a switch pair sits beside the dummies, so its drain-to-b capacitance is
   about twice the inner device's (1.24 fF against 0.61 fF in the nfet pair's netlist from
   ``signoff extract``).
-- With parasitics = "rc" in a trial configuration, Magic's extraction put about 100 Ω between a
+- With parasitics = "rc" in a trial configuration (not committed), Magic's extraction put about 100 Ω between a
   port and each finger of the switch pairs, mostly in the contact stack, and the nfet pair's
   on-resistance rose from 85 Ω to 184 Ω at tt. Sign-off uses capacitance only. This was not
   examined further.
@@ -644,6 +644,6 @@ rings, it caught 70 of 70 full-width and 70 of 70 part-width pieces (make probe-
   +0.167 pitches from the row centre at 1:3). An even finger count centres both.
 - Only the 1:4 nfet mirror is simulated. A 1:4 pfet mirror of 2/16 fingers, a 1:2 pfet mirror in
   two fingers with two dummies a side, a 1:3 nfet mirror in two fingers and a 1:1 nfet mirror in
-  three fingers were drawn in a trial configuration on 2026-12-25 and passed signoff's DRC, LVS
+  three fingers were drawn in a trial configuration (not committed) on 2026-12-25 and passed signoff's DRC, LVS
   and LEF there, and ``make check-rings``. tests/prims.test draws a pfet mirror and checks its
   devices and its n-tap ring.

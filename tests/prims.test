@@ -212,6 +212,23 @@ foreach {generator case change pattern} $refusals {
         -result refused
 }
 
+# A failure while the views are written: the symbol's path is taken by
+# a folder, so the last view can't be written after the others were.
+test refuse-late-cleanup "a generator that fails after writing views removes them" -body {
+    set folder [file join $::scratch late]
+    file mkdir [file join $folder build sym plecta_ptap_ring_w2_h2_r0p41.sym]
+    set here [pwd]
+    cd $folder
+    set code [catch {
+        exec magic -dnull -noconsole -rcfile $::magicrc \
+            [file join $::root prims ptap_ring.tcl] w=2 h=2 </dev/null 2>@1
+    } output]
+    cd $here
+    set line [lsearch -inline -glob [split $output \n] "ptap_ring.tcl: error:*"]
+    set left [glob -nocomplain -type f -directory [file join $folder build] */*]
+    list $code [string match *plecta_ptap_ring_w2_h2_r0p41.sym* $line] [llength $left]
+} -result {1 1 0}
+
 # ---------------------------------------------------------------- cell names
 
 proc cell_names {generator arguments} {
