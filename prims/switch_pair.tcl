@@ -266,8 +266,11 @@ plecta::main {
 
     # dummies tied to the ring
     lassign [lindex $tracks 0] bar_y1 bar_y2
+    set sites {}
     foreach finger [list [lindex $placed 0] [lindex $placed end]] edge [list $ring_x1 $ring_x2] {
         set x [lindex $finger 1]
+        lappend sites [list [expr {$x + ($diff_x1 + $diff_x2) / 2.0}] \
+            [expr {($diff_y1 + $diff_y2) / 2.0}]]
         set stubs {}
         foreach strip {left right} {
             set centre [plecta::strip_centre $shape $x $strip]
@@ -280,6 +283,7 @@ plecta::main {
         plecta::paint metal1 [expr {min($edge, $x + $pad_x1)}] $pad_y1 \
             [expr {max($edge, $x + $pad_x2)}] $pad_y2
     }
+    plecta::dummy_sites $sites
 
     # ports
     set index 1
