@@ -5,16 +5,9 @@
 #
 # Usage: tclsh checks/ring_check.tcl LAYOUT.mag ...
 #
-# Each layout is a Magic .mag file whose top cell declares what it holds
-# in two properties written by prims/lib.tcl: plecta_rings, a list of
-# {tap x1 y1 x2 y2 width} (the inner box of a tap ring and its width,
-# um), and plecta_dummy_sites, a list of {x y} centres of sites that must
-# hold a dummy unit. A ring passes when tap, li and metal1 cover its
-# whole width all round and the contact and mcon strips, 0.17 um wide
-# down its middle, leave no gap of a contact pitch or more; a dummy site
-# passes when a kit device (a MiM unit, a resistor segment) covers its
-# centre. A layout that declares nothing, can't be read, or holds a
-# line the parser does not know fails too.
+# The declarations in plecta_rings and plecta_dummy_sites are held
+# against the drawing, so a tap shape off every declared ring or a kit
+# array whose dummy sites do not match its lattice fails as well.
 
 namespace eval ring_check {
     # lambda, um; "magscale 1 2" halves it
@@ -27,8 +20,8 @@ namespace eval ring_check {
         nsd {tap {nsubdiff nsubdiffcont} contact nsubdiffcont}
     }
 
-    # Largest gap a contact strip may have along the ring, um. A gap of
-    # one pitch (0.17 um cut and 0.17 um space) leaves out a cut.
+    # Smallest gap in a contact strip that fails, um. A gap of one pitch
+    # (0.17 um cut and 0.17 um space) leaves out a cut.
     variable contact_pitch 0.34
 
     # Drawing grid and contact cut, um
@@ -208,10 +201,10 @@ proc ring_check::cover {segment rects} {
     return $stretches
 }
 
-# Widest uncovered stretch of a closed centre line. Returns {gap x y}:
-# the gap in um and the point where it starts, or {0 {} {}} when the
-# layer covers the whole loop.
-proc ring_check::widest_gap {segments rects} {
+# Uncovered stretches of a closed centre line. Returns a list of
+# {gap x y middle_x middle_y}: the gap in um, the point where it starts
+# and its middle point.
+proc ring_check::gaps {segments rects} {
     set covered {}
     set offset 0.0
     set starts {}
@@ -227,7 +220,8 @@ proc ring_check::widest_gap {segments rects} {
     }
     set perimeter $offset
     if {[llength $covered] == 0} {
-        return [list $perimeter {*}[point $starts 0.0]]
+        set middle [expr {$perimeter / 2.0}]
+        return [list [list $perimeter {*}[point $starts 0.0] {*}[point $starts $middle]]]
     }
 
     # merge, then walk the gaps round the loop
@@ -241,22 +235,18 @@ proc ring_check::widest_gap {segments rects} {
             lappend merged [list $from $to]
         }
     }
-    set widest 0.0
-    set at {}
+    set result {}
     set count [llength $merged]
     for {set i 0} {$i < $count} {incr i} {
         set end [lindex $merged $i 1]
         set next [lindex $merged [expr {($i + 1) % $count}] 0]
         set gap [expr {$i + 1 < $count ? $next - $end : $perimeter - $end + $next}]
-        if {$gap > $widest + 1e-9} {
-            set widest $gap
-            set at [expr {$end >= $perimeter ? $end - $perimeter : $end}]
-        }
+        if {$gap <= 1e-9} { continue }
+        set start  [expr {fmod($end, $perimeter)}]
+        set middle [expr {fmod($end + $gap / 2.0, $perimeter)}]
+        lappend result [list $gap {*}[point $starts $start] {*}[point $starts $middle]]
     }
-    if {$widest <= 1e-9} {
-        return {0 {} {}}
-    }
-    return [list $widest {*}[point $starts $at]]
+    return $result
 }
 
 # The point at distance s along the loop.
@@ -284,32 +274,160 @@ proc ring_check::loops {x1 y1 x2 y2 d1 d2} {
     return $result
 }
 
+# A value in um as a whole number of grid steps.
+proc ring_check::steps {value} {
+    variable grid
+    return [expr {round($value / $grid)}]
+}
+
 proc ring_check::um {value} {
     return [format %.3f $value]
 }
 
-# ---------------------------------------------------------------- checks
+# Rect a less rect b, as up to four rects.
+proc ring_check::subtract {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    if {$bx1 >= $ax2 || $bx2 <= $ax1 || $by1 >= $ay2 || $by2 <= $ay1} {
+        return [list $a]
+    }
+    set out {}
+    if {$by1 > $ay1} { lappend out [list $ax1 $ay1 $ax2 $by1] }
+    if {$by2 < $ay2} { lappend out [list $ax1 $by2 $ax2 $ay2] }
+    set y1 [expr {max($ay1, $by1)}]
+    set y2 [expr {min($ay2, $by2)}]
+    if {$bx1 > $ax1} { lappend out [list $ax1 $y1 $bx1 $y2] }
+    if {$bx2 < $ax2} { lappend out [list $bx2 $y1 $ax2 $y2] }
+    return $out
+}
+
+proc ring_check::difference {rects cutters} {
+    foreach cutter $cutters {
+        set next {}
+        foreach rect $rects {
+            lappend next {*}[subtract $rect $cutter]
+        }
+        set rects $next
+        if {[llength $rects] == 0} { break }
+    }
+    return $rects
+}
+
+# The band of a ring, outer box less inner box, as four rects: bottom
+# and top across the corners, left and right between them.
+proc ring_check::band {x1 y1 x2 y2 width} {
+    set left   [expr {$x1 - $width}]
+    set right  [expr {$x2 + $width}]
+    set bottom [expr {$y1 - $width}]
+    set top    [expr {$y2 + $width}]
+    return [list \
+        [list $left $bottom $right $y1] \
+        [list $left $y2 $right $top] \
+        [list $left $y1 $x1 $y2] \
+        [list $x2 $y1 $right $y2]]
+}
+
+proc ring_check::touch {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2}]
+}
+
+# Pieces of a ring's band that a layer leaves bare and that reach from
+# the inner edge to the outer edge, each a list of rects in grid steps.
+# Bare rects that meet only at a corner belong to one piece, because
+# paint that meets only at a corner does not connect.
+proc ring_check::cuts {x1 y1 x2 y2 width rects} {
+    lassign [lmap value [list $x1 $y1 $x2 $y2 $width] { steps $value }] x1 y1 x2 y2 width
+    set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    set cutters {}
+    foreach rect $rects {
+        set rect [lmap value $rect { steps $value }]
+        if {[touch $rect $outer]} { lappend cutters $rect }
+    }
+    set bare [difference [band $x1 $y1 $x2 $y2 $width] $cutters]
+
+    # group the bare rects
+    set count [llength $bare]
+    set parent {}
+    for {set i 0} {$i < $count} {incr i} { lappend parent $i }
+    for {set i 0} {$i < $count} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+            if {![touch [lindex $bare $i] [lindex $bare $j]]} { continue }
+            set a $i
+            while {[lindex $parent $a] != $a} { set a [lindex $parent $a] }
+            set b $j
+            while {[lindex $parent $b] != $b} { set b [lindex $parent $b] }
+            if {$a != $b} { lset parent $b $a }
+        }
+    }
+    set pieces [dict create]
+    for {set i 0} {$i < $count} {incr i} {
+        set root $i
+        while {[lindex $parent $root] != $root} { set root [lindex $parent $root] }
+        dict lappend pieces $root [lindex $bare $i]
+    }
+
+    lassign $outer ox1 oy1 ox2 oy2
+    set result {}
+    foreach piece [dict values $pieces] {
+        set inner 0
+        set outside 0
+        foreach rect $piece {
+            lassign $rect rx1 ry1 rx2 ry2
+            if {[touch $rect [list $x1 $y1 $x2 $y2]]} { set inner 1 }
+            if {$rx1 <= $ox1 || $ry1 <= $oy1 || $rx2 >= $ox2 || $ry2 >= $oy2} { set outside 1 }
+        }
+        if {$inner && $outside} { lappend result $piece }
+    }
+    return $result
+}
+
+proc ring_check::within {x y piece} {
+    variable grid
+    set x [expr {$x / $grid}]
+    set y [expr {$y / $grid}]
+    foreach rect $piece {
+        lassign $rect x1 y1 x2 y2
+        if {$x >= $x1 - 1e-6 && $x <= $x2 + 1e-6 && $y >= $y1 - 1e-6 && $y <= $y2 + 1e-6} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# ---------------------------------------------------------------- rings
+
+# A ring declaration as {tap x1 y1 x2 y2 width}, or an error message.
+proc ring_check::declaration {ring} {
+    variable layers
+    if {[llength $ring] != 6} {
+        error "garbled declaration '$ring'"
+    }
+    lassign $ring tap x1 y1 x2 y2 width
+    if {![dict exists $layers $tap]} {
+        error "unknown tap '$tap'"
+    }
+    foreach value [list $x1 $y1 $x2 $y2 $width] {
+        if {![string is double -strict $value]} {
+            error "garbled declaration '$ring'"
+        }
+    }
+    if {$x2 <= $x1 || $y2 <= $y1 || $width <= 0} {
+        error "empty box in '$ring'"
+    }
+    return $ring
+}
 
 # Checks one ring. Returns a list of problems, one a layer, worst gap
 # first within each layer.
 proc ring_check::ring {cell index ring layout} {
     variable layers
     variable contact_pitch
-    if {[llength $ring] != 6} {
-        return [list "ring open: $cell ring $index: garbled declaration '$ring'"]
+    if {[catch {declaration $ring} message]} {
+        return [list "ring open: $cell ring $index: $message"]
     }
     lassign $ring tap x1 y1 x2 y2 width
-    if {![dict exists $layers $tap]} {
-        return [list "ring open: $cell ring $index: unknown tap '$tap'"]
-    }
-    foreach value [list $x1 $y1 $x2 $y2 $width] {
-        if {![string is double -strict $value]} {
-            return [list "ring open: $cell ring $index: garbled declaration '$ring'"]
-        }
-    }
-    if {$x2 <= $x1 || $y2 <= $y1 || $width <= 0} {
-        return [list "ring open: $cell ring $index: empty box in '$ring'"]
-    }
     set names [dict get $layers $tap]
     set paint [dict get $layout paint]
 
@@ -333,18 +451,64 @@ proc ring_check::ring {cell index ring layout} {
         foreach name $layer {
             if {[dict exists $paint $name]} { lappend rects {*}[dict get $paint $name] }
         }
-        set gap 0.0
-        set x {}
-        set y {}
+        set found {}
         foreach segments $lines {
-            lassign [widest_gap $segments $rects] line_gap line_x line_y
-            if {$line_gap > $gap + 1e-9} {
-                lassign [list $line_gap $line_x $line_y] gap x y
+            lappend found {*}[gaps $segments $rects]
+        }
+        if {[llength $found] == 0} { continue }
+        set found [lsort -real -decreasing -index 0 $found]
+        set verdict "ring open"
+        if {$allowed > 0} {
+            if {[lindex $found 0 0] < $allowed - 1e-9} { continue }
+        } else {
+            # A bare piece that every loop crosses opens the layer. One that
+            # some loop passes by only narrows it, and the widest gap is
+            # shown; for an open layer the widest gap within a cut is shown.
+            set pieces [cuts $x1 $y1 $x2 $y2 $width $rects]
+            if {[llength $pieces] == 0} {
+                set verdict "ring narrowed"
+            } else {
+                foreach gap $found {
+                    lassign $gap - - - middle_x middle_y
+                    set hit 0
+                    foreach piece $pieces {
+                        if {[within $middle_x $middle_y $piece]} { set hit 1 }
+                    }
+                    if {$hit} {
+                        set found [list $gap]
+                        break
+                    }
+                }
             }
         }
-        if {($allowed == 0 && $gap > 1e-9) || ($allowed > 0 && $gap >= $allowed - 1e-9)} {
-            lappend problems "ring open: $cell ring $index ($tap round [um $x1] [um $y1] [um $x2] [um $y2]):\
-                $role ([join $layer +]) gap of [um $gap] um at ([um $x] [um $y])"
+        lassign [lindex $found 0] gap x y
+        lappend problems "$verdict: $cell ring $index ($tap round [um $x1] [um $y1] [um $x2] [um $y2]):\
+            $role ([join $layer +]) gap of [um $gap] um at ([um $x] [um $y])"
+    }
+    return $problems
+}
+
+# Tap shapes of the top cell that lie off the bands of the declared
+# rings of their own tap type.
+proc ring_check::taps {cell rings layout} {
+    variable layers
+    set paint [dict get $layout paint]
+    set problems {}
+    dict for {tap names} $layers {
+        set bands {}
+        foreach ring $rings {
+            if {[catch {declaration $ring}] || [lindex $ring 0] ne $tap} { continue }
+            lassign $ring - x1 y1 x2 y2 width
+            lappend bands {*}[band {*}[lmap value [list $x1 $y1 $x2 $y2 $width] { steps $value }]]
+        }
+        foreach name [dict get $names tap] {
+            if {![dict exists $paint $name]} { continue }
+            foreach rect [dict get $paint $name] {
+                set shape [lmap value $rect { steps $value }]
+                if {[llength [difference [list $shape] $bands]] == 0} { continue }
+                lappend problems "ring undeclared: $cell: $tap tap at\
+                    ([join [lmap value $rect { um $value }]]) lies on no declared ring"
+            }
         }
     }
     return $problems
@@ -376,14 +540,25 @@ proc ring_check::port_ring {layout port} {
     return {0 {}}
 }
 
-# Checks every declared dummy site of a layout.
-proc ring_check::sites {cell sites layout} {
-    set problems {}
+# ---------------------------------------------------------------- dummy rings
+
+# Kit device uses of the top cell, each {device box}.
+proc ring_check::units {layout} {
     set units {}
     foreach use [dict get $layout uses] {
         lassign $use name box
-        if {[string match sky130_fd_pr__* $name]} { lappend units $box }
+        if {[string match sky130_fd_pr__* $name]} { lappend units [list $name $box] }
     }
+    return $units
+}
+
+# Checks that every declared dummy site holds a kit device. Returns
+# {problems owners}, owners holding for each filled site {site unit},
+# the index of the unit nearest the site among those that cover it.
+proc ring_check::sites {cell sites layout} {
+    set problems {}
+    set owners {}
+    set units [units $layout]
     foreach site $sites {
         if {[llength $site] != 2 || ![string is double -strict [lindex $site 0]] ||
                 ![string is double -strict [lindex $site 1]]} {
@@ -391,16 +566,137 @@ proc ring_check::sites {cell sites layout} {
             continue
         }
         lassign $site x y
-        set found 0
-        foreach box $units {
-            lassign $box x1 y1 x2 y2
-            if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
-                set found 1
-                break
+        set owner -1
+        set nearest 0.0
+        set index 0
+        foreach unit $units {
+            lassign [lindex $unit 1] x1 y1 x2 y2
+            set distance [expr {hypot($x - ($x1 + $x2) / 2.0, $y - ($y1 + $y2) / 2.0)}]
+            if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2 && ($owner < 0 || $distance < $nearest)} {
+                set owner $index
+                set nearest $distance
+            }
+            incr index
+        }
+        if {$owner < 0} {
+            lappend problems "dummy ring incomplete: $cell: no device at the dummy site ([um $x] [um $y])"
+        } else {
+            lappend owners [list $site $owner]
+        }
+    }
+    return [list $problems $owners]
+}
+
+# Depth of a lattice point, 1 on the edge. A side of one point has no
+# edge across it, so a row counts along its length only.
+proc ring_check::depth {i j columns rows} {
+    set depth {}
+    if {$columns > 1} { lappend depth [expr {min($i, $columns - 1 - $i)}] }
+    if {$rows > 1}    { lappend depth [expr {min($j, $rows - 1 - $j)}] }
+    return [expr {[tcl::mathfunc::min {*}$depth] + 1}]
+}
+
+# Checks every kit array of a layout against its declared dummy sites:
+# a two-dimensional array must fill its lattice, and the sites must be
+# exactly the units within some depth r of the lattice edge, r >= 1 (the
+# first r and last r units of a row). The depth that differs from the
+# declared sites in the fewest units is used to report them.
+proc ring_check::arrays {cell units owners} {
+    variable grid
+    set problems {}
+    set groups [dict create]
+    set index 0
+    foreach unit $units {
+        dict lappend groups [lindex $unit 0] $index
+        incr index
+    }
+    dict for {device members} $groups {
+        set count [llength $members]
+        if {$count < 2} { continue }
+
+        # lattice from the rounded centres
+        set xs {}
+        set ys {}
+        set places [dict create]
+        foreach member $members {
+            lassign [lindex $units $member 1] x1 y1 x2 y2
+            set x [steps [expr {($x1 + $x2) / 2.0}]]
+            set y [steps [expr {($y1 + $y2) / 2.0}]]
+            lappend xs $x
+            lappend ys $y
+            dict set places $member [list $x $y]
+        }
+        set xs [lsort -integer -unique $xs]
+        set ys [lsort -integer -unique $ys]
+        set columns [llength $xs]
+        set rows [llength $ys]
+        set filled [dict create]
+        set points [dict create]
+        dict for {member place} $places {
+            lassign $place x y
+            dict set points $member [list [lsearch -exact -integer $xs $x] [lsearch -exact -integer $ys $y]]
+        }
+        set filled [dict create]
+        dict for {member point} $points {
+            dict set filled $point $member
+        }
+        set declared [dict create]
+        foreach owner $owners {
+            lassign $owner site member
+            if {[dict exists $points $member]} {
+                dict set declared [dict get $points $member] $site
             }
         }
-        if {!$found} {
-            lappend problems "dummy ring incomplete: $cell: no device at the dummy site ([um $x] [um $y])"
+        if {[dict size $declared] == 0} {
+            lappend problems "dummy ring incomplete: $cell: array of $count $device units\
+                declares no dummy site"
+            continue
+        }
+
+        # holes
+        if {$columns > 1 && $rows > 1} {
+            for {set j 0} {$j < $rows} {incr j} {
+                for {set i 0} {$i < $columns} {incr i} {
+                    if {[dict exists $filled [list $i $j]]} { continue }
+                    set x [expr {[lindex $xs $i] * $grid}]
+                    set y [expr {[lindex $ys $j] * $grid}]
+                    lappend problems "dummy ring incomplete: $cell: the $columns x $rows array of $device\
+                        has no unit at ([um $x] [um $y])"
+                }
+            }
+        }
+
+        # the depth nearest the declared sites
+        set deepest 1
+        dict for {point member} $filled {
+            set deepest [expr {max($deepest, [depth {*}$point $columns $rows])}]
+        }
+        set best {}
+        for {set r 1} {$r <= $deepest} {incr r} {
+            set missing {}
+            set extra {}
+            dict for {point member} $filled {
+                set inside [expr {[depth {*}$point $columns $rows] <= $r}]
+                if {$inside && ![dict exists $declared $point]} { lappend missing $point }
+                if {!$inside && [dict exists $declared $point]} { lappend extra $point }
+            }
+            set misfit [expr {[llength $missing] + [llength $extra]}]
+            if {$best eq "" || $misfit < [lindex $best 0]} {
+                set best [list $misfit $r [lsort $missing] [lsort $extra]]
+            }
+        }
+        lassign $best misfit r missing extra
+        foreach point $missing {
+            lassign [dict get $places [dict get $filled $point]] x y
+            set x [expr {$x * $grid}]
+            set y [expr {$y * $grid}]
+            lappend problems "dummy ring incomplete: $cell: $device unit at ([um $x] [um $y]) lies in\
+                the dummy band of depth $r but is not declared a dummy site"
+        }
+        foreach point $extra {
+            lassign [dict get $declared $point] x y
+            lappend problems "dummy ring incomplete: $cell: dummy site ([um $x] [um $y]) lies off the\
+                dummy band of depth $r of the $device array"
         }
     }
     return $problems
@@ -427,7 +723,10 @@ proc ring_check::layout {path} {
         incr index
         lappend problems {*}[ring $cell $index $ring $layout]
     }
-    lappend problems {*}[sites $cell $sites $layout]
+    lappend problems {*}[taps $cell $rings $layout]
+    lassign [sites $cell $sites $layout] site_problems owners
+    lappend problems {*}$site_problems
+    lappend problems {*}[arrays $cell [units $layout] $owners]
     return [list $problems [llength $rings] [llength $sites]]
 }
 

@@ -566,21 +566,56 @@ about 58 fF a unit. The same excess shows in the array's 2.118 pF a side.
 =============
 
 Every generator that draws a tap ring through prims/lib.tcl records it in the cell's
-``plecta_rings`` property as the ring's inner box, tap type and width, and the MiM array records
-the centre of each dummy site in ``plecta_dummy_sites``, as does the resistor array for its
-end segments. ``make check-rings`` runs
-checks/ring_check.tcl on the .mag layout of every primitive instance and holds each layout to
-what it declares.
+``plecta_rings`` property as the ring's tap type, inner box and width. The MiM array, the
+resistor array, the switch pair and the current mirror record the centre of each dummy unit in
+``plecta_dummy_sites``. ``make check-rings`` runs checks/ring_check.tcl on the .mag layout of
+every primitive instance and holds each layout both to what it declares and to what it draws.
 
-A ring passes when the tap, li and metal1 cover its whole width all round, and the diffusion
-contact and mcon strips, 0.17 um wide down its middle, leave no gap of one contact pitch
-(0.34 um) or more. The side strips stop 0.2 um short of the corners by design, which passes.
-The coverage is tested along closed loops half a grid step apart across the ring, so a piece
-missing anywhere is found. A dummy site passes when a kit device (a MiM unit or a resistor
-segment) covers its centre. The check
-prints "ring open" or "dummy ring incomplete" with the cell, the layer, the widest gap and its
-location, and exits 1. A missing, cut-short or unparsable layout, or one that declares no ring
-and no dummy site, fails as well.
+A declared ring passes when the tap, li and metal1 cover its whole width all round, and the
+diffusion contact and mcon strips, 0.17 um wide down its middle, leave no gap of one contact
+pitch (0.34 um) or more. The side strips stop 0.2 um short of the corners by design, which
+passes. The coverage is tested along closed loops half a grid step apart across the ring, so a
+piece missing anywhere is found. A tap, li or metal1 gap is reported as open when the bare area
+reaches from the inner edge of the ring to its outer edge, and as narrowed when the layer still
+closes around it. A narrowed ring fails too, because the ring must keep its full width all
+round. A gap in a contact strip is always reported as open.
+
+Every tap shape (psubdiff, psubdiffcont, nsubdiff or nsubdiffcont) in the top cell must lie
+within the band of a declared ring of its own tap type, the band being the outer box less the
+inner box. A ring left out of ``plecta_rings`` therefore fails wherever its tap is drawn. The
+kit devices are subcells, so their own diffusion is not part of the top cell's paint.
+
+The kit device uses of the top cell (cells named sky130_fd_pr__*) are grouped by device cell,
+and a group of two or more is an array. The use centres, rounded to the 0.005 um grid, give the
+array's lattice of distinct x and y positions. A two-dimensional array must hold a unit at every
+lattice point, and its declared sites must be exactly the units within a depth r of the lattice
+edge, for some r of at least 1. A row must declare exactly its first r and its last r units.
+Each declared site must lie on a kit device, and an array that declares no site fails. A single
+kit device is not an array. When the sites match no depth, the depth that differs from them in
+the fewest units is the one reported. In a row the lattice is made of the units themselves, so
+a unit missing between two others is not found there.
+
+The messages are listed below. Each names the cell, and the check exits 1 after any of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Message
+     - Cause
+   * - ring open
+     - tap, li or metal1 of a declared ring cut across its whole width, a contact or mcon gap of
+       0.34 um or more, or a garbled ring declaration
+   * - ring narrowed
+     - tap, li or metal1 of a declared ring missing over part of its width only
+   * - ring undeclared
+     - a tap shape on no declared ring of its tap type
+   * - dummy ring incomplete
+     - a declared site on no kit device, an array with no declared site, a hole in a
+       two-dimensional lattice, a unit of the dummy band left undeclared, a declared site off the
+       band, or a garbled site
+   * - ring check
+     - a missing, cut-short or unparsable layout, a layout of another technology, a garbled
+       property, or a layout that declares no ring and no dummy site
 
 The table below lists the planted faults, which run as fault entries of the primitive library's
 sign-off in CI.
@@ -600,9 +635,11 @@ sign-off in CI.
 
 ``make probe-rings`` erases one random piece of every declared ring in a copy of its layout,
 seeds 1 to 20, across the whole ring width for odd seeds and across a random part of it for
-even ones, and runs the check on each copy. On the seven cells of section 3, which hold seven
-rings, it caught 70 of 70 full-width and 70 of 70 part-width pieces (make probe-rings,
-2026-12-25), so no survivor is listed.
+even ones, and runs the check on each copy. A full-width piece must be reported open. A
+part-width piece narrows the tap, li and metal1, and is reported open when it also takes a
+contact pitch or more out of a contact strip. On the seven cells of section 3, which hold seven
+rings, all 70 full-width pieces were reported open, and of the 70 part-width pieces 56 were
+reported open and 14 narrowed (make probe-rings, 2026-12-25), so no survivor is listed.
 
 6. Limitations
 ==============

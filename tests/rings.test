@@ -26,9 +26,59 @@ proc case {name args} {
     return [cases::write [file join $::scratch $name.mag] {*}$args]
 }
 
-# Three dummy units round the ring, and their declared centres.
-set units {{-8 0} {12 0} {2 8}}
-set sites {{-5.5 2.5} {14.5 2.5} {4.5 10.5}}
+# A row of three MiM units above the ring, with a dummy at each end.
+set units {{-8 8} {2 8} {12 8}}
+set sites {{-5.5 10.5} {14.5 10.5}}
+
+# Lower left corners of a lattice of 5 um units at a 6 um pitch right of
+# the ring, and the centres of its points within depth r of the edge.
+proc lattice {columns rows} {
+    set corners {}
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            lappend corners [list [expr {12 + 6 * $i}] [expr {6 * $j}]]
+        }
+    }
+    return $corners
+}
+
+proc band_sites {columns rows r} {
+    set centres {}
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            set depth [ring_check::depth $i $j $columns $rows]
+            if {$depth <= $r} {
+                lappend centres [list [expr {14.5 + 6 * $i}] [expr {2.5 + 6 * $j}]]
+            }
+        }
+    }
+    return $centres
+}
+
+# A built cell, its declared rings and dummy sites, and a copy of it
+# edited as cases::edit does.
+proc built {pattern} {
+    set paths [glob -nocomplain [file join $::root build mag $pattern.mag]]
+    if {[llength $paths] != 1} {
+        error "no single built layout matches $pattern"
+    }
+    return [lindex $paths 0]
+}
+
+proc declared {path name} {
+    set properties [dict get [ring_check::read_layout $path] properties]
+    return [dict get $properties $name]
+}
+
+proc edited {name source args} {
+    return [cases::edit $source [file join $::scratch $name.mag] {*}$args]
+}
+
+# The left side of a declared ring, across its whole width.
+proc left_side {ring} {
+    lassign $ring tap x1 y1 x2 y2 width
+    return [list [expr {$x1 - $width}] $y1 $x1 $y2]
+}
 
 # ---------------------------------------------------------------- closed rings
 
@@ -83,21 +133,145 @@ test worst_layout_both_orders {an open and a closed layout fail in either order}
     list [lindex [check $open $closed] 0] [lindex [check $closed $open] 0]
 } -result {1 1}
 
+# ---------------------------------------------------------------- narrowed rings
+
+# metal1 alone is cut within 0.1 um of the inner edge, clear of the mcon
+# strip, so the contacts stay whole.
+
+test ring_narrowed {metal1 cut over part of the ring width: ring narrowed, not open} -body {
+    lassign [check [case narrowed gaps {{metal1 3.0 3.5 0.0 0.1}}]] code lines
+    list $code [lrange $lines 0 end-1]
+} -match glob -result {1 {{ring narrowed: narrowed ring 1 (psd round 0.000 0.000 10.000 5.000): metal1 (metal1+viali+via1) gap of 0.500 um at (3.000 -0.0*)}}}
+
+test ring_cut_open {metal1 cut over the whole ring width: ring open, not narrowed} -body {
+    lassign [check [case cut_open gaps {{{metal1 viali} 3.0 3.2}}]] code lines
+    list $code [llength [lsearch -all -glob $lines {ring narrowed:*}]] [lindex $lines 0]
+} -match glob -result {1 0 {ring open: cut_open ring 1 *metal1 (metal1+viali+via1) gap of 0.200 um at (3.000 *)}}
+
+test narrowed_staggered {an inner and an outer cut that no loop avoids together still leave metal1 closed} -body {
+    lassign [check [case staggered gaps {{{metal1 viali} 2.0 2.3 0.0 0.25} {{metal1 viali} 6.0 6.3 0.2 0.41}}]] code lines
+    list $code [lrange $lines 0 end-1]
+} -match glob -result {1 {{ring narrowed: staggered ring 1 *metal1 (metal1+viali+via1) gap of 0.300 um at (*)}}}
+
+test open_beside_wider_narrowing {a cut after a wider narrowing: the cut is reported open} -body {
+    lassign [check [case cut_second gaps {{metal1 2.0 3.0 0.0 0.1} {{metal1 viali} 6.0 6.2}}]] code lines
+    list $code [lrange $lines 0 end-1]
+} -match glob -result {1 {{ring open: cut_second ring 1 *metal1 (metal1+viali+via1) gap of 0.200 um at (6.000 *)}}}
+
+test open_before_wider_narrowing {a cut before a wider narrowing: the cut is reported open} -body {
+    lassign [check [case cut_first gaps {{{metal1 viali} 2.0 2.2} {metal1 6.0 7.0 0.0 0.1}}]] code lines
+    list $code [lrange $lines 0 end-1]
+} -match glob -result {1 {{ring open: cut_first ring 1 *metal1 (metal1+viali+via1) gap of 0.200 um at (2.000 *)}}}
+
+# ---------------------------------------------------------------- undeclared taps
+
+# The declared band of the test ring runs from y = -0.41 to 0 below it.
+
+test tap_inside_band {a tap patch on the band edges passes} -body {
+    lindex [check [case tap_inside paint {{psubdiff 3.0 -0.41 3.5 -0.2} {psubdiff 5.0 -0.2 5.5 0.0}}]] 0
+} -result 0
+
+test tap_past_outer_edge {a tap patch one grid step past the outer edge fails} -body {
+    lassign [check [case tap_outer paint {{psubdiff 3.0 -0.415 3.5 -0.2}}]] code lines
+    list $code $lines
+} -result {1 {{ring undeclared: tap_outer: psd tap at (3.000 -0.415 3.500 -0.200) lies on no declared ring} {ring check: 1 of 1 layouts fail}}}
+
+test tap_past_inner_edge {a tap patch one grid step into the inner box fails} -body {
+    lassign [check [case tap_inner paint {{psubdiffcont 5.0 -0.2 5.5 0.005}}]] code lines
+    list $code [lindex $lines 0]
+} -result {1 {ring undeclared: tap_inner: psd tap at (5.000 -0.200 5.500 0.005) lies on no declared ring}}
+
+test tap_of_other_type {an n-tap patch on a p-tap ring fails} -body {
+    lassign [check [case tap_other paint {{nsubdiff 3.0 -0.41 3.5 -0.2}}]] code lines
+    list $code [lindex $lines 0]
+} -result {1 {ring undeclared: tap_other: nsd tap at (3.000 -0.410 3.500 -0.200) lies on no declared ring}}
+
+test tap_without_ring {a drawn ring with only dummy sites declared fails on every tap shape} -body {
+    lassign [check [case no_rings rings {} units $units sites $sites]] code lines
+    list $code [expr {[llength [lsearch -all -glob $lines {ring undeclared: no_rings: psd tap at *}]] > 0}] \
+        [llength [lsearch -all -not -glob [lrange $lines 0 end-1] {ring undeclared:*}]]
+} -result {1 1 0}
+
 # ---------------------------------------------------------------- dummy rings
 
 test dummies_complete {every declared dummy site holds a unit} -body {
     check [case dummies_full units $units sites $sites]
-} -result {0 {{ring check: 1 rings closed and 3 dummy sites filled in 1 layouts}}}
+} -result {0 {{ring check: 1 rings closed and 2 dummy sites filled in 1 layouts}}}
 
 test dummy_short_of_one {a dummy ring short of one unit fails} -body {
     lassign [check [case dummies_short units [lrange $units 0 1] sites $sites]] code lines
     list $code [lindex $lines 0]
-} -result {1 {dummy ring incomplete: dummies_short: no device at the dummy site (4.500 10.500)}}
+} -result {1 {dummy ring incomplete: dummies_short: no device at the dummy site (14.500 10.500)}}
 
 test dummy_short_first {the unit missing is the first declared one} -body {
     lassign [check [case dummies_first units [lrange $units 1 2] sites $sites]] code lines
     list $code [lindex $lines 0]
-} -result {1 {dummy ring incomplete: dummies_first: no device at the dummy site (-5.500 2.500)}}
+} -result {1 {dummy ring incomplete: dummies_first: no device at the dummy site (-5.500 10.500)}}
+
+# ---------------------------------------------------------------- dummy sites from the drawing
+
+# Three units in an L, each declared, span a 3 x 2 lattice and leave
+# three of its points empty.
+test lattice_of_an_l {three units in an L leave holes in their lattice} -body {
+    lassign [check [case l_shape units {{-8 0} {12 0} {2 8}} sites {{-5.5 2.5} {14.5 2.5} {4.5 10.5}}]] code lines
+    list $code [llength [lsearch -all -glob $lines {dummy ring incomplete: l_shape: the 3 x 2 array * has no unit at *}]]
+} -result {1 3}
+
+test lattice_complete {a full 3 x 3 lattice with its edge declared passes} -body {
+    check [case lattice_full units [lattice 3 3] sites [band_sites 3 3 1]]
+} -result {0 {{ring check: 1 rings closed and 8 dummy sites filled in 1 layouts}}}
+
+test lattice_hole {a 3 x 3 lattice without its centre unit fails at the centre} -body {
+    set corners [lreplace [lattice 3 3] 4 4]
+    lassign [check [case lattice_hole units $corners sites [band_sites 3 3 1]]] code lines
+    list $code $lines
+} -result {1 {{dummy ring incomplete: lattice_hole: the 3 x 3 array of sky130_fd_pr__cap_mim_m3_1_CASE has no unit at (20.500 8.500)} {ring check: 1 of 1 layouts fail}}}
+
+test lattice_site_missing {a 4 x 4 lattice with one edge site left undeclared fails at that unit} -body {
+    set declared [lsearch -all -inline -not -exact [band_sites 4 4 1] {26.5 2.5}]
+    lassign [check [case lattice_short units [lattice 4 4] sites $declared]] code lines
+    list $code [lindex $lines 0]
+} -result {1 {dummy ring incomplete: lattice_short: sky130_fd_pr__cap_mim_m3_1_CASE unit at (26.500 2.500) lies in the dummy band of depth 1 but is not declared a dummy site}}
+
+test lattice_site_off_band {a 4 x 4 lattice with an inner site declared as well fails at that site} -body {
+    set declared [concat [band_sites 4 4 1] {{20.5 8.5}}]
+    lassign [check [case lattice_extra units [lattice 4 4] sites $declared]] code lines
+    list $code [lindex $lines 0]
+} -result {1 {dummy ring incomplete: lattice_extra: dummy site (20.500 8.500) lies off the dummy band of depth 1 of the sky130_fd_pr__cap_mim_m3_1_CASE array}}
+
+test lattice_depth_two {a 5 x 5 lattice with a band two deep declared passes} -body {
+    lindex [check [case lattice_deep units [lattice 5 5] sites [band_sites 5 5 2]]] 0
+} -result 0
+
+test row_equal_ends {a row of six with two dummies at each end passes} -body {
+    check [case row_two_two units [lattice 6 1] sites [band_sites 6 1 2]]
+} -result {0 {{ring check: 1 rings closed and 4 dummy sites filled in 1 layouts}}}
+
+test row_first_one_last_two {a row with one dummy first and two last fails} -body {
+    set declared [list {14.5 2.5} {38.5 2.5} {44.5 2.5}]
+    lassign [check [case row_one_two units [lattice 6 1] sites $declared]] code lines
+    list $code $lines
+} -result {1 {{dummy ring incomplete: row_one_two: dummy site (38.500 2.500) lies off the dummy band of depth 1 of the sky130_fd_pr__cap_mim_m3_1_CASE array} {ring check: 1 of 1 layouts fail}}}
+
+test row_first_two_last_one {a row with two dummies first and one last fails} -body {
+    set declared [list {14.5 2.5} {20.5 2.5} {44.5 2.5}]
+    lassign [check [case row_two_one units [lattice 6 1] sites $declared]] code lines
+    list $code $lines
+} -result {1 {{dummy ring incomplete: row_two_one: dummy site (20.500 2.500) lies off the dummy band of depth 1 of the sky130_fd_pr__cap_mim_m3_1_CASE array} {ring check: 1 of 1 layouts fail}}}
+
+test column_ends {a column of four with a dummy at each end passes} -body {
+    set corners [lmap j {0 1 2 3} { list 12 [expr {6 * $j}] }]
+    lindex [check [case column units $corners sites {{14.5 2.5} {14.5 20.5}}]] 0
+} -result 0
+
+test array_without_sites {an array that declares no dummy site fails} -body {
+    lassign [check [case no_sites units [lattice 3 1]]] code lines
+    list $code [lindex $lines 0]
+} -result {1 {dummy ring incomplete: no_sites: array of 3 sky130_fd_pr__cap_mim_m3_1_CASE units declares no dummy site}}
+
+test single_unit_no_sites {a single kit device is no array and needs no dummy site} -body {
+    lindex [check [case single units {{12 0}}]] 0
+} -result 0
 
 # ---------------------------------------------------------------- missing and garbled
 
@@ -142,6 +316,21 @@ test garbled_declaration {a ring declared with a word for a number fails} -body 
     lassign [check [case garbled_ring rings {{psd 0 0 ten 5 0.41}}]] code lines
     list $code [lindex $lines 0]
 } -result {1 {ring open: garbled_ring ring 1: garbled declaration 'psd 0 0 ten 5 0.41'}}
+
+test garbled_site {a dummy site with a word for a number fails} -body {
+    lassign [check [case garbled_site units $units sites {{-5.5 ten} {14.5 10.5}}]] code lines
+    list $code [lindex $lines 0]
+} -result {1 {dummy ring incomplete: garbled_site: garbled site '-5.5 ten'}}
+
+test garbled_site_property {a site property that is no Tcl list fails} -body {
+    lassign [check [case garbled_sites units $units extra "string plecta_dummy_sites \{1 2\n"]] code lines
+    list $code [lindex $lines 0]
+} -result {1 {ring check: garbled_sites: garbled ring or site property}}
+
+test garbled_ring_property {a ring property that is no Tcl list fails} -body {
+    lassign [check [case garbled_rings rings "\{psd 0 0 10 5 0.41"]] code lines
+    list $code [lindex $lines 0]
+} -result {1 {ring check: garbled_rings: garbled ring or site property}}
 
 test wrong_tech {a layout of another technology fails} -body {
     set path [case other_tech]
@@ -191,6 +380,76 @@ test ports-cells-present {both ring cells are built} -body {
     llength [glob -nocomplain [file join $root build mag plecta_ptap_ring_*.mag] \
         [file join $root build mag plecta_dnw_ring_*.mag]]
 } -result 2
+
+# ---------------------------------------------------------------- escapes in built cells
+
+# Copies of built cells whose declarations were cut back together with
+# the drawing. Each must fail on the drawing alone.
+
+test escape_dnw_ntap_undeclared {dnw ring cell: n-tap ring undeclared and its left side erased} -body {
+    set source [built plecta_dnw_ring_*]
+    set rings [declared $source plecta_rings]
+    set ntap [lsearch -inline -index 0 $rings nsd]
+    set path [edited escape_dnw $source erase [list [left_side $ntap]] \
+        property [list [list plecta_rings [lsearch -all -inline -not -index 0 $rings nsd]]]]
+    lassign [check $path] code lines
+    set problems [lrange $lines 0 end-1]
+    list $code [expr {[llength $problems] > 0}] \
+        [llength [lsearch -all -not -glob $problems {ring undeclared: escape_dnw: nsd tap at * lies on no declared ring}]]
+} -result {1 1 0}
+
+foreach {name pattern} {mirror plecta_nmirror_* res plecta_res_xhpo_*} {
+    test escape_${name}_rings_removed "$name cell: plecta_rings removed and a ring side erased" -body {
+        set source [built $pattern]
+        set ring [lindex [declared $source plecta_rings] 0]
+        set path [edited escape_$name $source erase [list [left_side $ring]] drop plecta_rings]
+        lassign [check $path] code lines
+        set problems [lrange $lines 0 end-1]
+        list $code [expr {[llength $problems] > 0}] \
+            [llength [lsearch -all -not -glob $problems "ring undeclared: escape_$name: psd tap at * lies on no declared ring"]]
+    } -result {1 1 0}
+}
+
+test escape_mirror_sites_removed {mirror: plecta_dummy_sites removed and the left dummy deleted} -body {
+    set path [edited escape_mirror_sites [built plecta_nmirror_*] drop plecta_dummy_sites uses unit0]
+    lassign [check $path] code lines
+    list $code $lines
+} -match glob -result {1 {{dummy ring incomplete: escape_mirror_sites: array of 6 sky130_fd_pr__nfet_01v8_* units declares no dummy site} {ring check: 1 of 1 layouts fail}}}
+
+test escape_mim_site_dropped {MiM array: the site of xc_0_0 dropped and xc_0_0 deleted} -body {
+    set source [built plecta_mim_cc_*]
+    set sites [declared $source plecta_dummy_sites]
+    set corner [lindex [lsort -real -index 1 [lsort -real -index 0 $sites]] 0]
+    set kept [lsearch -all -inline -not -exact $sites $corner]
+    set path [edited escape_mim $source uses xc_0_0 property [list [list plecta_dummy_sites $kept]]]
+    lassign [check $path] code lines
+    list [llength $kept] $code [lrange $lines 0 end-1]
+} -match glob -result {11 1 {{dummy ring incomplete: escape_mim: the 4 x 4 array of sky130_fd_pr__cap_mim_m3_1_* has no unit at (12.035 11.305)}}}
+
+foreach pattern {plecta_nsw_* plecta_psw_*} {
+    set name [string range $pattern 7 9]
+    test switch_pair_sites_declared-$name "$name switch pair declares its two end fets as dummy sites" -body {
+        set source [built $pattern]
+        set layout [ring_check::read_layout $source]
+        set boxes [lsort -real -index 0 [lmap use [ring_check::units $layout] { lindex $use 1 }]]
+        set sites [declared $source plecta_dummy_sites]
+        set ends {}
+        foreach site $sites {
+            lassign $site x y
+            foreach box [list [lindex $boxes 0] [lindex $boxes end]] {
+                lassign $box x1 y1 x2 y2
+                if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} { lappend ends $box }
+            }
+        }
+        list [llength $boxes] [llength $sites] [llength [lsort -unique $ends]]
+    } -result {6 2 2}
+
+    test switch_pair_sites_missing-$name "$name switch pair without its declared sites fails" -body {
+        set path [edited sites_missing_$name [built $pattern] drop plecta_dummy_sites]
+        lassign [check $path] code lines
+        list $code [lindex $lines 0]
+    } -match glob -result [list 1 "dummy ring incomplete: sites_missing_$name: array of 6 sky130_fd_pr__?fet_01v8_* units declares no dummy site"]
+}
 
 # ---------------------------------------------------------------- built cells
 

@@ -9,9 +9,10 @@
 # seed from 1 to 20, a copy of the layout has one random piece of the
 # ring erased on every layer: a random side, place and length along it
 # (0.005 to 1 um), across the whole width for odd seeds and across a
-# random span of it for even ones. The ring check
-# then runs on the copy. A piece across the whole width cuts the ring;
-# one across part of it narrows the ring or its contact strip.
+# random span of it for even ones. The ring check then runs on the copy.
+# A piece across the whole width cuts the ring and must be reported
+# open. One across part of it is reported open when it also cuts the
+# contact strip, and narrowed otherwise.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. checks ring_check.tcl]
@@ -100,7 +101,7 @@ if {$outdir eq "" || [llength $paths] == 0} {
     exit 1
 }
 file mkdir $outdir
-set tally [dict create full {0 0} partial {0 0}]
+set tally [dict create full {0 0 0} partial {0 0 0}]
 set survivors {}
 foreach path $paths {
     set cell [file rootname [file tail $path]]
@@ -115,20 +116,30 @@ foreach path $paths {
             set copy [file join $outdir ${cell}.mag]
             erase $path $copy $box [dict get $layout scale]
             lassign [ring_check::layout $copy] problems
-            set caught [expr {[llength [lsearch -all -glob $problems "ring open: $cell ring $index *"]] > 0}]
+            set verdict survived
+            if {[llength [lsearch -all -glob $problems "ring open: $cell ring $index *"]] > 0} {
+                set verdict open
+            } elseif {[llength [lsearch -all -glob $problems "ring narrowed: $cell ring $index *"]] > 0} {
+                set verdict narrowed
+            }
             set kind [expr {$full ? "full" : "partial"}]
-            lassign [dict get $tally $kind] tried hit
-            dict set tally $kind [list [incr tried] [expr {$hit + $caught}]]
+            lassign [dict get $tally $kind] tried open narrowed
+            incr tried
+            if {$verdict eq "open"} { incr open }
+            if {$verdict eq "narrowed"} { incr narrowed }
+            dict set tally $kind [list $tried $open $narrowed]
             set box_text [join [lmap value $box { format %.3f $value }]]
             puts [format "%-36s ring %d seed %2d %-7s erase %-36s %s" $cell $index $seed $kind \
-                $box_text [expr {$caught ? "caught" : "survived"}]]
-            if {!$caught} { lappend survivors "$cell ring $index seed $seed ($kind, $box_text)" }
+                $box_text $verdict]
+            if {$verdict eq "survived" || ($full && $verdict ne "open")} {
+                lappend survivors "$cell ring $index seed $seed ($kind, $box_text, $verdict)"
+            }
             file delete $copy
         }
     }
 }
-lassign [dict get $tally full] full_tried full_hit
-lassign [dict get $tally partial] partial_tried partial_hit
-puts "ring probe: full-width pieces caught $full_hit of $full_tried;\
-    part-width pieces caught $partial_hit of $partial_tried"
+lassign [dict get $tally full] full_tried full_open full_narrowed
+lassign [dict get $tally partial] partial_tried partial_open partial_narrowed
+puts "ring probe: full-width pieces reported open $full_open of $full_tried;\
+    part-width pieces reported open $partial_open and narrowed $partial_narrowed of $partial_tried"
 foreach survivor $survivors { puts "survivor: $survivor" }

@@ -6,12 +6,16 @@
 # round the box 0 0 10 5 um, 0.41 um wide, drawn the way prims/lib.tcl
 # draws it, and optionally dummy MiM units.
 #
-#   gaps    list of {layers from to}: the bottom side of each layer is cut
-#           between x = from and x = to (um)
+#   gaps    list of {layers from to ?depth1 depth2?}: the bottom side of
+#           each layer is cut between x = from and x = to (um), across
+#           the whole ring or from depth1 to depth2 below its inner edge
 #   units   list of {x y} lower left corners (um) of 5 x 5 um MiM units
 #   sites   list of {x y} dummy site centres (um) to declare
 #   rings   the plecta_rings property; default the one ring drawn
+#   paint   list of {layer x1 y1 x2 y2} (um) added to the drawing
 #   extra   lines added before << end >>
+#
+# cases::edit copies a built layout with pieces taken out of it.
 
 namespace eval cases {
     variable unit 0.005
@@ -38,30 +42,49 @@ proc cases::ring_rects {} {
     return [dict create psubdiff $sides locali $sides metal1 $sides psubdiffcont $strips viali $strips]
 }
 
-# Cuts x from..to out of every rect of a list that lies below y = 0.
-proc cases::cut {rects from to} {
+# Rect a less box b, as up to four rects.
+proc cases::subtract {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    if {$bx1 >= $ax2 || $bx2 <= $ax1 || $by1 >= $ay2 || $by2 <= $ay1} {
+        return [list $a]
+    }
+    set out {}
+    if {$by1 > $ay1} { lappend out [list $ax1 $ay1 $ax2 $by1] }
+    if {$by2 < $ay2} { lappend out [list $ax1 $by2 $ax2 $ay2] }
+    set y1 [expr {max($ay1, $by1)}]
+    set y2 [expr {min($ay2, $by2)}]
+    if {$bx1 > $ax1} { lappend out [list $ax1 $y1 $bx1 $y2] }
+    if {$bx2 < $ax2} { lappend out [list $bx2 $y1 $ax2 $y2] }
+    return $out
+}
+
+# Cuts x from..to out of every rect of a list that lies below y = 0,
+# between depth1 and depth2 below it.
+proc cases::cut {rects from to {depth1 0.0} {depth2 1.0}} {
     set out {}
     foreach rect $rects {
-        lassign $rect x1 y1 x2 y2
-        if {$y2 > 0.0 || $to <= $x1 || $from >= $x2} {
+        if {[lindex $rect 3] > 0.0} {
             lappend out $rect
             continue
         }
-        if {$from > $x1} { lappend out [list $x1 $y1 $from $y2] }
-        if {$to < $x2}   { lappend out [list $to $y1 $x2 $y2] }
+        lappend out {*}[subtract $rect [list $from [expr {-$depth2}] $to [expr {-$depth1}]]]
     }
     return $out
 }
 
 proc cases::write {path args} {
-    array set option {gaps {} units {} sites {} rings default extra {}}
+    array set option {gaps {} units {} sites {} rings default paint {} extra {}}
     array set option $args
     set paint [ring_rects]
     foreach gap $option(gaps) {
         lassign $gap layers from to
         foreach layer $layers {
-            dict set paint $layer [cut [dict get $paint $layer] $from $to]
+            dict set paint $layer [cut [dict get $paint $layer] $from $to {*}[lrange $gap 3 4]]
         }
+    }
+    foreach shape $option(paint) {
+        dict lappend paint [lindex $shape 0] [lrange $shape 1 4]
     }
     set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\n"
     dict for {layer rects} $paint {
@@ -92,6 +115,59 @@ proc cases::write {path args} {
     append text "<< end >>\n"
     set handle [open $path w]
     puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# Copies a built layout to path with pieces taken out of its top cell:
+#
+#   erase     list of boxes {x1 y1 x2 y2} (um) cut out of every layer
+#   uses      use names deleted
+#   drop      properties deleted
+#   property  list of {name value} properties set
+proc cases::edit {source path args} {
+    array set option {erase {} uses {} drop {} property {}}
+    array set option $args
+    set handle [open $source]
+    set text [read $handle]
+    close $handle
+    set scale 0.01
+    set out {}
+    set skip 0
+    foreach line [split [string trimright $text \n] \n] {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> a b]} {
+            set scale [expr {0.01 * $a / $b}]
+        }
+        if {$skip} {
+            if {[string match "box *" $line]} { set skip 0 }
+            continue
+        }
+        if {[regexp {^use \S+\s+(\S+)} $line -> name] && $name in $option(uses)} {
+            set skip 1
+            continue
+        }
+        if {[regexp {^string (\S+) } $line -> name] &&
+                ($name in $option(drop) || [lsearch -index 0 $option(property) $name] >= 0)} {
+            continue
+        }
+        if {$line eq "<< end >>"} {
+            foreach property $option(property) {
+                lappend out "string [lindex $property 0] [lindex $property 1]"
+            }
+        }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+            set rects [list [list $x1 $y1 $x2 $y2]]
+            foreach box $option(erase) {
+                set box [lmap value $box { expr {round($value / $scale)} }]
+                set rects [concat {*}[lmap rect $rects { subtract $rect $box }]]
+            }
+            foreach rect $rects { lappend out "rect [join $rect]" }
+            continue
+        }
+        lappend out $line
+    }
+    set handle [open $path w]
+    puts $handle [join $out \n]
     close $handle
     return $path
 }
