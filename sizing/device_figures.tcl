@@ -14,8 +14,9 @@
 #   OUT     the Tcl file to write (sizing/devices.tcl)
 #   RUNDIR  a folder for the decks and logs (under build/)
 #
-# Every run is one ngspice process with one thread. A run that fails, or
-# a figure missing from its log, stops the script with exit 1.
+# Every run is one ngspice process with one thread in its own folder
+# under RUNDIR. A run that fails, or a figure missing from its log, stops
+# the script with exit 1.
 
 # ---------------------------------------------------------------- settings
 
@@ -207,33 +208,35 @@ if {[auto_execok ngspice] eq ""} {
 file mkdir $rundir
 set env(OMP_NUM_THREADS) 1
 
-# Start every run, one ngspice process each, then collect them in order.
-set runs {}
+# Start every run, one ngspice process each in its own folder, then
+# collect them in order.
+set decks {}
 foreach {name process vdd temp} $corners {
-    set handle [open [file join $rundir $name.sp] w]
-    puts -nonewline $handle [corner_deck $name $process $vdd $temp]
-    close $handle
-    lappend runs $name
+    dict set decks $name [corner_deck $name $process $vdd $temp]
 }
-set handle [open [file join $rundir mismatch.sp] w]
-puts -nonewline $handle [mismatch_deck]
-close $handle
-lappend runs mismatch
+dict set decks mismatch [mismatch_deck]
 
-# ngspice runs in the run folder, where BSIM4 writes its own notes.
+# ngspice runs in its own folder, where BSIM4 writes its own notes.
 set pipes {}
 set here [pwd]
 set out [file normalize $out]
-cd $rundir
-foreach run $runs {
+set rundir [file normalize $rundir]
+dict for {run deck} $decks {
+    set folder [file join $rundir $run]
+    file mkdir $folder
+    set handle [open [file join $folder $run.sp] w]
+    puts -nonewline $handle $deck
+    close $handle
+    cd $folder
     dict set pipes $run [open |[list ngspice -b $run.sp 2>@1] r]
 }
 cd $here
+set runs [dict keys $decks]
 set texts {}
 foreach run $runs {
     set pipe [dict get $pipes $run]
     set text [read $pipe]
-    set log [file join $rundir $run.log]
+    set log [file join $rundir $run $run.log]
     set handle [open $log w]
     puts -nonewline $handle $text
     close $handle
@@ -254,7 +257,7 @@ proc round5 {value} {
 
 set result [dict create]
 foreach {name process vdd temp} $corners {
-    set log [file join $rundir $name.log]
+    set log [file join $rundir $name $name.log]
     set figures [read_figures $log [dict get $texts $name]]
     set names {ron_nlow ron_nhigh ron_p15 ron_p50 cgg_nlow cgg_p15 cgg_off cgd_off cds_off cdb_off}
     foreach vs $sources {
@@ -284,7 +287,7 @@ foreach {name process vdd temp} $corners {
     dict set result $name $entry
 }
 
-set log [file join $rundir mismatch.log]
+set log [file join $rundir mismatch mismatch.log]
 set figures [read_figures $log [dict get $texts mismatch]]
 set errors {}
 set all {}
