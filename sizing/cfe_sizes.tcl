@@ -78,7 +78,33 @@ proc plecta::cfe::worst_ron {key width} {
     return $worst
 }
 
-proc plecta::cfe::size {} {
+# Sizes the block for the specification and the plan's choices, each
+# key of overrides replacing one of either. Returns a dict.
+proc plecta::cfe::size {{overrides {}}} {
+    variable spec
+    variable choice
+    if {[llength $overrides] % 2 != 0} {
+        error "cfe_sizes: overrides must be key value pairs, got '$overrides'"
+    }
+    set saved [list $spec $choice]
+    try {
+        dict for {key value} $overrides {
+            set number [plecta::sizing::number cfe_sizes $key $value]
+            if {[dict exists $spec $key]} {
+                dict set spec $key $number
+            } elseif {[dict exists $choice $key]} {
+                dict set choice $key $number
+            } else {
+                error "cfe_sizes: '$key' is neither in the specification nor a choice"
+            }
+        }
+        return [compute]
+    } finally {
+        lassign $saved spec choice
+    }
+}
+
+proc plecta::cfe::compute {} {
     variable spec
     variable choice
     set out [dict create]
@@ -117,17 +143,15 @@ proc plecta::cfe::size {} {
         pfet_6_0p5_ron_ohm $r_signed]
 
     # Reference switches: each group's pair settles its own group in the
-    # same window. The widths go with the group's weight from the unit's,
-    # so every group has the same time constant.
+    # same window. The unit's pair is sized for one unit and the others
+    # scale with their weight, so every group has the same time constant.
     set unit_limit [switch_resistance -step_v $vdd -error_v $error_v -time_s $window \
         -capacitance_f [expr {$unit_nom * (1.0 + [dict get $choice bottom_plate_share])}] -source_ohm 0]
-    set unit_n [width_for ron_nlow_w [expr {$unit_limit * [lindex $groups end]}]]
-    set unit_p [width_for ron_p15_w [expr {$unit_limit * [lindex $groups end]}]]
+    set unit_n [width_for ron_nlow_w $unit_limit]
+    set unit_p [width_for ron_p15_w $unit_limit]
     set widths {}
     foreach weight $groups {
-        lappend widths [format %.2f [expr {max([dict get $choice minimum_width_um], \
-            [lindex $groups end] * $unit_n * $weight / [lindex $groups end])}]] \
-            [format %.2f [expr {max([dict get $choice minimum_width_um], $unit_p * $weight)}]]
+        lappend widths [format %.2f [expr {$unit_n * $weight}]] [format %.2f [expr {$unit_p * $weight}]]
     }
     set group_tau 0.0
     set i 0
@@ -140,7 +164,12 @@ proc plecta::cfe::size {} {
         incr i 2
     }
     set residue [expr {exp(-$window / $group_tau) * [lindex $groups end]}]
-    dict set out reference [dict create ron_limit_unit_ohm $unit_limit widths_um $widths \
+    if {$residue > [dict get $spec balance_lsb]} {
+        error "cfe_sizes: the largest group's settling residue [format %.3g $residue] LSB is above\
+            the [dict get $spec balance_lsb] LSB balance limit"
+    }
+    dict set out reference [dict create ron_limit_unit_ohm $unit_limit \
+        unit_nfet_w_um $unit_n unit_pfet_w_um $unit_p widths_um $widths \
         tau_s $group_tau residue_lsb $residue balance_limit_lsb [dict get $spec balance_lsb]]
 
     # Supply at 1 MHz, code 16: the drive plate (sensor and 3 pF), the

@@ -72,6 +72,9 @@ proc lecture_section {} {
         -overlap_f 1e-15 -capacitance_f 1e-12 -input_v 0 -threshold_v 0.4 -high_v 1.8 -low_v 0]
     set side1 [plecta::sizing::mim_side -capacitance_f 1e-12]
     set side01 [plecta::sizing::mim_side -capacitance_f 100e-15]
+    set ca [plecta::sizing::mim_parameter sw_cap_mim_ca]
+    set dw [f %.3g [expr {[plecta::sizing::mim_parameter sw_cap_mim_dw] * 1e6}]]
+    set matching [plecta::sizing::global_parameter sw_mm_cmim]
     set rows [list \
         [list "kT/C minimum, 12kT·2^(2B)/VFS², B = 14, 1 V, 300 K" "16, 17" "13 pF" \
             "[f %.2f [expr {$ktc * 1e12}]] pF"] \
@@ -88,7 +91,7 @@ proc lecture_section {} {
             "[f %.2f [expr {[dict get $fast overlap_v] * 1e3}]] mV"] \
         [list "fast-clock injection, total (a comparison, not a pass mark)" "70" "16.4 mV" \
             "[f %.2f [expr {[dict get $fast total_v] * 1e3}]] mV"] \
-        [list "MiM unit side for 1 pF, ca·(w+0.15)·(l+0.15)" "(kit model)" "22.2 um" "$side1 um"] \
+        [list "MiM unit side for 1 pF, ca·(w+$dw)·(l+$dw)" "(kit model)" "22.2 um" "$side1 um"] \
         [list "MiM unit side for 100 fF" "(kit model)" "6.9 um" "$side01 um"]]
     append text [table {Relation "Slides" "Slide value" "Recomputed"} $rows]
 
@@ -104,13 +107,16 @@ proc lecture_section {} {
     append text "The recomputed total is reported beside the slide's and is not a pass mark.\n\n"
     append text "Slow-clock feedthrough. Cov/(Cov + Cs)·(Vin + Vth − VL) with Cov = 10 um × 0.1 fF/um.\n\n"
     append text "MiM side. The kit's model gives C = ca·(w + dw)·(l + dw) with ca and dw read from the\n"
-    append text "capacitor parameter files under PDK_ROOT (ca = [plecta::sizing::mim_parameter sw_cap_mim_ca] F/um², dw = 0.15 um at the nominal\n"
-    append text "corner); the side is rounded to the 0.01 um grid.\n\n"
+    append text "capacitor parameter files under PDK_ROOT. At the nominal corner ca = $ca F/um² and\n"
+    append text "dw = $dw um. The side is rounded to the 0.01 um grid. The kit's matching constant for the\n"
+    append text "MiM, also read from the kit, is $matching, so one unit's capacitance has a relative sigma of\n"
+    append text "$matching/sqrt((w + dw)·(l + dw)) with the sides in um.\n\n"
 
     append text [heading "2.2 The minimum capacitance table" -]
-    append text "The lecture's table (slide 17) recomputed at 300 K and at 290 K. The slide's figures match\n"
-    append text "290 K; the 13 pF of slide 16 is the 300 K figure rounded. The copy of the slides reads 2.4 pF\n"
-    append text "for B = 12 at 0.5 V, where the relation gives 3.2 pF at 290 K; the copy's figure is not\n"
+    append text "The lecture's table (slide 17) is recomputed below at 300 K and at 290 K. The slide's\n"
+    append text "figures match 290 K. The 13 pF that slide 17 gives for B = 14 at 1 V, and that the example\n"
+    append text "of slide 30 uses, is also the 300 K figure rounded. The copy of the slides reads 2.4 pF for\n"
+    append text "B = 12 at 0.5 V, where the relation gives 3.2 pF at 290 K, so the copy's figure is not\n"
     append text "reproduced.\n\n"
     set slide {1 {12 0.8 14 13 16 206 20 52,800} 0.5 {12 2.4 14 52 16 824 20 211,200}}
     set rows {}
@@ -151,13 +157,13 @@ proc device_section {} {
         "nfet Ron·W, Ω·um" "pfet 0.15 Ron·W" "pfet 0.5 Ron·W"} $rows]
     append text "M11 is 10/0.15 with its source at 0.9 V, VGS = vdd and its body at vss. The nfet and pfet\n"
     append text "Ron·W figures are for a device pulling its node to vss or vdd with full gate drive. The\n"
-    append text "model gives M11 no drain-source capacitance when off (below 1e-19 F at 10 um), so the\n"
-    append text "hold-mode coupling is the layout's.\n\n"
+    append text "model gives M11 almost no drain-source capacitance when off (below 1e-19 F at 10 um), so\n"
+    append text "the hold-mode coupling is the gate path of 4.4 and the layout's.\n\n"
     set mismatch [dict get $devices mismatch]
     append text "Mismatch: [dict get $mismatch pairs] pairs of 10/0.15 (two 5 um fingers a device) at the tt\n"
     append text "mismatch corner, seed [dict get $mismatch seed]: pair difference mean [f %.3f [dict get $mismatch pair_error_mean_pct]] %,\n"
-    append text "sigma [f %.3f [dict get $mismatch pair_error_sigma_pct]] %, so 3 sigma [f %.2f [expr {3 * [dict get $mismatch pair_error_sigma_pct]}]] %; one device's\n"
-    append text "sigma [f %.3f [dict get $mismatch device_sigma_pct]] %.\n\n"
+    append text "sigma [f %.3f [dict get $mismatch pair_error_sigma_pct]] %, so 3 sigma [f %.2f [expr {3 * [dict get $mismatch pair_error_sigma_pct]}]] %. One device's sigma is\n"
+    append text "[f %.3f [dict get $mismatch device_sigma_pct]] %. The hold step (4.4) takes the pair figure.\n\n"
     return $text
 }
 
@@ -166,8 +172,12 @@ proc device_section {} {
 proc th_section {result} {
     set text [heading "4. Track-and-hold, plecta_th" =]
     append text "sizing/th_sizes.tcl writes blocks/th/sizes.tcl. Each budget below is a first-order\n"
-    append text "estimate used to choose sizes; the block's benches, not these figures, sign it off.\n\n"
+    append text "estimate used to choose sizes. The block's benches, not these figures, sign it off.\n"
+    append text "plecta::th::size takes a dict of values that replace the specification's or the plan's\n"
+    append text "choices, and tests/sizing.test uses it to drive every refusal of the sizing just past its\n"
+    append text "limit. The committed sizes come from the unchanged specification.\n\n"
     append text [heading "4.1 Sizes" -]
+    append text "The sizes of one side are listed below.\n\n"
     set rows {}
     foreach row [dict get $result devices] {
         lassign $row name type w l role
@@ -175,24 +185,54 @@ proc th_section {result} {
     }
     append text [table {Device Type "W, um" "L, um" Role} $rows]
     set sizes [dict get $result sizes]
-    append text "C3 = [f %.2f [expr {[dict get $sizes c3_f] * 1e12}]] pF, C1 = C2 = [f %.2f [expr {[dict get $sizes c1_f] * 1e12}]] pF, Cs = two 1 pF units a side\n"
-    append text "(the MiM rows give each capacitor's drawn side).\n\n"
-    append text "How each size is chosen:\n\n"
+    set cs [dict get $result cs]
     set settling [dict get $result settling]
-    append text "- M11, L = 0.15 um. The THD estimate (4.3) is far inside the limit at every width scanned,\n"
-    append text "  so the width comes from settling: the worst on-resistance over the swing and the corners\n"
+    set boot [dict get $result bootstrap]
+    append text "C3 = [f %.2f [expr {[dict get $sizes c3_f] * 1e12}]] pF, C1 = C2 = [f %.2f [expr {[dict get $sizes c1_f] * 1e12}]] pF and Cs is [dict get $cs units] units of 1 pF a side\n"
+    append text "([f %.3f [expr {[dict get $cs nominal_f] * 1e12}]] pF drawn, [f %.3f [expr {[dict get $cs low_f] * 1e12}]] pF at cap low, [f %.3f [expr {[dict get $cs high_f] * 1e12}]] pF at cap high). The MiM rows give\n"
+    append text "each capacitor's drawn side.\n\n"
+    append text "Each size is chosen as follows.\n\n"
+    append text "- M11, L = 0.15 um. The THD estimate (4.5) is far inside the limit at every width scanned,\n"
+    append text "  so the width comes from settling. The worst on-resistance over the swing and the corners\n"
     append text "  is to keep the tracking time constant within a tenth of the settling budget, that is\n"
-    append text "  Ron ≤ [f %.0f [dict get $settling ron_target_ohm]] Ω, leaving the rest of the budget for the gate rise and the fall of VGS while a\n"
-    append text "  step's current flows (slide 51). The narrowest width that does it is rounded up to whole\n"
-    append text "  5 um fingers of the switch pair.\n"
-    append text "- C3: VGS = vdd·C3/(C3 + Cx) (slide 53) with C3/(C3 + Cx) ≥ 0.9 at every corner, where Cx is\n"
-    append text "  M11's and M9's gate capacitance plus the junctions and wiring on the gate node, this last\n"
-    append text "  part doubled for layout; in steps of 50 fF.\n"
-    append text "- C1, C2: the doubler lifts M3's gate to vdd·(1 + C1/(C1 + Cload)) with the ratio at least\n"
-    append text "  0.8, Cload (M3's gate, M1's and M2's junctions, wiring) doubled; at least 0.1 pF.\n"
+    append text "  Ron ≤ [f %.0f [dict get $settling ron_target_ohm]] Ω. This leaves the rest of the budget for the gate rise and for the fall\n"
+    append text "  of VGS while a step's current flows (slide 51 of the lecture). The width is the least\n"
+    append text "  whole number of 5 um fingers of the switch pair that does it.\n"
+    append text "- C3. C3/(C3 + Cx) ≥ 0.9 at every corner, where Cx is M11's and M9's gate capacitance plus\n"
+    append text "  the junctions and wiring on the gate node, this last part doubled for layout. C3 is\n"
+    append text "  sized in steps of 50 fF.\n"
+    append text "- C1, C2. The doubler lifts M3's gate to vdd·(1 + C1/(C1 + Cload)) with the ratio at least\n"
+    append text "  0.8, where Cload (M3's gate, M1's and M2's junctions, wiring) is doubled. Each is at least\n"
+    append text "  0.1 pF.\n"
     append text "- M8, M9 (gate rise), M12, M13 (gate fall) and M3, M4 (C3's recharge in hold) keep the\n"
-    append text "  plan's 1 to 2 um; their time constants are checked in 4.2.\n\n"
-    append text [heading "4.2 Budgets" -]
+    append text "  plan's 1 to 2 um. Their time constants are checked in 4.3.\n\n"
+
+    append text [heading "4.2 Clock and bootstrapped gate drive" -]
+    set clock [dict get $result clock]
+    append text "The input settles while M11's gate is fully up, which is the track time less the gate's\n"
+    append text "rise and one clock edge at each end. C3 recharges in the low time between the edges. Both\n"
+    append text "follow from the specification's rate, track time and edge time as listed below.\n\n"
+    append text [table {Quantity "Value, ns"} [list \
+        [list "clock period" [f %.0f [expr {[dict get $clock period_s] * 1e9}]]] \
+        [list "track (clk high)" [f %.0f [expr {[dict get $clock track_s] * 1e9}]]] \
+        [list "clock edge" [f %.0f [expr {[dict get $clock edge_s] * 1e9}]]] \
+        [list "settling window (track less two edges and the 3 ns gate rise)" [f %.0f [expr {[dict get $clock window_s] * 1e9}]]] \
+        [list "hold (period less track and two edges)" [f %.0f [expr {[dict get $clock hold_s] * 1e9}]]]]]
+    append text "In hold C3 is charged to vdd and the gate node is discharged to vss. In track C3 is\n"
+    append text "placed across gate and source, and its charge is shared with the gate node. Charge\n"
+    append text "conservation on the gate node gives\n\n"
+    append text "    VGS = (C3·vdd − (Coff + Cgnd)·Vin + Cch·Vth(Vin)) / (C3 + Cx)\n\n"
+    append text "where Cch is the channel part of M11's and M9's gate capacitance (it forms only above\n"
+    append text "threshold), Coff is their off-state gate capacitance, whose far side is at the input or at\n"
+    append text "vss in both phases, and Cgnd is the junction and wiring capacitance to vss. The lecture's\n"
+    append text "vdd·C3/(C3 + Cx) (slide 53) is the case Vin = 0 without threshold. At tt VGS is\n"
+    append text "[f %.3f [dict get $boot vgs_tt_low_v]] V, [f %.3f [dict get $boot vgs_tt_mid_v]] V and [f %.3f [dict get $boot vgs_tt_high_v]] V at 0.6 V, 0.9 V and 1.2 V in, and the least over the swing and\n"
+    append text "the corners is [f %.3f [dict get $boot vgs_least_v]] V. tests/sizing.test compares the expression with a transient\n"
+    append text "run of the charge sharing at tt. Every on-resistance, the pedestal and the supply below\n"
+    append text "take VGS from it.\n\n"
+
+    append text [heading "4.3 Budgets" -]
+    append text "The estimate of each budget is listed below against its limit.\n\n"
     set noise [dict get $result noise]
     set thd [dict get $result thd]
     set hold [dict get $result hold_step]
@@ -200,45 +240,85 @@ proc th_section {result} {
     set supply [dict get $result supply]
     set area [dict get $result area]
     set gate [dict get $result gate]
-    set boot [dict get $result bootstrap]
+    set window_ns [f %.0f [expr {[dict get $settling window_s] * 1e9}]]
+    set hold_ns [f %.0f [expr {[dict get $clock hold_s] * 1e9}]]
     set rows [list \
         [list settling "0.3 mV in the track" \
-            "τ = [f %.2f [expr {[dict get $settling tau_s] * 1e9}]] ns against [f %.2f [expr {[dict get $settling tau_budget_s] * 1e9}]] ns (ln(1200/0.3) = [f %.2f [dict get $settling time_constants]] τ in 40 ns); Ron [f %.0f [dict get $settling ron_worst_ohm]] Ω against [f %.0f [dict get $settling ron_max_ohm]] Ω with 50 Ω source and [f %.3f [expr {[dict get $settling load_f] * 1e12}]] pF (cap high, 50 fF load)" \
+            "τ = [f %.2f [expr {[dict get $settling tau_s] * 1e9}]] ns against [f %.2f [expr {[dict get $settling tau_budget_s] * 1e9}]] ns (ln(1200/0.3) = [f %.2f [dict get $settling time_constants]] τ in $window_ns ns). Ron [f %.0f [dict get $settling ron_worst_ohm]] Ω against [f %.0f [dict get $settling ron_max_ohm]] Ω with 50 Ω source and [f %.3f [expr {[dict get $settling load_f] * 1e12}]] pF (cap high, 50 fF load)" \
             "[f %.1f [dict get $settling constants_available]] τ available"] \
         [list "gate rise" "3 ns (plan)" \
             "τ = [f %.0f [expr {[dict get $gate rise_tau_s] * 1e12}]] ps through M8 and M9 against [f %.0f [expr {[dict get $gate rise_limit_s] * 1e12}]] ps (1 % in 3 ns)" \
             "[f %.0f [expr {100 * (1 - [dict get $gate rise_tau_s] / [dict get $gate rise_limit_s])}]] %"] \
         [list "C3 recharge" "in the hold" \
-            "τ = [f %.2f [expr {[dict get $gate recharge_tau_s] * 1e9}]] ns through M3 and M4 against [f %.2f [expr {[dict get $gate recharge_limit_s] * 1e9}]] ns (0.1 % in 53 ns)" \
+            "τ = [f %.2f [expr {[dict get $gate recharge_tau_s] * 1e9}]] ns through M3 and M4 against [f %.2f [expr {[dict get $gate recharge_limit_s] * 1e9}]] ns (0.1 % in $hold_ns ns)" \
             "[f %.0f [expr {100 * (1 - [dict get $gate recharge_tau_s] / [dict get $gate recharge_limit_s])}]] %"] \
         [list noise "60 uV at 125 °C" \
-            "kT/C [f %.1f [expr {[dict get $noise ktc_v] * 1e6}]] uV at the cap-low corner ([f %.3f [expr {[dict get [dict get $result cs] low_f] * 1e12}]] pF), so all other noise ≤ [f %.1f [expr {[dict get $noise other_v] * 1e6}]] uV rms" \
+            "kT/C [f %.1f [expr {[dict get $noise ktc_v] * 1e6}]] uV at the cap-low corner ([f %.3f [expr {[dict get $cs low_f] * 1e12}]] pF), so all other noise ≤ [f %.1f [expr {[dict get $noise other_v] * 1e6}]] uV rms" \
             "[f %.1f [dict get $noise margin_pct]] %"] \
         [list "hold step" "1.5 mV, 3 sigma" \
-            "pedestal [f %.2f [expr {[dict get $hold pedestal_v] * 1e3}]] mV a side at tt; 3·√2·[f %.2f [expr {[dict get $hold device_sigma] * 100}]] % of it = [f %.3f [expr {[dict get $hold estimate_v] * 1e3}]] mV" \
+            "[f %.3f [expr {[dict get $hold estimate_v] * 1e3}]] mV, 3 sigma of the difference of the sides' pedestals ([f %.2f [expr {[dict get $hold pedestal_v] * 1e3}]] mV at tt). Sigma is [f %.2f [dict get $hold sigma_pct]] % of the pedestal against the plan's [f %.0f [dict get $hold plan_sigma_pct]] % (4.4)" \
             "[f %.0f [dict get $hold margin_pct]] %"] \
         [list THD "−64 dBc" \
-            "[f %.1f [dict get $thd estimate_dbc]] dBc (tracking lag [f %.1f [dict get $thd lag_dbc]], injection [f %.1f [dict get $thd injection_dbc]], turn-off delay [f %.1f [dict get $thd delay_dbc]]); C3/(C3 + Cx) ≥ [f %.3f [dict get $boot k_least]]" \
+            "[f %.1f [dict get $thd estimate_dbc]] dBc (tracking lag [f %.1f [dict get $thd lag_dbc]], injection [f %.1f [dict get $thd injection_dbc]], turn-off delay [f %.1f [dict get $thd delay_dbc]]) with C3/(C3 + Cx) ≥ [f %.3f [dict get $boot k_least]]" \
             "[f %.1f [dict get $thd margin_db]] dB"] \
         [list feedthrough "−55 dB" \
-            "≤ [f %.2f [expr {[dict get $feed allowed_f] * 1e15}]] fF from input to hold node after cancellation; the model's M11 gives [f %.1g [dict get $feed device_cds_f]] F, so the allowance is the layout's" \
-            "layout"] \
+            "[f %.2g [dict get $feed estimate_f]] F ([f %.0f [dict get $feed estimate_db]] dB) from input to hold node after the dummy, against [f %.2f [expr {[dict get $feed allowed_f] * 1e15}]] fF at cap low (4.4). Wiring is not estimated" \
+            "[f %.0f [dict get $feed margin_db]] dB"] \
         [list supply "40 uA at tt" \
-            "[f %.2f [expr {[dict get $supply estimate_a] * 1e6}]] uA (C3's loss to the gate node, the doubler's load at 2·vdd, C1 and C2 bottom plates, clocked gates; two sides at 10 MHz)" \
+            "[f %.2f [expr {[dict get $supply estimate_a] * 1e6}]] uA (C3's recharge from VGS at mid-scale to vdd, the doubler's load at 2·vdd, C1 and C2 bottom plates and the clocked gates, two sides at 10 MHz)" \
             "[f %.0f [dict get $supply margin_pct]] %"] \
         [list area "20,000 um²" \
-            "[f %.0f [dict get $area estimate_um2]] um²: the signed-off array [f %.0f [dict get $area array_um2]] um² and two columns of [f %.0f [dict get $area column_um2]] um² (an estimate; no layout yet)" \
+            "[f %.0f [dict get $area estimate_um2]] um², the signed-off array [f %.0f [dict get $area array_um2]] um² and two columns of [f %.0f [dict get $area column_um2]] um² (an estimate, no layout yet)" \
             "[f %.0f [dict get $area margin_pct]] %"]]
     append text [table {Figure Limit Estimate Margin} $rows]
-    append text [heading "4.3 The THD estimate and the M11 scan" -]
+
+    append text [heading "4.4 Hold step and feedthrough" -]
+    append text "The pedestal of each side cancels in the differential output up to the mismatch of the\n"
+    append text "sides. The terms below are independent and add as root sum of squares. The switch term\n"
+    append text "takes the measured Ron spread of a pair of M11's size (section 3), scaled by gate area, as\n"
+    append text "the spread of the injected charge. The Cs and C3 terms take the kit's MiM matching. C3\n"
+    append text "sets each side's VGS and so its channel charge. The kit's transistor models carry no\n"
+    append text "gate-oxide mismatch (the term is commented out), so the device part of Cx is not varied,\n"
+    append text "and the wiring part of Cx is not estimated.\n\n"
+    set rows [list \
+        [list "M11 pair, Ron spread" "[f %.3f [expr {[dict get $hold switch_pair_sigma] * 100}]] % of the pedestal" [f %.2f [expr {[dict get $hold switch_v] * 1e6}]]] \
+        [list "Cs, [dict get $cs units] units a side" "[f %.4f [expr {[dict get $hold cs_pair_sigma] * 100}]] % of the pedestal" [f %.2f [expr {[dict get $hold cs_v] * 1e6}]]] \
+        [list "C3, through VGS" "[f %.4f [expr {[dict get $hold c3_pair_sigma] * 100}]] % of C3" [f %.2f [expr {[dict get $hold booster_v] * 1e6}]]] \
+        [list "total" "" [f %.2f [expr {[dict get $hold sigma_v] * 1e6}]]]]
+    append text [table {"Hold-step term" "Sigma of the difference" "Sigma, uV"} $rows]
+    append text "The allowance for feedthrough is Cs at cap low times 10^(−55/20). The dummy cancels M11's\n"
+    append text "drain-source capacitance to the extent the two devices match. Their widths are equal, and\n"
+    append text "the kit gives no matching figure for Cds, so the whole Cds of the larger device is taken\n"
+    append text "as the mismatch. M11's gate is held at vss in hold only through M12 and M13, so the input\n"
+    append text "also reaches the hold node through both overlaps, about ω·R·Cov² at the input frequency.\n"
+    append text "The dummy's gate sits on vss and has no such path. The terms are listed below at their\n"
+    append text "worst corner.\n\n"
+    set rows [list \
+        [list "Cds difference of M11 and M11D from their widths" [f %.2g [dict get $feed cds_difference_f]]] \
+        [list "Cds mismatch, bounded by one device's Cds" [f %.2g [dict get $feed cds_bound_f]]] \
+        [list "M11's gate path through M12 and M13" [f %.2g [dict get $feed gate_path_f]]] \
+        [list "total" [f %.2g [dict get $feed estimate_f]]] \
+        [list "allowance" [f %.3g [dict get $feed allowed_f]]]]
+    append text [table {"Feedthrough path" "Coupling, F"} $rows]
+    append text "The estimate leaves out the wiring between input and hold nodes, the dummies' crossing\n"
+    append text "wires, the isolated p-well's path through its taps and the substrate. These are left to\n"
+    append text "the layout and its feedthrough bench.\n\n"
+
+    append text [heading "4.5 The THD estimate and the M11 scan" -]
     append text "The estimate takes the held value's error on each side at 64 phases of the full-scale\n"
-    append text "4.53 MHz sine: the tracking lag (Ron(v) + 50 Ω)·(Cs + 50 fF)·dv/dt with Ron at the\n"
-    append text "bootstrapped VGS, half the channel charge and the overlap step onto Cs, and the turn-off\n"
-    append text "delay of a gate falling exponentially through M12 and M13 times dv/dt. The differential\n"
-    append text "output's harmonics 2 to 9 give the THD. It leaves out the fall of VGS during a step\n"
-    append text "(slide 51), the clock edge's own shape and mismatch between the sides, so it is a guide and\n"
-    append text "not a prediction. The estimate moves in steps with C3's 50 fF steps, because the share of\n"
-    append text "Cx that goes to ground sets how VGS falls with the input.\n\n"
+    append text "4.53 MHz sine. The error is the tracking lag (Ron(v) + 50 Ω)·(Cs + 50 fF)·dv/dt with Ron at\n"
+    append text "the bootstrapped VGS, half the channel charge and the overlap step onto Cs, and the\n"
+    append text "turn-off delay of a gate falling exponentially through M12 and M13 times dv/dt. The\n"
+    append text "differential output's harmonics 2 to 9 give the THD. It leaves out the fall of VGS during\n"
+    append text "a step (slide 51), the clock edge's own shape and mismatch between the sides, so it is a\n"
+    append text "guide and not a prediction.\n\n"
+    append text "The plan's schematic feasibility run gave −91 to −98 dBc over its corners, against\n"
+    append text "[f %.1f [dict get $thd estimate_dbc]] dBc here. A first-order estimate is more optimistic because it keeps only\n"
+    append text "the smooth, memoryless error of each sample, while the simulated switch adds the fall of\n"
+    append text "VGS under a step's current, the nonlinear junction capacitance of M11 and its dummy on the\n"
+    append text "input and hold nodes, and the charge that the falling gate leaves in a signal-dependent\n"
+    append text "split between source and drain.\n\n"
+    append text "The scan below gives each width's C3, worst Ron and THD estimate.\n\n"
     set rows {}
     foreach row [dict get $result m11_scan] {
         lassign $row w c3 ron thd
@@ -273,10 +353,16 @@ proc cfe_section {result} {
         lappend rows [list $weight $wn $wp]
         set weight [expr {$weight * 2}]
     }
-    append text "Reference switches: each group's pair is scaled with its weight from the unit's, so every\n"
-    append text "group has one time constant, [f %.2f [expr {[dict get $ref tau_s] * 1e9}]] ns with the bottom plate's 5 %; the 16-unit group's\n"
-    append text "settling residue at 18 ns is [f %.2g [dict get $ref residue_lsb]] LSB against the 0.5 LSB charge-balance row.\n\n"
+    append text "Reference switches. The unit's pair is sized for one unit with its bottom plate's 5 %,\n"
+    append text "which allows Ron ≤ [f %.0f [dict get $ref ron_limit_unit_ohm]] Ω. With the margin of 1.5 on Ron at every corner, and\n"
+    append text "at least the 0.42 um minimum width, the unit's pair is [dict get $ref unit_nfet_w_um] um (nfet) and [dict get $ref unit_pfet_w_um] um (pfet).\n"
+    append text "Every other group's pair is the unit's times its weight, so every group has one time\n"
+    append text "constant,\n"
+    append text "[f %.2f [expr {[dict get $ref tau_s] * 1e9}]] ns. The 16-unit group's settling residue at 18 ns is [f %.2g [dict get $ref residue_lsb]] LSB against the\n"
+    append text "[dict get $ref balance_limit_lsb] LSB charge-balance row, and the sizing stops if the residue is above it. The widths\n"
+    append text "of each group are listed below.\n\n"
     append text [table {"Group weight" "nfet W, um" "pfet W, um"} $rows]
+    append text "The estimates of the charge front end's budgets are listed below.\n\n"
     set rows [list \
         [list supply "20 uA at tt" "[f %.1f [expr {[dict get $supply estimate_a] * 1e6}]] uA: sensor, 3 pF, the 16-unit group and the switch gates charged once a period at 1 MHz" "[f %.0f [dict get $supply margin_pct]] %"] \
         [list area "10,000 um² (stretch)" "[f %.0f [dict get $area estimate_um2]] um²: [dict get $area sites]×[dict get $area sites] sites ([dict get $area core_sites]×[dict get $area core_sites] core and a dummy ring) [f %.0f [dict get $area array_um2]] um² and switches [f %.0f [dict get $area switches_um2]] um² (an estimate)" "[f %.0f [dict get $area margin_pct]] %"]]

@@ -8,10 +8,33 @@ namespace eval plecta::sizing {
     variable boltzmann 1.380649e-23
     namespace export ktc_capacitance ktc_noise noise_met settling_ratio \
         settling_resistance settling_met switch_resistance slow_feedthrough \
-        slow_gain_error fast_injection mim_capacitance mim_side
+        slow_gain_error fast_injection mim_capacitance mim_side mim_sigma
 }
 
 # ---------------------------------------------------------------- arguments
+
+# A decimal number, finite once read. Hex, binary, Inf and NaN are
+# refused, and so is a decimal that overflows (1e400). The value is read
+# with scan because expr takes a leading zero as octal (010 is 8).
+proc plecta::sizing::number {caller name value} {
+    set decimal {^[-+]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    if {![regexp $decimal $value]} {
+        error "$caller: -$name '$value' is not a number"
+    }
+    set number [scan $value %g]
+    if {!($number > -Inf && $number < Inf)} {
+        error "$caller: -$name '$value' is not a finite number"
+    }
+    return $number
+}
+
+# A result that overflowed or lost its meaning is refused, not returned.
+proc plecta::sizing::finite {caller value} {
+    if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {
+        error "$caller: the result $value is not a finite number"
+    }
+    return $value
+}
 
 # Reads -name value pairs against a table of rows
 #   name check
@@ -44,45 +67,46 @@ proc plecta::sizing::arguments {caller table words {defaults {}}} {
         } else {
             error "$caller: missing argument -$name"
         }
-        if {![string is double -strict $value] || [string match -nocase *n* $value]} {
-            error "$caller: -$name '$value' is not a number"
-        }
+        set number [number $caller $name $value]
         switch -- $check {
             positive {
-                if {$value <= 0} { error "$caller: -$name $value must be above zero" }
+                if {$number <= 0} { error "$caller: -$name $value must be above zero" }
             }
             nonnegative {
-                if {$value < 0} { error "$caller: -$name $value must not be negative" }
+                if {$number < 0} { error "$caller: -$name $value must not be negative" }
             }
             bits {
-                if {![string is entier -strict $value] || $value < 1} {
+                if {$number != floor($number) || $number < 1} {
                     error "$caller: -$name $value must be a whole number of bits, at least 1"
                 }
+                set number [expr {entier($number)}]
             }
             real {}
             default { error "$caller: no check '$check'" }
         }
         upvar 1 $name variable
-        set variable [expr {$check eq "bits" ? $value + 0 : double($value)}]
+        set variable $number
     }
 }
 
 # ---------------------------------------------------------------- kT/C noise
 
 # Smallest sampling capacitance whose kT/C noise equals the quantisation
-# noise of a B-bit converter, 12kT·2^(2B)/VFS² (slides 16 and 17). Farads.
+# noise of a B-bit converter, 12kT·2^(2B)/VFS² (lecture "EE247 Lecture
+# 16: Data Converters, ADC Design (Sampling)", slides 16 and 17). Farads.
 proc plecta::sizing::ktc_capacitance {args} {
     variable boltzmann
     arguments ktc_capacitance {bits bits full_scale_v positive temperature_k positive} $args \
         {temperature_k 300}
-    return [expr {12.0 * $boltzmann * $temperature_k * pow(2, 2 * $bits) / ($full_scale_v ** 2)}]
+    return [finite ktc_capacitance \
+        [expr {12.0 * $boltzmann * $temperature_k * pow(2, 2 * $bits) / ($full_scale_v ** 2)}]]
 }
 
 # Sampled noise sqrt(kT/C) in volts rms.
 proc plecta::sizing::ktc_noise {args} {
     variable boltzmann
     arguments ktc_noise {capacitance_f positive temperature_k positive} $args
-    return [expr {sqrt($boltzmann * $temperature_k / $capacitance_f)}]
+    return [finite ktc_noise [expr {sqrt($boltzmann * $temperature_k / $capacitance_f)}]]
 }
 
 # True when the capacitance is at least the kT/C minimum.
@@ -96,8 +120,9 @@ proc plecta::sizing::noise_met {args} {
 # ---------------------------------------------------------------- settling
 
 # Smallest Ts/τ for a half-period track that settles within half an LSB,
-# 2(B+1)·ln2 (slides 29 and 30). The lecture writes 2B·ln2, which settles
-# to one LSB only; -form lecture returns that figure.
+# 2(B+1)·ln2 (lecture "EE247 Lecture 16: Data Converters, ADC Design (Sampling)",
+# slides 29 and 30). The lecture writes 2B·ln2, which settles to one LSB
+# only; -form lecture returns that figure.
 proc plecta::sizing::settling_ratio {args} {
     set form exact
     if {[set index [lsearch -exact $args -form]] >= 0} {
@@ -122,14 +147,15 @@ proc plecta::sizing::settling_resistance {args} {
     }
     arguments settling_resistance {bits bits capacitance_f positive rate_hz positive} $args
     set ratio [settling_ratio -bits $bits -form $form]
-    return [expr {1.0 / ($rate_hz * $ratio * $capacitance_f)}]
+    return [finite settling_resistance [expr {1.0 / ($rate_hz * $ratio * $capacitance_f)}]]
 }
 
 # True when a time constant settles within half an LSB in the track time.
 proc plecta::sizing::settling_met {args} {
     arguments settling_met {time_constant_s positive track_s positive bits bits} $args
     set needed [expr {($bits + 1) * log(2)}]
-    return [expr {$track_s / $time_constant_s >= $needed}]
+    set ratio [finite settling_met [expr {$track_s / $time_constant_s}]]
+    return [expr {$ratio >= $needed}]
 }
 
 # Largest switch resistance that settles an exponential step to the
@@ -141,45 +167,54 @@ proc plecta::sizing::switch_resistance {args} {
     if {$error_v >= $step_v} {
         error "switch_resistance: error $error_v V is not below the step $step_v V"
     }
-    set tau [expr {$time_s / log($step_v / $error_v)}]
+    set tau [finite switch_resistance [expr {$time_s / log($step_v / $error_v)}]]
     set total [expr {$tau / $capacitance_f}]
     if {$total <= $source_ohm} {
         error "switch_resistance: no switch can meet it, the source alone gives a time constant\
             of [format %.3g [expr {$source_ohm * $capacitance_f}]] s against [format %.3g $tau] s"
     }
-    return [expr {$total - $source_ohm}]
+    return [finite switch_resistance [expr {$total - $source_ohm}]]
 }
 
 # ---------------------------------------------------------------- charge injection
 
-# Slow-clock feedthrough, Cov/(Cov+Cs)·(Vin+Vth−VL) (slides 66 and 67).
-# Volts.
+# Slow-clock feedthrough, Cov/(Cov+Cs)·(Vin+Vth−VL) (lecture
+# "EE247 Lecture 16: Data Converters, ADC Design (Sampling)", slides 66 and 67). Volts.
 proc plecta::sizing::slow_feedthrough {args} {
     arguments slow_feedthrough {overlap_f positive capacitance_f positive input_v real
         threshold_v real low_v real} $args
-    return [expr {$overlap_f / ($overlap_f + $capacitance_f) * ($input_v + $threshold_v - $low_v)}]
+    return [finite slow_feedthrough \
+        [expr {$overlap_f / ($overlap_f + $capacitance_f) * ($input_v + $threshold_v - $low_v)}]]
 }
 
 # Gain error of the slow-clock feedthrough, Cov/Cs.
 proc plecta::sizing::slow_gain_error {args} {
     arguments slow_gain_error {overlap_f positive capacitance_f positive} $args
-    return [expr {$overlap_f / $capacitance_f}]
+    return [finite slow_gain_error [expr {$overlap_f / $capacitance_f}]]
 }
 
 # Fast-clock error, half the channel charge onto Cs plus the overlap
-# step Cov/(Cov+Cs)·(VH−VL) (slides 69 and 70). Returns a dict of the
-# channel term, the overlap term and their sum, in volts.
+# step Cov/(Cov+Cs)·(VH−VL) (lecture "EE247 Lecture 16: Data Converters, ADC Design (Sampling)",
+# slides 69 and 70). Returns a dict of the channel term, the overlap term
+# and their sum, in volts.
 proc plecta::sizing::fast_injection {args} {
     arguments fast_injection {width_um positive length_um positive oxide_f_um2 positive
         overlap_f positive capacitance_f positive input_v real threshold_v real
         high_v real low_v real} $args
+    if {$low_v >= $high_v} {
+        error "fast_injection: the gate's low level $low_v V is not below its high level $high_v V"
+    }
     set overdrive [expr {$high_v - $input_v - $threshold_v}]
     if {$overdrive <= 0} {
         error "fast_injection: the switch is off, VH − Vin − Vth = $overdrive V"
     }
     set channel [expr {0.5 * $width_um * $length_um * $oxide_f_um2 * $overdrive / $capacitance_f}]
     set overlap [expr {$overlap_f / ($overlap_f + $capacitance_f) * ($high_v - $low_v)}]
-    return [dict create channel_v $channel overlap_v $overlap total_v [expr {$channel + $overlap}]]
+    set total [expr {$channel + $overlap}]
+    foreach value [list $channel $overlap $total] {
+        finite fast_injection $value
+    }
+    return [dict create channel_v $channel overlap_v $overlap total_v $total]
 }
 
 # ---------------------------------------------------------------- MiM unit
@@ -221,7 +256,7 @@ proc plecta::sizing::mim_capacitance {args} {
     arguments mim_capacitance {width_um positive length_um positive} $args
     set area_cap [mim_parameter sw_cap_mim_ca $corner]
     set grow     [expr {[mim_parameter sw_cap_mim_dw $corner] * 1e6}]
-    return [expr {$area_cap * ($width_um + $grow) * ($length_um + $grow)}]
+    return [finite mim_capacitance [expr {$area_cap * ($width_um + $grow) * ($length_um + $grow)}]]
 }
 
 # Drawn side in um, on the 0.01 um grid, of a square unit of the given
@@ -230,9 +265,37 @@ proc plecta::sizing::mim_side {args} {
     arguments mim_side {capacitance_f positive} $args
     set area_cap [mim_parameter sw_cap_mim_ca]
     set grow     [expr {[mim_parameter sw_cap_mim_dw] * 1e6}]
-    set side [expr {sqrt($capacitance_f / $area_cap) - $grow}]
+    set side [finite mim_side [expr {sqrt($capacitance_f / $area_cap) - $grow}]]
     if {$side <= 0} {
         error "mim_side: [format %.3g $capacitance_f] F is below what any drawn unit gives"
     }
     return [expr {round($side * 100.0) / 100.0}]
+}
+
+# Relative 1-sigma mismatch of one drawn cap_mim_m3_1, the kit's
+# matching constant over the square root of the grown area in um².
+proc plecta::sizing::mim_sigma {args} {
+    arguments mim_sigma {width_um positive length_um positive} $args
+    set grow     [expr {[mim_parameter sw_cap_mim_dw] * 1e6}]
+    set constant [global_parameter sw_mm_cmim]
+    return [finite mim_sigma [expr {$constant / sqrt(($width_um + $grow) * ($length_um + $grow))}]]
+}
+
+# A plain parameter of the kit's global model file.
+proc plecta::sizing::global_parameter {name} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "global_parameter: PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous models_global.spice]
+    if {![file readable $path]} {
+        error "global_parameter: can't read the kit's global parameters $path"
+    }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
+    if {![regexp -line "^\\+\\s*$name\\s*=\\s*($number)\\s*(;.*)?$" $text -> value]} {
+        error "global_parameter: no parameter $name in $path"
+    }
+    return $value
 }

@@ -28,6 +28,8 @@ namespace eval plecta::cfe {
     }
     variable reference {
         ron_limit_unit_ohm 2.482e+04
+        unit_nfet_w_um 0.42
+        unit_pfet_w_um 0.42
         widths_um {0.42 0.42 0.84 0.84 1.68 1.68 3.36 3.36 6.72 6.72}
         tau_s 1.112e-09
         residue_lsb 1.502e-06

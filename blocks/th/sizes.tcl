@@ -3,6 +3,13 @@
 # unless a key names its own (um, pct, dbc). The block's benches sign it off.
 
 namespace eval plecta::th {
+    variable clock {
+        period_s 1e-07
+        track_s 4.5e-08
+        edge_s 1e-09
+        window_s 4e-08
+        hold_s 5.3e-08
+    }
     variable cs {
         unit_side_um 22.21
         units 2
@@ -19,49 +26,53 @@ namespace eval plecta::th {
     }
     variable m11_scan {
         # width_um c3_f worst_ron_ohm thd_estimate_dbc
-        {2 3e-13 538.6 -96.80}
-        {3 3e-13 361.3 -96.81}
-        {4 3e-13 273.9 -93.50}
-        {5 3.5e-13 215.2 -108.56}
-        {6 3.5e-13 179.8 -106.24}
-        {7 3.5e-13 154.9 -100.77}
-        {8 3.5e-13 136.8 -98.10}
-        {9 4e-13 119.7 -107.23}
-        {10 4e-13 108 -105.04}
-        {11 4e-13 98.63 -101.61}
-        {12 4e-13 91.15 -99.92}
-        {13 4.5e-13 82.95 -105.32}
-        {14 4.5e-13 77.2 -103.84}
-        {15 4.5e-13 72.35 -101.62}
-        {16 4.5e-13 68.32 -100.68}
-        {18 5e-13 60.09 -102.14}
-        {20 5.5e-13 53.91 -101.40}
-        {24 6e-13 44.95 -100.01}
-        {28 6.5e-13 38.55 -98.88}
-        {32 7e-13 33.75 -97.93}
+        {2 3e-13 596.5 -94.11}
+        {3 3e-13 402.3 -96.34}
+        {4 3e-13 305.7 -97.09}
+        {5 3.5e-13 234.8 -99.97}
+        {6 3.5e-13 197.6 -100.38}
+        {7 3.5e-13 171.1 -100.64}
+        {8 3.5e-13 151.2 -100.79}
+        {9 4e-13 130 -101.73}
+        {10 4e-13 118 -101.68}
+        {11 4e-13 108.3 -101.61}
+        {12 4e-13 100.1 -101.51}
+        {13 4.5e-13 89.77 -101.94}
+        {14 4.5e-13 84.02 -101.78}
+        {15 4.5e-13 79.03 -101.62}
+        {16 4.5e-13 74.66 -101.45}
+        {18 5e-13 65.16 -101.45}
+        {20 5.5e-13 57.76 -101.08}
+        {24 6e-13 48.09 -99.73}
+        {28 6.5e-13 41.19 -98.62}
+        {32 7e-13 36.02 -97.68}
     }
     variable settling {
         ron_max_ohm 2048
         ron_target_ohm 159.8
-        ron_worst_ohm 108
+        ron_worst_ohm 118
         time_constants 8.294
         window_s 4e-08
         load_f 2.299e-12
-        tau_s 3.632e-10
+        tau_s 3.863e-10
         tau_budget_s 4.823e-09
-        constants_available 110.1
+        constants_available 103.5
     }
     variable thd {
-        estimate_dbc -105
-        lag_dbc -107.6
-        injection_dbc -141.8
+        estimate_dbc -101.7
+        lag_dbc -108.3
+        injection_dbc -142.4
         delay_dbc -102.1
         limit_dbc -64
-        margin_db 41.04
+        margin_db 37.68
     }
     variable bootstrap {
         k_least 0.907
         k_minimum 0.9
+        vgs_tt_low_v 1.603
+        vgs_tt_mid_v 1.582
+        vgs_tt_high_v 1.56
+        vgs_least_v 1.396
     }
     variable doubler {
         load_f 2.504e-14
@@ -76,22 +87,37 @@ namespace eval plecta::th {
         recharge_limit_s 7.673e-09
     }
     variable hold_step {
-        pedestal_v 0.00342
-        device_sigma 0.004678
-        estimate_v 6.788e-05
+        pedestal_v 0.003337
+        switch_pair_sigma 0.007269
+        cs_pair_sigma 0.0002102
+        c3_pair_sigma 0.0004701
+        switch_v 2.426e-05
+        cs_v 7.014e-07
+        booster_v 1.505e-07
+        sigma_v 2.427e-05
+        sigma_pct 0.7272
+        estimate_v 7.28e-05
         limit_v 0.0015
-        margin_pct 95.47
+        plan_sigma_pct 10
+        margin_pct 95.15
     }
     variable feedthrough {
-        allowed_f 3.556e-15
-        device_cds_f 6.01e-20
-        layout_f 3.556e-15
+        allowed_f 3.138e-15
+        cs_low_f 1.765e-12
+        cds_difference_f 0
+        cds_bound_f 6.01e-20
+        gate_path_f 3.209e-19
+        estimate_f 3.81e-19
+        estimate_db -133.3
+        limit_db -55
+        margin_f 3.138e-15
+        margin_db 78.32
     }
     variable supply {
-        charge_c 2.953e-13
-        estimate_a 5.905e-06
+        charge_c 3.159e-13
+        estimate_a 6.318e-06
         limit_a 4e-05
-        margin_pct 85.24
+        margin_pct 84.2
     }
     variable area {
         array_um2 1.084e+04
@@ -108,6 +134,7 @@ namespace eval plecta::th {
         m3_w 1
         m4_w 1
         m11_w 10
+        m11d_w 10
         m11_l 0.15
         c3_f 4e-13
         c1_f 1.5e-13
@@ -133,6 +160,6 @@ namespace eval plecta::th {
         {C1 cap_mim_m3_1 8.51 8.51 {clock doubler}}
         {C2 cap_mim_m3_1 8.51 8.51 {clock doubler}}
         {C3 cap_mim_m3_1 13.99 13.99 bootstrap}
-        {CS cap_mim_m3_1 22.21 22.21 {sampling, one of two units}}
+        {CS cap_mim_m3_1 22.21 22.21 {sampling, one of 2 units}}
     }
 }
