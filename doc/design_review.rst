@@ -172,3 +172,21 @@ The table below lists what it found against the plan, in the same form.
      - All other noise is budgeted at 22.0 uV rms.
      - tests/sizing.test (noise budget by hand). The noise bench is not built yet
        (plecta_th:spec:noise).
+   * - 16
+     - The bootstrapped VGS taken as vdd·C3/(C3 + Cx) at mid-scale. The gate node starts each
+       track phase at vss, so its capacitance to ground takes charge from C3 in proportion to
+       the input. At tt and 0.9 V in, the form gives 1.633 V against 1.582 V from charge
+       conservation and 1.584 V from a transient run, and M11's worst Ron rises from 108 Ω to
+       118 Ω.
+     - moderate
+     - VGS from charge conservation on the gate node (Plecta sizing, section 4.2) for every
+       on-resistance, the pedestal and the supply. M11 stays 10/0.15 and C3 0.4 pF.
+     - tests/sizing.test (VGS by hand, and against a transient run of the charge sharing).
+   * - 17
+     - The plan's feedthrough allowance, 2 pF·10^(−55/20) = 3.6 fF, takes Cs at nominal. At the
+       cap-low corner Cs is 1.765 pF and the allowance is 3.14 fF.
+     - moderate
+     - The allowance is taken at cap low, and the off switch's coupling after the dummy is
+       estimated beside it (Plecta sizing, section 4.4). The wiring is left to the layout.
+     - tests/sizing.test (feedthrough by hand). The feedthrough bench is not built yet
+       (plecta_th:spec:feedthrough).
