@@ -428,7 +428,7 @@ charge front end's excitation switch (6/0.5), which is too weak for that block's
 The resistor array is the instance of the res_match row, the 1:4 nfet mirror of 2/16 units the
 instance of the mirror rows, and the p-tap ring surrounds that mirror. The figures come from
 ``signoff run signoff/plecta_prims.toml`` (signoff 1.6c), run by ``make test`` on 2026-12-25 on
-the tree of the commit that put both rings around content cells.
+the tree of the commit that last changed this section.
 
 .. list-table::
    :header-rows: 1
