@@ -193,3 +193,69 @@ The table below lists what it found against the plan, in the same form.
        estimated beside it (Plecta sizing, section 4.4). The wiring is left to the layout.
      - tests/sizing.test (feedthrough by hand). The feedthrough bench is not built yet
        (plecta_th:spec:feedthrough).
+
+4. Rings around content
+=======================
+
+The ring generators were changed to draw each ring around a content cell, so that a ring cell
+holds devices and LVS proves the body tie. The change was reviewed against the plan before it
+landed. The table below lists each case that held, in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - Nested tap rings of one type in a ring cell (the content's own ring 0.5 um inside the
+       outer one). A check of the flattened tap could let the content's ring hide an erased
+       side of the outer ring.
+     - moderate
+     - The ring check reads only the top cell's own paint, so each cell's rings are checked in
+       that cell. The planted fault erases a side of the signed-off p-tap ring cell.
+     - Fault ring_segment_deleted in the primitive library's sign-off, and make probe-rings on
+       both ring cells (every full-width piece reported open).
+   * - 19
+     - A ring holds one content cell, so a group of several primitives has no signed-off ring,
+       and a ring round each primitive costs 1.82 um a side for no gain.
+     - moderate
+     - A primitive's own closed tap ring is its group's tap ring. A block places a ring cell
+       only where it adds isolation (M11's deep n-well), and every ring cell a block places is
+       signed off in the primitive library.
+     - LVS of the track-and-hold. Not built yet (plecta_th:lvs).
+   * - 20
+     - A content port named like a ring port. The resistor array's body port is sub, so a
+       p-tap ring around it gave a subcircuit with sub twice.
+     - minor
+     - The body port is b or sub, and any other content port with a ring port's name is
+       refused.
+     - tests/prims.test (ring-content-res, ring-content-clash).
+   * - 21
+     - A pfet pair inside the deep n-well ring. Its n-well lies within 1.27 um of the n-well
+       ring, and a trial failed nwell.2a in signoff's DRC.
+     - minor
+     - Content with an n-well is refused by the deep n-well ring.
+     - tests/prims.test (ring-content-dnw-pfet).
+   * - 22
+     - Neighbours of the deep n-well ring cell. Its LEF does not show the 4.5 um to another
+       n-well or the 6.3 um to another deep n-well.
+     - minor
+     - The spacings are given in the primitive datasheet (section 2.5) for the block layout.
+     - DRC of the track-and-hold. Not built yet (plecta_th:drc).
+   * - 23
+     - A ring cell drawn around stale content in a partial or parallel build.
+     - minor
+     - The Makefile draws a ring cell after its content, whose stamp depends on its generator.
+     - The clean build of CI and the rebuilt entries of the primitive library's sign-off.
+   * - 24
+     - The pair in the deep n-well ring is not named. The cancellation of slide 61 needs the two
+       devices on one hold node to match.
+     - minor
+     - The pair is M11 and the dummy that shares its hold node (vinn to voutp beside M11 of the
+       p side), drawn as one switch pair.
+     - Feedthrough and hold-step benches on the extracted block. Not built yet
+       (plecta_th:spec:feedthrough, plecta_th:spec:hold_step).

@@ -251,10 +251,10 @@ declared in the cell property plecta_rings. The parameters are listed below.
 With content, the content cell must have been drawn first, and the ring is sized to it. The
 content is placed as a subcell with 0.5 um of clearance inside the ring, so the inner box is the
 content's bounding box grown by 0.5 um on each side, and w and h are refused. Every port of the
-content is labelled again in the ring cell on the same metal. The content's body port b is
-joined to the ring's port sub when the content's own tap ring is a p+ tap, because both taps then
-sit on the same substrate. A content with an n-well body (a pfet pair) keeps b as a port of its
-own. The subcircuit holds the content as one instance, so LVS proves that the body is tied
+content is labelled again in the ring cell on the same metal. The content's body port (b, or
+sub in the resistor array) is joined to the ring's port sub when the content's own tap ring is a
+p+ tap, because both taps then sit on the same substrate. A content with an n-well body (a pfet
+pair) keeps b as a port of its own. A content port of the same name as a ring port is refused. The subcircuit holds the content as one instance, so LVS proves that the body is tied
 where the subcircuit says.
 
 The cell is named plecta_ptap_ring_r<ring>_<content> around a content, with the content's name
@@ -273,9 +273,10 @@ surrounded by a closed p+ tap ring (p), then an n-well ring that lies over the e
 n-well, with a closed n+ tap ring (n) in its middle. The deep n-well covers the whole cell
 inside the n-well ring's outer edge. Both tap rings are drawn through plecta::tap_ring and are
 declared in plecta_rings. The parameters content, w, h and ring are those of the p-tap ring
-(section 2.4), and ring sets the width of both tap rings. A content's body port b is joined to p
-when its own tap ring is a p+ tap, and to n when it is an n+ tap, because an n-well inside the
-deep n-well is part of it. The cell is named plecta_dnw_ring_r<ring>_<content>, or
+(section 2.4), and ring sets the width of both tap rings. A content's body port is joined to p
+when its own tap ring is a p+ tap. Content with an n-well of its own is refused, because that
+n-well would lie closer than 1.27 um to the n-well ring (nwell.2a), which a trial with the pfet
+pair inside failed in signoff's DRC. The cell is named plecta_dnw_ring_r<ring>_<content>, or
 plecta_dnw_ring_w<w>_h<h>_r<ring> around an empty box.
 
 The spacings come from the rules of the kit's Magic technology file. They are listed below as

@@ -43,9 +43,12 @@ plecta::main {
     set first   1
     if {$content ne "none"} {
         set inside [plecta::place $content $clearance $clearance]
+        if {"nsd" in [dict get $inside taps]} {
+            plecta::fail "content $content has an n-well, which must stay 1.27 um from the deep n-well's n-well ring (nwell.2a); place it outside the ring"
+        }
         set w [expr {[dict get $inside width] + 2 * $clearance}]
         set h [expr {[dict get $inside height] + 2 * $clearance}]
-        lassign [plecta::content_ports $content $inside {psd p nsd n}] ports line
+        lassign [plecta::content_ports $content $inside {psd p} {n p}] ports line
         lappend devices $line
         set first [expr {[llength $ports] + 1}]
     }

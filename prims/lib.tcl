@@ -539,11 +539,13 @@ proc plecta::place {content x y} {
 
 # Labels the placed content's ports in the top cell and returns the
 # ports left open, as {name direction}, and the content's subcircuit
-# line. The content's body port b sits on its own tap ring, which
-# shares a well with the outer ring when their taps are alike, so b is
-# then joined to the outer ring's net. Joins maps a tap layer to that
-# net (psd sub, for a p-tap ring). Ports are numbered from 1.
-proc plecta::content_ports {content inside joins} {
+# line. The content's body port (b, or sub in the resistor array) sits
+# on its own tap ring, which shares a well with the outer ring when
+# their taps are alike, so the body is then joined to the outer ring's
+# net. Joins maps a tap layer to that net (psd sub, for a p-tap ring),
+# and ring_ports are the outer ring's own port names, which no open
+# content port may take. Ports are numbered from 1.
+proc plecta::content_ports {content inside joins ring_ports} {
     set taps [dict get $inside taps]
     set body ""
     if {[llength $taps] == 1 && [dict exists $joins $taps]} {
@@ -554,9 +556,12 @@ proc plecta::content_ports {content inside joins} {
     set index 1
     foreach port [dict get $inside ports] {
         lassign $port name layer box direction
-        if {$name eq "b" && $body ne ""} {
+        if {$name in {b sub} && $body ne ""} {
             lappend names $body
             continue
+        }
+        if {$name in $ring_ports} {
+            plecta::fail "content $content has a port $name, which is also a port of the ring"
         }
         plecta::port $name $layer {*}$box $index $direction
         incr index

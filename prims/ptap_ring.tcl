@@ -30,7 +30,7 @@ plecta::main {
         set inside [plecta::place $content $clearance $clearance]
         set w [expr {[dict get $inside width] + 2 * $clearance}]
         set h [expr {[dict get $inside height] + 2 * $clearance}]
-        lassign [plecta::content_ports $content $inside {psd sub}] ports line
+        lassign [plecta::content_ports $content $inside {psd sub} {sub}] ports line
         lappend devices $line
         set first [expr {[llength $ports] + 1}]
     }

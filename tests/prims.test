@@ -377,7 +377,7 @@ proc ring_around {ring content_generator content_arguments content} {
             [file join $::root prims $ring] content=$content </dev/null 2>@1
     } output]
     cd $here
-    if {$code != 0} { return "failed: [lindex [split $output \n] end]" }
+    if {$code != 0} { return "failed: [lsearch -inline -glob [split $output \n] *error:*]" }
     set spice [lindex [glob -directory [file join $folder build spice] plecta_*ring_*.spice] 0]
     set cell  [file rootname [file tail $spice]]
     set handle [open $spice]
@@ -412,6 +412,35 @@ test ring-content-dnw "a deep n-well ring joins an nfet content's body to the is
     list $cell [regexp -line {^\.subckt \S+ d g s n p$} $text] \
         [regexp -line {^Xcontent d g s p plecta_nsw_w1_l0p15_f1_d1_none$} $text]
 } -result {plecta_dnw_ring_r0p41_nsw_w1_l0p15_f1_d1_none 1 1}
+
+test ring-content-dnw-pfet "a deep n-well ring refuses content with an n-well of its own" -body {
+    set result [ring_around dnw_ring.tcl switch_pair.tcl {type=p w=1 l=0.15 fingers=1 devices=1} \
+        plecta_psw_w1_l0p15_f1_d1_none]
+    list [string match failed:* $result] [string match *nwell.2a* $result]
+} -result {1 1}
+
+test ring-content-res "a p-tap ring joins the resistor array's sub to its own, once" -body {
+    lassign [ring_around ptap_ring.tcl res_array.tcl {width=0.35 length=1 segments=1 groups=2} \
+        plecta_res_xhpo_w0p35_l1_s1_g2_d1] cell text
+    list [regexp -line {^\.subckt \S+ a1 a2 b1 b2 sub$} $text] \
+        [regexp -line {^Xcontent a1 a2 b1 b2 sub plecta_res_xhpo_w0p35_l1_s1_g2_d1$} $text]
+} -result {1 1}
+
+test ring-content-clash "a content port named like a ring port is refused" -body {
+    set folder [file join $::scratch clash]
+    file mkdir [file join $folder build mag]
+    file copy -force [file join $::root tests cases prims plecta_clash.mag] [file join $folder build mag]
+    set here [pwd]
+    cd $folder
+    set code [catch {
+        exec magic -dnull -noconsole -rcfile $::magicrc \
+            [file join $::root prims dnw_ring.tcl] content=plecta_clash </dev/null 2>@1
+    } output]
+    cd $here
+    set line [lsearch -inline -glob [split $output \n] "dnw_ring.tcl: error:*"]
+    list $code [string match "*content plecta_clash has a port p, which is also a port of the ring*" $line] \
+        [llength [glob -nocomplain -type f -directory [file join $folder build] {gds/*} {spice/*} {lef/*} {sym/*}]]
+} -result {1 1 0}
 
 test ring-content-size "a p-tap ring is its content grown by 0.5 um of clearance and the ring" -body {
     lassign [ring_around ptap_ring.tcl mirror.tcl {type=n w=2 l=4 ratio=2} \

@@ -1,0 +1,10 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 0
+<< metal1 >>
+rect 0 0 200 200
+<< labels >>
+rlabel metal1 0 0 200 200 0 p
+port 1 nsew
+<< end >>
