@@ -419,6 +419,22 @@ proc plecta::fet_shape {cell diffusion} {
     return [dict create diff $diff left $left right $right pad $pad]
 }
 
+# Finger width of a device of total width w in the given fingers, with
+# its length, checked against the kit's 0.42 um minimum and the grid.
+proc plecta::finger_width {w fingers l grid} {
+    set finger_w [expr {$w / $fingers}]
+    if {$finger_w < 0.42 - 1e-9} {
+        plecta::fail "w/fingers = [plecta::number $finger_w] um is below the 0.42 um minimum finger width"
+    }
+    if {![plecta::on_grid $finger_w $grid]} {
+        plecta::fail "w/fingers = [format %.6g $finger_w] um is not on the $grid um grid"
+    }
+    if {![plecta::on_grid $l $grid]} {
+        plecta::fail "l = $l um is not on the $grid um grid"
+    }
+    return $finger_w
+}
+
 # A port patch of the given width centred on x, as x1 y1 x2 y2.
 proc plecta::patch {x y1 y2 width} {
     return [list [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2]

@@ -53,16 +53,7 @@ plecta::main {
     dict with values {}
 
     # refusals
-    set finger_w [expr {$w / $fingers}]
-    if {$finger_w < 0.42 - 1e-9} {
-        plecta::fail "w/fingers = [plecta::number $finger_w] um is below the 0.42 um minimum finger width"
-    }
-    if {![plecta::on_grid $finger_w $plecta::mirror::grid]} {
-        plecta::fail "w/fingers = [format %.6g $finger_w] um is not on the 0.005 um grid"
-    }
-    if {![plecta::on_grid $l $plecta::mirror::grid]} {
-        plecta::fail "l = $l um is not on the 0.005 um grid"
-    }
+    set finger_w [plecta::finger_width $w $fingers $l $plecta::mirror::grid]
 
     set cell [format "plecta_%smirror_w%s_l%s_f%d_r%d_d%d" $type \
         [plecta::token $w] [plecta::token $l] $fingers $ratio $dummies]

@@ -83,21 +83,9 @@ proc plecta::cfe::worst_ron {key width} {
 proc plecta::cfe::size {{overrides {}}} {
     variable spec
     variable choice
-    if {[llength $overrides] % 2 != 0} {
-        error "cfe_sizes: overrides must be key value pairs, got '$overrides'"
-    }
     set saved [list $spec $choice]
     try {
-        dict for {key value} $overrides {
-            set number [plecta::sizing::number cfe_sizes $key $value]
-            if {[dict exists $spec $key]} {
-                dict set spec $key $number
-            } elseif {[dict exists $choice $key]} {
-                dict set choice $key $number
-            } else {
-                error "cfe_sizes: '$key' is neither in the specification nor a choice"
-            }
-        }
+        lassign [plecta::sizing::overridden cfe_sizes $spec $choice $overrides] spec choice
         return [compute]
     } finally {
         lassign $saved spec choice

@@ -28,6 +28,25 @@ proc plecta::sizing::number {caller name value} {
     return $number
 }
 
+# A block's specification and plan choices, with each key of overrides
+# replacing one of either. Returns the two dicts.
+proc plecta::sizing::overridden {caller spec choice overrides} {
+    if {[llength $overrides] % 2 != 0} {
+        error "$caller: overrides must be key value pairs, got '$overrides'"
+    }
+    dict for {key value} $overrides {
+        set number [number $caller $key $value]
+        if {[dict exists $spec $key]} {
+            dict set spec $key $number
+        } elseif {[dict exists $choice $key]} {
+            dict set choice $key $number
+        } else {
+            error "$caller: '$key' is neither in the specification nor a choice"
+        }
+    }
+    return [list $spec $choice]
+}
+
 # A result that overflowed or lost its meaning is refused, not returned.
 proc plecta::sizing::finite {caller value} {
     if {![string is double -strict $value] || !($value > -Inf && $value < Inf)} {

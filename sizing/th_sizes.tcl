@@ -279,21 +279,9 @@ proc plecta::th::worst {values} {
 proc plecta::th::size {{overrides {}}} {
     variable spec
     variable choice
-    if {[llength $overrides] % 2 != 0} {
-        error "th_sizes: overrides must be key value pairs, got '$overrides'"
-    }
     set saved [list $spec $choice]
     try {
-        dict for {key value} $overrides {
-            set number [plecta::sizing::number th_sizes $key $value]
-            if {[dict exists $spec $key]} {
-                dict set spec $key $number
-            } elseif {[dict exists $choice $key]} {
-                dict set choice $key $number
-            } else {
-                error "th_sizes: '$key' is neither in the specification nor a choice"
-            }
-        }
+        lassign [plecta::sizing::overridden th_sizes $spec $choice $overrides] spec choice
         return [compute]
     } finally {
         lassign $saved spec choice

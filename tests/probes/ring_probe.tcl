@@ -17,23 +17,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. checks ring_check.tcl]
 
-# Subtracts box b from rect a; all in database units.
-proc subtract {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    if {$bx1 >= $ax2 || $bx2 <= $ax1 || $by1 >= $ay2 || $by2 <= $ay1} {
-        return [list $a]
-    }
-    set out {}
-    if {$by1 > $ay1} { lappend out [list $ax1 $ay1 $ax2 $by1] }
-    if {$by2 < $ay2} { lappend out [list $ax1 $by2 $ax2 $ay2] }
-    set y1 [expr {max($ay1, $by1)}]
-    set y2 [expr {min($ay2, $by2)}]
-    if {$bx1 > $ax1} { lappend out [list $ax1 $y1 $bx1 $y2] }
-    if {$bx2 < $ax2} { lappend out [list $bx2 $y1 $ax2 $y2] }
-    return $out
-}
-
 # Copies a .mag with every rect of the top cell cut by the box (um),
 # at the layout's own database unit.
 proc erase {source target box scale} {
@@ -44,7 +27,7 @@ proc erase {source target box scale} {
     set out {}
     foreach line [split $text \n] {
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
-            foreach rect [subtract [list $x1 $y1 $x2 $y2] $cut] {
+            foreach rect [ring_check::subtract [list $x1 $y1 $x2 $y2] $cut] {
                 lappend out "rect [join $rect]"
             }
         } else {

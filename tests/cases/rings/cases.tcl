@@ -15,7 +15,9 @@
 #   paint   list of {layer x1 y1 x2 y2} (um) added to the drawing
 #   extra   lines added before << end >>
 #
-# cases::edit copies a built layout with pieces taken out of it.
+# cases::edit copies a built layout with pieces taken out of it. Rects
+# are cut with ring_check::subtract, so checks/ring_check.tcl is sourced
+# first.
 
 namespace eval cases {
     variable unit 0.005
@@ -42,23 +44,6 @@ proc cases::ring_rects {} {
     return [dict create psubdiff $sides locali $sides metal1 $sides psubdiffcont $strips viali $strips]
 }
 
-# Rect a less box b, as up to four rects.
-proc cases::subtract {a b} {
-    lassign $a ax1 ay1 ax2 ay2
-    lassign $b bx1 by1 bx2 by2
-    if {$bx1 >= $ax2 || $bx2 <= $ax1 || $by1 >= $ay2 || $by2 <= $ay1} {
-        return [list $a]
-    }
-    set out {}
-    if {$by1 > $ay1} { lappend out [list $ax1 $ay1 $ax2 $by1] }
-    if {$by2 < $ay2} { lappend out [list $ax1 $by2 $ax2 $ay2] }
-    set y1 [expr {max($ay1, $by1)}]
-    set y2 [expr {min($ay2, $by2)}]
-    if {$bx1 > $ax1} { lappend out [list $ax1 $y1 $bx1 $y2] }
-    if {$bx2 < $ax2} { lappend out [list $bx2 $y1 $ax2 $y2] }
-    return $out
-}
-
 # Cuts x from..to out of every rect of a list that lies below y = 0,
 # between depth1 and depth2 below it.
 proc cases::cut {rects from to {depth1 0.0} {depth2 1.0}} {
@@ -68,7 +53,7 @@ proc cases::cut {rects from to {depth1 0.0} {depth2 1.0}} {
             lappend out $rect
             continue
         }
-        lappend out {*}[subtract $rect [list $from [expr {-$depth2}] $to [expr {-$depth1}]]]
+        lappend out {*}[ring_check::subtract $rect [list $from [expr {-$depth2}] $to [expr {-$depth1}]]]
     }
     return $out
 }
@@ -159,7 +144,7 @@ proc cases::edit {source path args} {
             set rects [list [list $x1 $y1 $x2 $y2]]
             foreach box $option(erase) {
                 set box [lmap value $box { expr {round($value / $scale)} }]
-                set rects [concat {*}[lmap rect $rects { subtract $rect $box }]]
+                set rects [concat {*}[lmap rect $rects { ring_check::subtract $rect $box }]]
             }
             foreach rect $rects { lappend out "rect [join $rect]" }
             continue
