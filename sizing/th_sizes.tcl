@@ -292,7 +292,12 @@ proc plecta::th::sample_error {corner v dv w c3 parasitics fall_tau {parts {lag 
     set channel [expr {([cgg_on $corner $v] - [figure $corner cgg_off_per_um]) * $w * \
         ($gate - $threshold)}]
     set overlap [expr {[figure $corner cgd_off_per_um] * $w}]
-    set injection [expr {(0.5 * $channel + $overlap * ($v + $threshold)) / $cs}]
+
+    # The bootstrapped gate falls from v + VGS to vss in about 0.3 ns, no
+    # slower than the tracking time constant, so the channel returns little
+    # of the overlap charge: the fast-clock case of slide 69, with the
+    # whole swing on the overlap.
+    set injection [expr {(0.5 * $channel + $overlap * ($v + $gate)) / $cs}]
     set delay [expr {$fall_tau * log(($v + $gate) / ($v + $threshold))}]
     set error 0.0
     if {"lag" in $parts}       { set error [expr {$error - $lag}] }

@@ -44,8 +44,8 @@ namespace eval plecta::th {
         {18 5e-13 98.15 -95.73 ss_hot_low}
         {20 5.5e-13 87.12 -95.41 ss_hot_low}
         {24 6e-13 72.47 -94.64 ss_hot_low}
-        {28 6.5e-13 62.02 -93.93 ss_hot_low}
-        {32 7e-13 54.2 -93.26 ss_hot_low}
+        {28 6.5e-13 62.02 -93.92 ss_hot_low}
+        {32 7e-13 54.2 -93.25 ss_hot_low}
     }
     variable settling {
         ron_max_ohm 2048
@@ -63,7 +63,7 @@ namespace eval plecta::th {
         estimate_dbc -96.48
         estimate_corner ss_hot_low
         lag_dbc -111.7
-        injection_dbc -136.8
+        injection_dbc -126.5
         delay_dbc -96.7
         limit_dbc -64
         margin_db 32.48
@@ -152,19 +152,19 @@ namespace eval plecta::th {
         recharge_limit_s 7.673e-09
     }
     variable hold_step {
-        pedestal_v 0.005017
+        pedestal_v 0.006376
         switch_pair_sigma 0.005935
         cs_pair_sigma 0.0002102
         c3_pair_sigma 0.0004204
-        switch_v 2.978e-05
-        cs_v 1.055e-06
+        switch_v 3.784e-05
+        cs_v 1.34e-06
         booster_v 1.975e-07
-        sigma_v 2.98e-05
+        sigma_v 3.786e-05
         sigma_pct 0.5939
-        estimate_v 8.939e-05
+        estimate_v 0.0001136
         limit_v 0.0015
         plan_sigma_pct 10
-        margin_pct 94.04
+        margin_pct 92.43
     }
     variable feedthrough {
         allowed_f 3.138e-15
