@@ -29,11 +29,11 @@ set kelvin = "$&kelvin"
 
 noise v(voutp) vsp dec 20 1 100g
 setplot noise2
-let side_p = 1e6 * sqrt(onoise_total)
+let side_p = 1e6 * onoise_total
 set noise_p = "$&side_p"
 noise v(voutn) vsn dec 20 1 100g
 setplot noise4
-let side_n = 1e6 * sqrt(onoise_total)
+let side_n = 1e6 * onoise_total
 set noise_n = "$&side_n"
 
 * hold-node capacitance from the probe's admittance at 1 MHz

@@ -46,8 +46,10 @@ signoff/pending, which CI prints.
      - Noise is compared with kT/C of the hold node's own capacitance, 0.97 to 1.15 times, at
        each corner. The budget for other noise is 22.0 uV at cap low (Plecta sizing, section
        4.2, from the kit's cap-low unit).
-     - Noise bench printing noise_uv and ktc_uv, with a test just outside each end of the band.
-       Not built yet (plecta_th:spec:noise).
+     - benches/noise.sp prints noise_uv and ktc_uv of each side (ktc_uv from a 1 MHz current
+       probe on the hold node); checks/noise_band.tcl judges the band in tests/all.tcl, and
+       tests/noise_band.test has cases just inside and outside each end. The band is missed at
+       0.955 at all three corners (row 41), so plecta:noise_band stands in signoff/pending.
    * - 4
      - Start-up overstress of M3. With C3's top near 0 V the doubler's first pump gives
        1.12·VDD at ss cold and 1.13·VDD at ff hot, past the 1.10 row.
@@ -398,3 +400,53 @@ stress and junction figures quoted are those of the exploration runs named in ea
      - low
      - None yet on the schematic, where nothing is overstressed.
      - Stress and THD after extraction (order of work 6).
+
+7. Findings of the hold-step, feedthrough and noise benches
+===========================================================
+
+Building the benches of order of work 5 on the schematic found the faults below. Each figure
+comes from the signoff run of plecta_th.toml or the test named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - At the sampling edge M4 pulls C3's bottom down while M9 is still on, so current flows
+       from the input through M9 and the 50 Ω source, and the input dips by about 10 mV at tt.
+       Each side's pedestal is 11.99 mV from the bench's 50 Ω sources against 7.12 mV from
+       1 mΩ, and the hold step's sigma over 40 mismatch samples is 0.30 mV against 0.010 mV.
+     - moderate
+     - None yet: the hold step is 0.98 mV (3σ) against 1.5 mV on the schematic. Turning M4 on
+       only after M9 is off is the candidate if the extracted block misses the row.
+     - hold_step row at tt, 40 samples; tests/benches.test pedestal_stiff_source, and
+       pedestal_bench_source as a listed miss in tests/misses.
+   * - 40
+     - The sizing's pedestal took the slow-clock overlap step (from vin + Vt down), 5.02 mV a
+       side at tt, while the bootstrapped gate falls in about 0.3 ns.
+     - low
+     - The fast-clock form of the lecture (slide 69): half the channel charge and the overlap
+       charge of the whole fall from vin + VGS, 6.38 mV a side.
+     - tests/sizing.test th_hold_step_hand; tests/benches.test pedestal_stiff_source (7.12 mV
+       from a 1 mΩ source, within 25 %).
+   * - 41
+     - Sampled noise is 0.955 of sqrt(kT/C) of the hold node at all three corners at 125 °C.
+       The hold node holds 2.08 pF in hold and 2.10 pF in track (1 MHz current probe, tt), but
+       the source's noise reaches it through a 621 MHz bandwidth, as from 2.31 pF behind the
+       111 Ω of source and switch. The cause inside the kit's models is not established.
+     - low (the noise row is met: 51.9 uV worst against 60 uV)
+     - None. The band of finding 3 is kept; plecta:noise_band stands in signoff/pending with
+       the figures.
+     - checks/noise_band.tcl, run by tests/all.tcl on the noise runs of the same signoff run.
+   * - 42
+     - The first noise deck took the square root of ngspice's onoise_total, which is already an
+       rms voltage, and read 6988 uV.
+     - serious (bench)
+     - The deck prints onoise_total in uV.
+     - tests/benches.test noise_sides: a resistor into 2 pF and 3 pF reads 51.78 and 42.45 uV,
+       kT/C by hand at 125 °C.

@@ -312,10 +312,53 @@ signoff/pending.
      - 0.110
      - 0.076
      - met (stand-in check)
+   * - hold step (mV), 3σ of 40 samples
+     - −1.5 to 1.5
+     - 0.98
+     - (tt only)
+     - (tt only)
+     - met
+   * - feedthrough (dB)
+     - ≤ −55
+     - −126.4
+     - −129.2
+     - −124.4
+     - met
+   * - noise at 125 °C (uV)
+     - ≤ 60
+     - 48.8
+     - 46.2
+     - 51.9
+     - met
+   * - noise over sqrt(kT/C), own band
+     - 0.97 to 1.15
+     - 0.955
+     - 0.955
+     - 0.955
+     - missed (plecta:noise_band)
+   * - droop, stretch (mV)
+     - ≤ 0.1
+     - 0.0001
+     - 0.0002
+     - 0.0002
+     - met
 
 Under the planted fault th_bootcap_tenth (C3 at a tenth of its sized value, through the sizing
 code) the THD row reads −24.7, −8.3 and −45.9 dBc at the three corners and fails, so the fault is
-caught on the schematic. The hold-step, feedthrough, noise and droop benches are not built yet.
+caught on the schematic. Under th_unit_dropped (one 1 pF unit of voutp's group drawn as a dummy
+by the array generator, so that layout and schematic agree) the hold step lies between −10.23 and −7.88 mV (mean ± 3σ) and
+fails.
+
+The hold step is the mean of 40 fixed-seed mismatch samples at tt plus three sigma. Each side's
+pedestal is −11.99 mV at tt without mismatch, of which about 5 mV comes from the input's dip
+through the 50 Ω source at the sampling edge (design review row 39); from a 1 mΩ source the
+pedestal is −7.12 mV against the sizing's hand figure of −6.38 mV. The droop is below the
+simulator's voltage resolution, because the hold node sees only switches held well below
+threshold and reverse-biased junctions.
+
+The noise row holds with margin, but the sampled noise lies below the kT/C of the hold node's
+own capacitance (2.10 pF at tt in track), at 0.955 of it at every corner, where the band of the
+design review starts at 0.97 (design review row 41). The own check stays open in signoff/pending.
 
 5. Benches
 ==========
@@ -351,6 +394,29 @@ Each bench is an ngspice deck run by signoff, one thread a run, with a 50 Ω sou
    * - benches/supply.sp
      - average vdd current from 0.5 us to 1.5 us (ten periods) with the THD input; a 90 kΩ
        stand-in reads 20 uA (tests/benches.test).
+   * - benches/hold_step.sp
+     - DC input at 0.9 V on both sides; each side's held output 10 ns after the third sampling
+       edge (the middle of the clk fall, 245.5 ns) minus its tracked output 1 ns before it. The
+       deck prints both pedestals and hold_step_mv, side p minus side n, signed. On ideal
+       switches with a capacitive kick from clk the deck reads the hand figures within 1 % in
+       both orders (tests/benches.test).
+   * - benches/feedthrough.sp
+     - three track phases, then clk held low while a 1.2 Vpp differential sine at 4.9 MHz runs
+       on; single-bin DFTs of the held and the input differential voltages over 49 whole periods
+       from 0.3 us to 10.3 us, and their ratio in dB. On capacitive dividers of 10 fF and 20 fF
+       into 2.05 pF the deck reads −42.78 dB by hand within 0.05 dB.
+   * - benches/noise.sp
+     - clk held high, with bench-only sources that hold C3 at vdd so that the track operating
+       point exists in DC; .noise from each input source to its hold node, 1 Hz to 100 GHz,
+       integrated. ktc_uv is sqrt(kT/C) at the run's temperature, with C the hold node's
+       capacitance from a 1 MHz current probe in the same operating point. Resistors into 2 pF
+       and 3 pF read 51.78 and 42.45 uV by hand at 125 °C, within 0.5 %. checks/noise_band.tcl
+       judges noise_uv against 0.97 to 1.15 times ktc_uv.
+   * - benches/droop.sp
+     - DC input at +0.6 V and then −0.6 V differential; the held differential output from 2 ns
+       to 52 ns after the third sampling edge. The deck prints both changes, signed, and the
+       larger magnitude as droop_mv. A 10 MΩ leak on either side reads the hand figure within
+       1 % at the polarity that holds 1.2 V there.
 
 The junction goal of plecta_th.toml can't be judged by signoff while the block has no layout,
 because goals then get no bench figure. tests/all.tcl reads junction_v from the stress runs of

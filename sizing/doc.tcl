@@ -312,6 +312,11 @@ proc th_section {result} {
     append text [table {Figure Limit Estimate Margin} $rows]
 
     append text [heading "4.4 Hold step and feedthrough" -]
+    append text "Each side's pedestal is half of M11's channel charge and the overlap charge of the gate's\n"
+    append text "whole fall from vin + VGS to vss, over Cs. This is the fast-clock case of slide 69, because\n"
+    append text "the bootstrapped gate falls in about 0.3 ns, no slower than the tracking time constant. It\n"
+    append text "leaves out the input's dip through the source resistance at the sampling edge (slide 71\n"
+    append text "names source impedance among the causes), which the hold-step bench includes.\n\n"
     append text "The pedestal of each side cancels in the differential output up to the mismatch of the\n"
     append text "sides. The terms below are independent and add as root sum of squares. The switch term\n"
     append text "takes the measured Ron spread of a pair of M11's size (section 3), scaled by gate area, as\n"
@@ -346,7 +351,7 @@ proc th_section {result} {
     append text [heading "4.5 The THD estimate and the M11 scan" -]
     append text "The estimate takes the held value's error on each side at 64 phases of the full-scale\n"
     append text "4.53 MHz sine. The error is the tracking lag (Ron(v) + 50 Ω)·(Cs + 50 fF)·dv/dt with Ron at\n"
-    append text "the bootstrapped VGS, half the channel charge and the overlap step onto Cs, and the\n"
+    append text "the bootstrapped VGS, the pedestal of 4.4, and the\n"
     append text "turn-off delay of a gate falling exponentially through M12 and M13 times dv/dt. The\n"
     append text "differential output's harmonics 2 to 9 give the THD. It leaves out the fall of VGS during\n"
     append text "a step (slide 51), the clock edge's own shape and mismatch between the sides, so it is a\n"

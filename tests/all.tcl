@@ -119,6 +119,55 @@ if {[catch {exec tclsh checks/stress_junction.tcl $runs 0.3 tt ss_cold_low ff_ho
     incr passed
 }
 
+# ---------------------------------------------------------------- own checks
+
+# Checks of the project's own on the sign-off runs' figures, each under
+# its key. A check that misses while its key stands in signoff/pending
+# is open, not failed; one that is met while its key still stands there
+# fails, so that the row is removed. A check that can't run fails.
+proc pending_keys {path} {
+    set keys {}
+    if {![file exists $path]} { return $keys }
+    set handle [open $path]
+    foreach line [split [read $handle] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} { continue }
+        lappend keys [lindex [split $line] 0]
+    }
+    close $handle
+    return $keys
+}
+
+set pending [pending_keys signoff/pending]
+set noise_runs {tt_temp_125 ss_cold_low_temp_125 ff_hot_high_temp_125}
+set own_checks [list \
+    plecta:noise_band [list tclsh checks/noise_band.tcl build/signoff/plecta_th/spec/noise \
+        0.97 1.15 {*}$noise_runs] \
+]
+
+# Each check exits 1 on a miss and otherwise non-zero when it can't run.
+foreach {key command} $own_checks {
+    puts "own check $key"
+    set status 0
+    if {[catch {exec {*}$command 2>@1} output options]} {
+        set status -1
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} { set status [lindex $code 2] }
+    }
+    puts $output
+    set listed [expr {$key in $pending}]
+    if {$status == 0 && !$listed} {
+        incr passed
+    } elseif {$status == 0} {
+        puts "$key is met but still stands in signoff/pending; remove the row"
+        incr failed
+    } elseif {$status == 1 && $listed} {
+        puts "$key is open (signoff/pending)"
+    } else {
+        incr failed
+    }
+}
+
 # ---------------------------------------------------------------- open items
 
 puts "\nsignoff/pending:"
