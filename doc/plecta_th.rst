@@ -346,8 +346,8 @@ signoff/pending.
 Under the planted fault th_bootcap_tenth (C3 at a tenth of its sized value, through the sizing
 code) the THD row reads −24.7, −8.3 and −45.9 dBc at the three corners and fails, so the fault is
 caught on the schematic. Under th_unit_dropped (one 1 pF unit of voutp's group drawn as a dummy
-by the array generator, so that layout and schematic agree) the hold step lies between −10.23 and −7.88 mV (mean ± 3σ) and
-fails.
+by the array generator, so that layout and schematic agree) the hold step lies between −10.23
+and −7.88 mV (mean ± 3σ) and fails.
 
 The hold step is the mean of 40 fixed-seed mismatch samples at tt plus three sigma. Each side's
 pedestal is −11.99 mV at tt without mismatch, of which about 5 mV comes from the input's dip

@@ -57,7 +57,11 @@ where they are committed. `make lock` copies the locked limits into signoff/.
 
 While the track-and-hold has no layout, signoff judges its rows on the schematic and gives its
 junction goal no figure; `make test` then reads that figure from the stress runs
-(checks/stress_junction.tcl), as signoff/pending records.
+(checks/stress_junction.tcl), as signoff/pending records. `make test` also runs the project's
+own checks on the figures of the same signoff run (checks/noise_band.tcl, the sampled noise
+against the hold node's kT/C). An own check that misses while its row stands in signoff/pending
+is reported as open; one that is met while its row still stands there fails. Test cases that
+fail and are kept, with their cause, are listed in tests/misses.
 
 ## 3. Documents
 
