@@ -16,6 +16,10 @@ cln voutn 0 50f
 vboot_p xdut.boot_top_p xdut.boot_bot_p {vdd}
 vboot_n xdut.boot_top_n xdut.boot_bot_n {vdd}
 
+* The forced point has a second solution with the switch off (gate_p at
+* 1.18 V at ss_cold_low, 27 C). The nodeset keeps the gates high.
+.nodeset v(xdut.gate_p)={vcm+vdd} v(xdut.gate_n)={vcm+vdd}
+
 * capacitance probes of the hold nodes, driven in the ac run only
 iprobe_p 0 voutp dc 0 ac 0
 iprobe_n 0 voutn dc 0 ac 0

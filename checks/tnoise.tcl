@@ -6,12 +6,14 @@
 # Usage: tclsh checks/tnoise.tcl RUN_LOG
 #
 # Takes the last tnoise_uv and noise_uv that the tnoise bench printed.
+# Exits 1 when their ratio lies outside the band, and 2 when the log or
+# a figure is missing or garbled.
 
 set tolerance 0.15
 
 proc fail {message} {
     puts stderr "tnoise: $message"
-    exit 1
+    exit 2
 }
 
 # Positive finite number, else ""
@@ -36,7 +38,7 @@ proc figure {text name path} {
 
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh checks/tnoise.tcl RUN_LOG"
-    exit 1
+    exit 2
 }
 set path [lindex $argv 0]
 if {![file isfile $path] || ![file readable $path]} { fail "no run log $path" }

@@ -450,3 +450,16 @@ comes from the signoff run of plecta_th.toml or the test named beside it.
      - The deck prints onoise_total in uV.
      - tests/benches.test noise_sides: a resistor into 2 pF and 3 pF reads 51.78 and 42.45 uV,
        kT/C by hand at 125 °C.
+   * - 43
+     - A trnoise source gave a different sampled noise on every run of the transient-noise
+       bench, whatever seed the deck set, because ngspice fills its pool before the deck is
+       read. A fixed-seed bench could not repeat.
+     - moderate (bench)
+     - The bench uses trrandom, which follows the run's seed and repeats.
+     - tests/tnoise.test (bench on a stand-in); repeated signoff sim runs of tnoise.
+   * - 44
+     - The forced track point of the noise benches has a second solution with the switch off
+       (gate_p at 1.18 V, ss_cold_low at 27 °C), which gives a noise figure of no meaning.
+     - moderate (bench)
+     - A nodeset puts both switch gates at vcm + vdd before the operating point is solved.
+     - noise and tnoise runs at ss_cold_low; hold_cap_pf printed beside each noise figure.

@@ -342,6 +342,12 @@ signoff/pending.
      - 0.0002
      - 0.0002
      - met
+   * - transient over .noise, side p, own item
+     - 0.85 to 1.15
+     - 0.923
+     - 0.927
+     - 0.924
+     - met (plecta:tnoise)
 
 Under the planted fault th_bootcap_tenth (C3 at a tenth of its sized value, through the sizing
 code) the THD row reads −24.7, −8.3 and −45.9 dBc at the three corners and fails, so the fault is
@@ -359,6 +365,9 @@ threshold and reverse-biased junctions.
 The noise row holds with margin, but the sampled noise lies below the kT/C of the hold node's
 own capacitance (2.10 pF at tt in track), at 0.955 of it at every corner, where the band of the
 design review starts at 0.97 (design review row 41). The own check stays open in signoff/pending.
+The transient-noise bench runs at each corner's own temperature (``signoff sim`` of tnoise, from
+``make test``, because no row of the specification uses it): 39.0, 32.5 and 47.9 uV of sampled
+noise against 42.2, 35.1 and 51.9 uV from .noise.
 
 5. Benches
 ==========
@@ -417,6 +426,15 @@ Each bench is an ngspice deck run by signoff, one thread a run, with a 50 Ω sou
        to 52 ns after the third sampling edge. The deck prints both changes, signed, and the
        larger magnitude as droop_mv. A 10 MΩ leak on either side reads the hand figure within
        1 % at the polarity that holds 1.2 V there.
+   * - benches/tnoise.sp, checks/tnoise.tcl
+     - the .noise figure of side p as in benches/noise.sp, then a Gaussian source in series with
+       side p's input (trrandom, a new value every 128.1 ps), sized from that figure and the
+       track transfer weighted with the source's sinc² shape. The clock then runs, and the rms
+       of 200 held values of voutp, 50 ns after each sampling edge, is tnoise_uv. trrandom is
+       used because trnoise draws from a pool that ngspice fills before the seed is read, so
+       its runs do not repeat. checks/tnoise.tcl holds tnoise_uv within 15 % of the .noise
+       figure. On an ideal switch into 2.05 pF the deck reads 44.86 uV against 44.96 uV of
+       kT/C at 27 °C, and 42.10 uV in the transient (tests/tnoise.test).
 
 The junction goal of plecta_th.toml can't be judged by signoff while the block has no layout,
 because goals then get no bench figure. tests/all.tcl reads junction_v from the stress runs of

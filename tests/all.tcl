@@ -144,6 +144,18 @@ set own_checks [list \
     plecta:noise_band [list tclsh checks/noise_band.tcl build/signoff/plecta_th/spec/noise \
         0.97 1.15 {*}$noise_runs] \
 ]
+foreach corner {tt ss_cold_low ff_hot_high} {
+    lappend own_checks plecta:tnoise \
+        [list tclsh checks/tnoise.tcl build/signoff/plecta_th.sim.tnoise/spec/tnoise/$corner/run.log]
+}
+
+# signoff run leaves out a bench that no row uses, so the transient
+# noise bench is simulated on its own at the three CI corners.
+puts "signoff sim signoff/plecta_th.toml tnoise"
+if {[catch {exec signoff sim signoff/plecta_th.toml tnoise >& build/log/signoff_sim_tnoise.log}]} {
+    puts "signoff sim of tnoise failed (see build/log/signoff_sim_tnoise.log)"
+    incr failed
+}
 
 # Each check exits 1 on a miss and otherwise non-zero when it can't run.
 foreach {key command} $own_checks {
@@ -154,7 +166,7 @@ foreach {key command} $own_checks {
         set code [dict get $options -errorcode]
         if {[lindex $code 0] eq "CHILDSTATUS"} { set status [lindex $code 2] }
     }
-    puts $output
+    puts [join [lsearch -all -inline -not -exact [split $output \n] "child process exited abnormally"] \n]
     set listed [expr {$key in $pending}]
     if {$status == 0 && !$listed} {
         incr passed

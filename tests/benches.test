@@ -239,7 +239,8 @@ test feedthrough_hand {the feedthrough bench reads the capacitive divider in dB}
 # ---------------------------------------------------------------- noise
 
 # A resistor into a capacitor per side, at 125 C: each side integrates to
-# kT/C, 2 pF on side p and 3 pF on side n with the 50 fF load.
+# kT/C, 2 pF on side p and 3 pF on side n with the 50 fF load. The nets
+# that the deck forces and presets are tied off.
 set noise_standin ".temp 125
 .subckt plecta_th vinp vinn voutp voutn clk vdd vss
 rp vinp voutp 100
@@ -250,6 +251,8 @@ rtp boot_top_p boot_bot_p 1k
 rbp boot_bot_p vss 1k
 rtn boot_top_n boot_bot_n 1k
 rbn boot_bot_n vss 1k
+rgp gate_p vss 1k
+rgn gate_n vss 1k
 .ends plecta_th"
 
 proc ktc_hand {farad} {

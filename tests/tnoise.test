@@ -33,10 +33,13 @@ proc runlog {name sampled tracked} {
     return $path
 }
 
-# Exit code and first line of the check
+# Exit status and first line of the check
 proc check {path} {
-    set code [catch {exec tclsh $::check $path} output]
-    return [list $code [lindex [split $output \n] 0]]
+    set status 0
+    if {[catch {exec tclsh $::check $path 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return [list $status [lindex [split $output \n] 0]]
 }
 
 # ---------------------------------------------------------------- band
@@ -65,11 +68,11 @@ test last_figure {the last of several printed figures is judged} -body {
 
 test log_missing {a missing run log fails} -body {
     check [file join $scratch absent.log]
-} -match glob -result {1 {tnoise: no run log */absent.log}}
+} -match glob -result {2 {tnoise: no run log */absent.log}}
 
 test figure_missing {a run log without either figure fails} -body {
     list [check [runlog no_sampled {} 50]] [check [runlog no_tracked 48 {}]]
-} -match glob -result {{1 {tnoise: */no_sampled.log prints no tnoise_uv}} {1 {tnoise: */no_tracked.log prints no noise_uv}}}
+} -match glob -result {{2 {tnoise: */no_sampled.log prints no tnoise_uv}} {2 {tnoise: */no_tracked.log prints no noise_uv}}}
 
 test figure_garbled {a figure that is not a positive number fails} -body {
     set codes {}
@@ -78,7 +81,7 @@ test figure_garbled {a figure that is not a positive number fails} -body {
         lappend codes $code [string match "*tnoise_uv '$value' is not a positive number" $message]
     }
     set codes
-} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1}
+} -result {2 1 2 1 2 1 2 1 2 1 2 1 2 1}
 
 # ---------------------------------------------------------------- bench on a stand-in
 
