@@ -666,6 +666,49 @@ proc ring_check::arrays {cell units owners} {
             }
         }
 
+        # gaps in a row, whose lattice is the units themselves: a gap of
+        # k pitches leaves k - 1 units out, and the library draws every
+        # row symmetric about its centre
+        if {($columns == 1) != ($rows == 1) && $count >= 3} {
+            set along [expr {$columns > 1 ? $xs : $ys}]
+            set gaps {}
+            for {set i 1} {$i < [llength $along]} {incr i} {
+                lappend gaps [expr {[lindex $along $i] - [lindex $along [expr {$i - 1}]]}]
+            }
+            set pitch [tcl::mathfunc::min {*}$gaps]
+            set holes 0
+            set i 0
+            foreach gap $gaps {
+                set k [expr {round(double($gap) / $pitch)}]
+                if {$k >= 2 && abs($gap - $k * $pitch) <= 1} {
+                    for {set m 1} {$m < $k} {incr m} {
+                        set position [expr {([lindex $along $i] + $m * $pitch) * $grid}]
+                        if {$columns > 1} {
+                            set x $position
+                            set y [expr {[lindex $ys 0] * $grid}]
+                        } else {
+                            set x [expr {[lindex $xs 0] * $grid}]
+                            set y $position
+                        }
+                        lappend problems "dummy ring incomplete: $cell: the row of $device has no unit\
+                            at ([um $x] [um $y])"
+                        incr holes
+                    }
+                }
+                incr i
+            }
+            if {$holes == 0 && [lreverse $gaps] ne $gaps} {
+                set mirrored 1
+                foreach a $gaps b [lreverse $gaps] {
+                    if {abs($a - $b) > 1} { set mirrored 0 }
+                }
+                if {!$mirrored} {
+                    lappend problems "dummy ring incomplete: $cell: the row of $device is not symmetric\
+                        about its centre (gaps [join [lmap gap $gaps { um [expr {$gap * $grid}] }]] um)"
+                }
+            }
+        }
+
         # the depth nearest the declared sites
         set deepest 1
         dict for {point member} $filled {

@@ -610,8 +610,16 @@ lattice point, and its declared sites must be exactly the units within a depth r
 edge, for some r of at least 1. A row must declare exactly its first r and its last r units.
 Each declared site must lie on a kit device, and an array that declares no site fails. A single
 kit device is not an array. When the sites match no depth, the depth that differs from them in
-the fewest units is the one reported. In a row the lattice is made of the units themselves, so
-a unit missing between two others is not found there.
+the fewest units is the one reported.
+
+In a row the lattice is made of the units themselves, so the row is checked by its gaps. The
+least gap is the row's pitch, and a gap of k whole pitches (within one grid step) is reported
+as k − 1 missing units. Every generator of the library draws its rows symmetric about their
+centre, so a row whose gaps do not read the same from both ends fails too. The pair cells'
+wider gap between their two devices (2.53 um on the nfet pairs) lies at the centre and passes.
+Two units missing beside such a centre gap leave the row symmetric with a gap of no whole
+number of pitches, and are not found (tests/rings.test, row_centre_neighbours_missing, listed
+in tests/misses).
 
 The messages are listed below. Each names the cell, and the check exits 1 after any of them.
 
@@ -629,8 +637,8 @@ The messages are listed below. Each names the cell, and the check exits 1 after 
      - a tap shape on no declared ring of its tap type
    * - dummy ring incomplete
      - a declared site on no kit device, an array with no declared site, a hole in a
-       two-dimensional lattice, a unit of the dummy band left undeclared, a declared site off the
-       band, or a garbled site
+       two-dimensional lattice, a gap of whole pitches or a lost symmetry in a row, a unit of the
+       dummy band left undeclared, a declared site off the band, or a garbled site
    * - ring check
      - a missing, cut-short or unparsable layout, a layout of another technology, a garbled
        property, or a layout that declares no ring and no dummy site

@@ -129,6 +129,18 @@ proc lecture_section {} {
         }
     }
     append text [table {B VFS "Slide 17" "290 K" "300 K"} $rows]
+
+    append text [heading "2.3 Plausible arguments" -]
+    append text "Every physical argument of the package must lie in a range that is plausible for this\n"
+    append text "kit, and a value outside it is refused with the argument's name and unit, so that a value\n"
+    append text "given in the wrong unit (an oxide capacitance in fF/um², say) cannot pass. The ranges are\n"
+    append text "listed below.\n\n"
+    set rows {}
+    dict for {name range} $::plecta::sizing::ranges {
+        lassign $range least greatest unit
+        lappend rows [list "-$name" $least $greatest $unit]
+    }
+    append text [table {Argument Least Greatest Unit} $rows]
     return $text
 }
 

@@ -6,6 +6,32 @@ package provide plecta::sizing 1.0
 
 namespace eval plecta::sizing {
     variable boltzmann 1.380649e-23
+
+    # Plausible range of each physical argument for this kit, by name:
+    # least, greatest and unit. Node voltages reach 0.5 V past the rails
+    # of the kit's 5 V devices (a bootstrapped 1.8 V gate stays below);
+    # oxide capacitance spans the thick and thin gate oxides.
+    variable ranges {
+        bits            {1       20      bits}
+        full_scale_v    {0.01    11      V}
+        step_v          {1e-6    11      V}
+        error_v         {1e-9    1       V}
+        input_v         {-0.5    5.5     V}
+        high_v          {-0.5    5.5     V}
+        low_v           {-0.5    5.5     V}
+        threshold_v     {-1.5    1.5     V}
+        temperature_k   {200     450     K}
+        capacitance_f   {1e-16   1e-9    F}
+        overlap_f       {1e-19   1e-12   F}
+        oxide_f_um2     {1e-15   2e-14   F/um2}
+        width_um        {0.1     1000    um}
+        length_um       {0.1     1000    um}
+        rate_hz         {1       1e10    Hz}
+        time_s          {1e-13   1       s}
+        track_s         {1e-13   1       s}
+        time_constant_s {1e-13   1       s}
+        source_ohm      {0       1e9     ohm}
+    }
     namespace export ktc_capacitance ktc_noise noise_met settling_ratio \
         settling_resistance settling_met switch_resistance slow_feedthrough \
         slow_gain_error fast_injection mim_capacitance mim_side mim_sigma
@@ -58,7 +84,8 @@ proc plecta::sizing::finite {caller value} {
 # Reads -name value pairs against a table of rows
 #   name check
 # where check is positive, nonnegative, real, or bits (an integer of at
-# least 1). Every name is required unless it has a default in defaults.
+# least 1). Every name is required unless it has a default in defaults,
+# and every value must lie in its name's plausible range.
 # Values land in the caller's variables of the same name.
 proc plecta::sizing::arguments {caller table words {defaults {}}} {
     if {[llength $words] % 2 != 0} {
@@ -87,6 +114,15 @@ proc plecta::sizing::arguments {caller table words {defaults {}}} {
             error "$caller: missing argument -$name"
         }
         set number [number $caller $name $value]
+        variable ranges
+        if {![dict exists $ranges $name]} {
+            error "$caller: -$name has no plausible range"
+        }
+        lassign [dict get $ranges $name] least greatest unit
+        if {$number < $least || $number > $greatest} {
+            error "$caller: -$name $value $unit lies outside $least to $greatest $unit,\
+                the plausible range for this kit"
+        }
         switch -- $check {
             positive {
                 if {$number <= 0} { error "$caller: -$name $value must be above zero" }
@@ -285,8 +321,9 @@ proc plecta::sizing::mim_side {args} {
     set area_cap [mim_parameter sw_cap_mim_ca]
     set grow     [expr {[mim_parameter sw_cap_mim_dw] * 1e6}]
     set side [finite mim_side [expr {sqrt($capacitance_f / $area_cap) - $grow}]]
-    if {$side <= 0} {
-        error "mim_side: [format %.3g $capacitance_f] F is below what any drawn unit gives"
+    if {$side < 2.0} {
+        error "mim_side: [format %.3g $capacitance_f] F needs a side of [format %.2f $side] um,\
+            below the kit's least MiM side of 2 um"
     }
     return [expr {round($side * 100.0) / 100.0}]
 }

@@ -2,8 +2,23 @@
 # all.tcl   runs the test suites and the CI sign-off runs
 # ----------------------------------------------------------------------
 
+# Usage: tclsh tests/all.tcl ?-suites FOLDER?
+#
+# With -suites only the suites of FOLDER run, against FOLDER/misses, and
+# the sign-off runs and own checks are left out.
+
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+
+set suites tests
+set suites_only 0
+if {[llength $argv] == 2 && [lindex $argv 0] eq "-suites"} {
+    set suites [lindex $argv 1]
+    set suites_only 1
+} elseif {[llength $argv] != 0} {
+    puts "usage: tclsh tests/all.tcl ?-suites FOLDER?"
+    exit 2
+}
 
 # Configurations that CI signs off. One is added with the first bench
 # that can run under it.
@@ -39,14 +54,23 @@ proc read_misses {path} {
     return $misses
 }
 
-set misses [read_misses tests/misses]
+set misses [read_misses [file join $suites misses]]
 
 # ---------------------------------------------------------------- tcltest suites
 
-file mkdir build/log
-foreach suite [lsort [glob -nocomplain tests/*.test]] {
+set logs [file join build log [expr {$suites_only ? "suites_[file tail $suites]" : "."}]]
+file mkdir $logs
+set found [lsort [glob -nocomplain -directory $suites *.test]]
+if {![file isdirectory $suites]} {
+    puts "no test folder $suites"
+    incr failed
+} elseif {[llength $found] == 0} {
+    puts "no test suite in $suites"
+    incr failed
+}
+foreach suite $found {
     set name [file tail $suite]
-    set log build/log/$name.log
+    set log [file join $logs $name.log]
     catch {exec tclsh $suite >& $log}
     set handle [open $log]
     set text [read $handle]
@@ -83,6 +107,15 @@ foreach suite [lsort [glob -nocomplain tests/*.test]] {
     incr failed $counted
     puts [format "%-24s %3d passed, %d failed, %d listed misses" $name $good $counted \
         [expr {$bad - $counted}]]
+}
+
+if {$suites_only} {
+    if {[llength $missed] > 0} {
+        puts "\nlisted test misses:"
+        foreach line $missed { puts "  $line" }
+    }
+    puts "$passed passed, $failed failed"
+    exit [expr {$failed > 0}]
 }
 
 # ---------------------------------------------------------------- sign-off

@@ -259,6 +259,48 @@ test row_first_two_last_one {a row with two dummies first and one last fails} -b
     list $code $lines
 } -result {1 {{dummy ring incomplete: row_two_one: dummy site (20.500 2.500) lies off the dummy band of depth 1 of the sky130_fd_pr__cap_mim_m3_1_CASE array} {ring check: 1 of 1 layouts fail}}}
 
+# A row's lattice is made of its own units, so a unit missing between two
+# others leaves no hole in it. The check finds such a unit by the gap of
+# two pitches it leaves, or else by the row's symmetry about its centre.
+
+test row_unit_missing {a row of six with a dummy at each end and its third unit missing fails} -body {
+    set corners [lreplace [lattice 6 1] 2 2]
+    lassign [check [case row_gap units $corners sites [band_sites 6 1 1]]] code lines
+    list $code $lines
+} -result {1 {{dummy ring incomplete: row_gap: the row of sky130_fd_pr__cap_mim_m3_1_CASE has no unit at (26.500 2.500)} {ring check: 1 of 1 layouts fail}}}
+
+test row_inner_dummies_missing {a row of eight, two dummies deep, with both inner dummies and their sites gone fails} -body {
+    set corners [lreplace [lreplace [lattice 8 1] 6 6] 1 1]
+    set declared [list {14.5 2.5} {56.5 2.5}]
+    lassign [check [case row_inner units $corners sites $declared]] code lines
+    list $code $lines
+} -result {1 {{dummy ring incomplete: row_inner: the row of sky130_fd_pr__cap_mim_m3_1_CASE has no unit at (20.500 2.500)} {dummy ring incomplete: row_inner: the row of sky130_fd_pr__cap_mim_m3_1_CASE has no unit at (50.500 2.500)} {ring check: 1 of 1 layouts fail}}}
+
+test row_uneven_gap {a row with one gap of one and a half pitches off its centre fails} -body {
+    set corners [lmap x {12 18 27 33 39 45} { list $x 0 }]
+    set declared [list {14.5 2.5} {47.5 2.5}]
+    lassign [check [case row_uneven units $corners sites $declared]] code lines
+    list $code [lindex $lines 0]
+} -result {1 {dummy ring incomplete: row_uneven: the row of sky130_fd_pr__cap_mim_m3_1_CASE is not symmetric about its centre (gaps 6.000 9.000 6.000 6.000 6.000 um)}}
+
+test row_centre_gap {a row of two groups with a wider gap at its centre passes} -body {
+    set corners [lmap x {12 18 24 33 39 45} { list $x 0 }]
+    set declared [list {14.5 2.5} {47.5 2.5}]
+    lindex [check [case row_centre units $corners sites $declared]] 0
+} -result 0
+
+test row_centre_neighbours_missing {a row of two groups with both units beside its wider centre gap missing fails} -body {
+    set corners [lmap x {12 18 39 45} { list $x 0 }]
+    set declared [list {14.5 2.5} {47.5 2.5}]
+    lindex [check [case row_centre_pair units $corners sites $declared]] 0
+} -result 1
+
+test column_unit_missing {a column of five with its middle unit missing fails} -body {
+    set corners [lmap j {0 1 3 4} { list 12 [expr {6 * $j}] }]
+    lassign [check [case column_gap units $corners sites {{14.5 2.5} {14.5 26.5}}]] code lines
+    lindex $lines 0
+} -result {dummy ring incomplete: column_gap: the row of sky130_fd_pr__cap_mim_m3_1_CASE has no unit at (14.500 14.500)}
+
 test column_ends {a column of four with a dummy at each end passes} -body {
     set corners [lmap j {0 1 2 3} { list 12 [expr {6 * $j}] }]
     lindex [check [case column units $corners sites {{14.5 2.5} {14.5 20.5}}]] 0
@@ -425,6 +467,12 @@ test escape_mim_site_dropped {MiM array: the site of xc_0_0 dropped and xc_0_0 d
     lassign [check $path] code lines
     list [llength $kept] $code [lrange $lines 0 end-1]
 } -match glob -result {11 1 {{dummy ring incomplete: escape_mim: the 4 x 4 array of sky130_fd_pr__cap_mim_m3_1_* has no unit at (12.035 11.305)}}}
+
+test escape_finger_deleted {switch pair of M11's size: an inner finger deleted} -body {
+    set path [edited finger_deleted [built plecta_nsw_w15_l0p15_f4_d2_none] uses finger2]
+    lassign [check $path] code lines
+    list $code [lindex $lines 0]
+} -match glob -result {1 {dummy ring incomplete: finger_deleted: the row of sky130_fd_pr__nfet_01v8_* has no unit at (*)}}
 
 foreach pattern {plecta_nsw_w10_l0p15_f2_d2_none plecta_psw_w6_l0p5_f2_d2_none} {
     set name [string range $pattern 7 9]

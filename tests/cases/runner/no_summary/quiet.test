@@ -1,0 +1,5 @@
+# ----------------------------------------------------------------------
+# quiet.test   a suite that prints no summary, for tests/runner.test
+# ----------------------------------------------------------------------
+
+puts "nothing tested"

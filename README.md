@@ -60,9 +60,12 @@ junction goal no figure; `make test` then reads that figure from the stress runs
 (checks/stress_junction.tcl), as signoff/pending records. `make test` also runs the project's
 own checks on the figures of the same signoff run (checks/noise_band.tcl, the sampled noise
 against the hold node's kT/C) and, after `signoff sim signoff/plecta_th.toml tnoise` (signoff
-run leaves out a bench that no row uses), on the transient-noise bench (checks/tnoise.tcl). An own check that misses while its row stands in signoff/pending
-is reported as open; one that is met while its row still stands there fails. Test cases that
-fail and are kept, with their cause, are listed in tests/misses.
+run leaves out a bench that no row uses), on the transient-noise bench (checks/tnoise.tcl). An
+own check that misses while its row stands in signoff/pending is reported as open; one that is
+met while its row still stands there fails. Test cases that fail and are kept, with their
+cause, are listed in tests/misses. `tclsh tests/all.tcl -suites FOLDER` runs only the suites of
+one folder against that folder's misses file, without the sign-off runs; tests/runner.test
+uses it on the small suites of tests/cases/runner.
 
 ## 3. Documents
 
