@@ -349,6 +349,10 @@ signoff/pending.
      - 0.924
      - met (plecta:tnoise)
 
+The benches run at ngspice's default tolerances. Rerun with reltol 1e-4 and chgtol 1e-16, the
+THD deck at tt gave −93.7 dBc against −95.3 dBc, and one hold-step sample moved by 0.7 uV, so
+a THD figure below about −90 dBc carries the solver's own error, far inside the row's limit.
+
 Under the planted fault th_bootcap_tenth (C3 at a tenth of its sized value, through the sizing
 code) the THD row reads −24.7, −8.3 and −45.9 dBc at the three corners and fails, so the fault is
 caught on the schematic. Under th_unit_dropped (one 1 pF unit of voutp's group drawn as a dummy
