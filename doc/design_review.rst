@@ -438,7 +438,10 @@ comes from the signoff run of plecta_th.toml or the test named beside it.
      - Sampled noise is 0.955 of sqrt(kT/C) of the hold node at all three corners at 125 °C.
        The hold node holds 2.08 pF in hold and 2.10 pF in track (1 MHz current probe, tt), but
        the source's noise reaches it through a 621 MHz bandwidth, as from 2.31 pF behind the
-       111 Ω of source and switch. The cause inside the kit's models is not established.
+       111 Ω of source and switch. A lone M11 (four 3.75 um fingers) with an ideal gate drive,
+       a 50 Ω source and 2.05 pF samples 0.949 of kT/C at tt and 125 °C (0.935 with its gate
+       held fixed; study/noise_model/lone_switch.sp), so the shortfall comes with the kit's
+       nfet model of the switch in triode and not with the rest of the block.
      - low (the noise row is met: 51.9 uV worst against 60 uV)
      - None. The band of finding 3 is kept; plecta:noise_band stands in signoff/pending with
        the figures.

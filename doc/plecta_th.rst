@@ -368,7 +368,9 @@ threshold and reverse-biased junctions.
 
 The noise row holds with margin, but the sampled noise lies below the kT/C of the hold node's
 own capacitance (2.10 pF at tt in track), at 0.955 of it at every corner, where the band of the
-design review starts at 0.97 (design review row 41). The own check stays open in signoff/pending.
+design review starts at 0.97. A lone M11 with an ideal gate drive samples 0.949 of kT/C in the
+kit's model (study/noise_model/lone_switch.sp), so the shortfall comes with the model of the
+switch in triode (design review row 41). The own check stays open in signoff/pending.
 The transient-noise bench runs at each corner's own temperature (``signoff sim`` of tnoise, from
 ``make test``, because no row of the specification uses it): 39.0, 32.5 and 47.9 uV of sampled
 noise against 42.2, 35.1 and 51.9 uV from .noise.
