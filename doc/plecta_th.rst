@@ -453,3 +453,35 @@ At power-up C3's top starts near 0 V, and M14 precharges it to VDD − Vt before
 pump. With clk held high during the ramp M4 is off and C3's bottom floats up with its top, so the
 first samples after the clock starts are not valid. The stress bench covers both ramps; the
 THD bench starts its record at the fifth period of a run that begins with vdd up.
+
+7. Resistance of the switch cells
+=================================
+
+Magic's rc extraction, which the specification names for the block, was compared with a hand
+calculation and with KLayout's resistance extractor on the library's nfet pairs
+(study/rc_extraction, reproduced by its run.sh). The 90 to 120 Ω per finger that it gives the
+signed-off 10/0.15 pair is an artefact: Magic, reading 5 um fingers from the GDS, feeds each
+source and drain from one point and runs the current along the diffusion strip. The drawn value
+is 21 to 25 Ω per finger (31 to 34 Ω beyond the centre bridge), mostly the single licon column
+and the single via1 of each stub. The 15/0.15 pair of M11 is extracted correctly, at 28 to 31 Ω
+per finger, within 1 Ω of KLayout and 3 Ω of the hand figure.
+
+The table below gives M11's on-resistance at tt and 27 °C with its gate 1.6 V above 0.9 V, and
+the THD at tt with both sides' pairs swapped for each netlist (study/rc_extraction, ron.tcl and
+thd_swap.tcl).
+
+.. list-table::
+   :header-rows: 1
+
+   * - M11's pair netlist
+     - On-resistance
+     - THD at tt
+   * - capacitance only
+     - 64.7 Ω
+     - −94.1 dBc
+   * - rc
+     - 82.0 Ω
+     - −92.3 dBc
+
+Most of the 1.8 dB comes from the gate resistance of about 830 Ω per finger that the rc
+netlist adds; with those resistors shorted the THD is −93.9 dBc.
