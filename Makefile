@@ -92,7 +92,7 @@ VIEW_KINDS := sym lef spice
 
 # ---------------------------------------------------------------- targets
 
-.PHONY: all prims views check-rings probe-rings lock sizing devices th test clean
+.PHONY: all prims views check-rings probe-rings lock sizing devices th test signoff-rc clean
 
 all: prims th
 
@@ -122,6 +122,7 @@ views: prims th
 	    done; \
 	done
 	cp $(BUILD)/th/plecta_th.sch $(BUILD)/th/plecta_th.sym blocks/th/
+	cp $(BUILD)/lef/plecta_th.lef blocks/th/
 	cp $(BUILD)/th/stress.sp benches/stress.sp
 
 # ---------------------------------------------------------------- ring check
@@ -131,8 +132,10 @@ views: prims th
 # does not matter.
 RING_CELLS := $(filter-out plecta_mim_%_r0,$(PRIM_CELLS))
 
-check-rings: prims
-	@tclsh checks/ring_check.tcl $(RING_CELLS:%=$(BUILD)/mag/%.mag)
+# The track-and-hold's layout declares no ring of its own; the check
+# follows it into every library cell that it places.
+check-rings: prims th
+	@tclsh checks/ring_check.tcl $(RING_CELLS:%=$(BUILD)/mag/%.mag) $(BUILD)/mag/plecta_th.mag
 
 # A score, not a gate: random ring deletions against the check.
 probe-rings: prims
@@ -166,6 +169,7 @@ lock:
 TH_SIZES  ?= blocks/th/sizes.tcl
 TH_SOURCE ?= $(BUILD)/th
 TH_BUILD  ?= $(BUILD)/th
+TH_LAYOUT ?= $(BUILD)
 
 XSCHEM := xschem -n -s -q -x --rcfile $(CURDIR)/xschemrc \
           --tcl 'set undo_type memory; set top_is_subckt 1'
@@ -197,9 +201,22 @@ th: $(TH_SIZES)
 	tclsh blocks/th/bench_netlist.tcl $(TH_BUILD)/plecta_th.spice $(TH_BUILD)/plecta_th_bench.spice
 	tclsh benches/stress_deck.tcl $(TH_BUILD)/plecta_th.spice $(TH_BUILD)/stress.sp \
 	    $$(ls views/spice/*.spice build/spice/*.spice)
+	@mkdir -p $(TH_LAYOUT)/log
+	@rm -f $(TH_LAYOUT)/mag/plecta_th.mag $(TH_LAYOUT)/gds/plecta_th.gds $(TH_LAYOUT)/lef/plecta_th.lef
+	@$(MAGIC) blocks/th/layout.tcl $(TH_SIZES) $(TH_LAYOUT) </dev/null >$(TH_LAYOUT)/log/plecta_th_layout.log 2>&1 \
+	    || { grep -v '^ ' $(TH_LAYOUT)/log/plecta_th_layout.log | tail -n 20; exit 1; }
+	@for kind in mag gds lef; do \
+	    test -s $(TH_LAYOUT)/$$kind/plecta_th.$$kind || { echo "th: layout.tcl wrote no $$kind view"; exit 1; }; \
+	done
+	@echo "layout $(TH_LAYOUT)/gds/plecta_th.gds"
 
 test: all
 	tclsh tests/all.tcl
+
+# The track-and-hold's rows on Magic's rc extraction, outside CI: its
+# netlist simulates about eleven times slower than the schematic.
+signoff-rc: all
+	signoff run signoff/plecta_th.toml -D parasitics=rc
 
 clean:
 	rm -rf $(BUILD)

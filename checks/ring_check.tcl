@@ -758,7 +758,15 @@ proc ring_check::layout {path} {
         return [list [list "ring check: $cell: garbled ring or site property"] 0 0]
     }
     if {[llength $rings] == 0 && [llength $sites] == 0} {
-        return [list [list "ring check: $cell declares no ring and no dummy site"] 0 0]
+        set cells [lsort -unique [lmap use [dict get $layout uses] {
+            set name [lindex $use 0]
+            if {![string match plecta_* $name]} { continue }
+            set name
+        }]]
+        if {[llength $cells] == 0} {
+            return [list [list "ring check: $cell declares no ring and no dummy site"] 0 0]
+        }
+        return [block $path $cell $cells $layout]
     }
     set problems {}
     set index 0
@@ -771,6 +779,52 @@ proc ring_check::layout {path} {
     lappend problems {*}$site_problems
     lappend problems {*}[arrays $cell [units $layout] $owners]
     return [list $problems [llength $rings] [llength $sites]]
+}
+
+# A block declares no ring of its own: each library cell that it
+# places, at any depth, is checked once as drawn, from the block's
+# folder, and the block's own paint holds no tap. A placed cell that declares nothing passes
+# only when it holds no transistor (a single MiM cell).
+proc ring_check::block {path cell cells layout} {
+    set folder [file dirname $path]
+    set problems [taps $cell {} $layout]
+    set rings 0
+    set sites 0
+    set queue $cells
+    set seen $cells
+    while {[llength $queue]} {
+        set queue [lassign $queue child]
+        set child_path [file join $folder $child.mag]
+        if {[catch {read_layout $child_path} child_layout]} {
+            lappend problems "ring check: $cell places $child: $child_layout"
+            continue
+        }
+        # cells placed inside a placed cell, a ring's content for one
+        foreach use [dict get $child_layout uses] {
+            set name [lindex $use 0]
+            if {[string match plecta_* $name] && $name ni $seen} {
+                lappend seen $name
+                lappend queue $name
+            }
+        }
+        set properties [dict get $child_layout properties]
+        if {![dict exists $properties plecta_rings] && ![dict exists $properties plecta_dummy_sites]} {
+            set devices [lmap use [dict get $child_layout uses] {
+                if {![string match sky130_fd_pr__?fet_* [lindex $use 0]]} { continue }
+                lindex $use 0
+            }]
+            if {[llength $devices]} {
+                lappend problems "ring missing: $cell places $child, which holds\
+                    [lindex $devices 0] but declares no ring"
+            }
+            continue
+        }
+        lassign [layout $child_path] child_problems child_rings child_sites
+        foreach problem $child_problems { lappend problems "$cell: $problem" }
+        incr rings $child_rings
+        incr sites $child_sites
+    }
+    return [list $problems $rings $sites]
 }
 
 # ---------------------------------------------------------------- main

@@ -139,9 +139,8 @@ foreach configuration $configurations {
 
 # ---------------------------------------------------------------- stand-ins
 
-# signoff gives goals no bench figure while plecta_th has no layout, so
-# the junction goal is read from its stress runs here (signoff/pending,
-# plecta_th:goals).
+# signoff gives a goal only the figures that a row reads, so the junction
+# goal is read from the stress runs here (signoff/pending, plecta_th:goals).
 set runs build/signoff/plecta_th/spec/stress
 puts "stand-in for plecta_th's junction goal"
 if {[catch {exec tclsh checks/stress_junction.tcl $runs 0.3 tt ss_cold_low ff_hot_high 2>@1} output]} {
@@ -183,9 +182,12 @@ foreach corner {tt ss_cold_low ff_hot_high} {
 }
 
 # signoff run leaves out a bench that no row uses, so the transient
-# noise bench is simulated on its own at the three CI corners.
-puts "signoff sim signoff/plecta_th.toml tnoise"
-if {[catch {exec signoff sim signoff/plecta_th.toml tnoise >& build/log/signoff_sim_tnoise.log}]} {
+# noise bench is simulated on its own at the three CI corners. It runs
+# on the schematic: it holds two ways of simulating the same noise
+# against each other, and on the extracted netlist its 200 samples a
+# corner would take about 25 minutes of CI's two cores.
+puts "signoff sim signoff/plecta_th.toml tnoise --schematic"
+if {[catch {exec signoff sim signoff/plecta_th.toml tnoise --schematic >& build/log/signoff_sim_tnoise.log}]} {
     puts "signoff sim of tnoise failed (see build/log/signoff_sim_tnoise.log)"
     incr failed
 }

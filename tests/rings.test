@@ -499,6 +499,91 @@ foreach pattern {plecta_nsw_w10_l0p15_f2_d2_none plecta_psw_w6_l0p5_f2_d2_none} 
     } -match glob -result [list 1 "dummy ring incomplete: sites_missing_$name: array of 6 sky130_fd_pr__?fet_01v8_* units declares no dummy site"]
 }
 
+# ---------------------------------------------------------------- blocks
+
+# A block declares nothing and places library cells, which the check
+# reads from the block's own folder. Each case is a folder of its own.
+proc block {name cells {paint {}}} {
+    set folder [file join $::scratch block_$name]
+    file mkdir $folder
+    set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n"
+    foreach {layer rect} $paint {
+        append text "<< $layer >>\nrect [join $rect]\n"
+    }
+    set index 0
+    foreach cell $cells {
+        append text "use $cell  x[incr index]\ntimestamp 0\ntransform 1 0 [expr {2000 * $index}] 0 1 0\n"
+        append text "box 0 0 100 100\n"
+    }
+    append text "<< end >>\n"
+    set path [file join $folder plecta_block_$name.mag]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+proc place_built {name pattern} {
+    set source [built $pattern]
+    file copy -force $source [file join $::scratch block_$name [file tail $source]]
+    return [file rootname [file tail $source]]
+}
+
+test block_built {the built track-and-hold passes through the cells that it places} -body {
+    lassign [check [file join $root build mag plecta_th.mag]] code lines
+    list $code [regexp {^ring check: [1-9][0-9]* rings closed and [1-9][0-9]* dummy sites filled in 1 layouts$} \
+        [lindex $lines 0]]
+} -result {0 1}
+
+test block_cells {a block of a switch cell and a single MiM cell passes; the MiM cell declares nothing} -body {
+    file mkdir [file join $scratch block_cells]
+    set switch [place_built cells plecta_nsw_w1_l0p15_f1_d1_none]
+    set mim [place_built cells plecta_mim_cc_1x1_u0p2_r0]
+    check [block cells [list $switch $mim]]
+} -result {0 {{ring check: 1 rings closed and 2 dummy sites filled in 1 layouts}}}
+
+test block_cell_cut {a block whose switch cell has its ring cut fails and names the cell} -body {
+    set folder [file join $scratch block_cut]
+    file mkdir $folder
+    set source [built plecta_nsw_w1_l0p15_f1_d1_none]
+    set ring [lindex [declared $source plecta_rings] 0]
+    cases::edit $source [file join $folder [file tail $source]] erase [list [left_side $ring]]
+    lassign [check [block cut [list [file rootname [file tail $source]]]]] code lines
+    list $code [lindex $lines 0]
+} -match glob -result {1 {plecta_block_cut: ring open: plecta_nsw_w1_l0p15_f1_d1_none ring 1 *}}
+
+test block_ring_missing {a block placing a transistor cell that declares no ring fails} -body {
+    set folder [file join $scratch block_bare]
+    file mkdir $folder
+    set source [built plecta_nsw_w1_l0p15_f1_d1_none]
+    cases::edit $source [file join $folder [file tail $source]] drop {plecta_rings plecta_dummy_sites}
+    lassign [check [block bare [list [file rootname [file tail $source]]]]] code lines
+    list $code [lindex $lines 0]
+} -match glob -result {1 {ring missing: plecta_block_bare places plecta_nsw_w1_l0p15_f1_d1_none, which holds sky130_fd_pr__nfet_01v8_* but declares no ring}}
+
+test block_own_tap {a tap drawn in the block itself lies on no declared ring and fails} -body {
+    file mkdir [file join $scratch block_tap]
+    set switch [place_built tap plecta_nsw_w1_l0p15_f1_d1_none]
+    lassign [check [block tap [list $switch] {psubdiff {0 -400 200 -300}}]] code lines
+    list $code [lindex $lines 0]
+} -match glob -result {1 {ring undeclared: plecta_block_tap: psd tap at (0.000 -2.000 1.000 -1.500) lies on no declared ring}}
+
+test block_cell_missing {a block placing a cell with no layout in its folder fails} -body {
+    file mkdir [file join $scratch block_missing]
+    lassign [check [block missing {plecta_nsw_w1_l0p15_f1_d1_none}]] code lines
+    list $code [lindex $lines 0]
+} -match glob -result {1 {ring check: plecta_block_missing places plecta_nsw_w1_l0p15_f1_d1_none: can't read *: no such file}}
+
+test block_cell_garbled {a block placing a garbled cell fails} -body {
+    set folder [file join $scratch block_garbled]
+    file mkdir $folder
+    set handle [open [file join $folder plecta_nsw_bad.mag] w]
+    puts $handle "magic\ntech sky130A\n<< metal1 >>\nrect 0 0 x 1\n<< end >>"
+    close $handle
+    lassign [check [block garbled {plecta_nsw_bad}]] code lines
+    list $code [lindex $lines 0]
+} -match glob -result {1 {ring check: plecta_block_garbled places plecta_nsw_bad: *garbled rect*}}
+
 # ---------------------------------------------------------------- built cells
 
 # Single MiM cells drawn with ring=0 hold no ring by design, as in the

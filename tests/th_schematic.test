@@ -102,7 +102,8 @@ proc make_th {name path} {
     set here [pwd]
     cd $::root
     set code [catch {
-        exec make -s th TH_SIZES=$path TH_SOURCE=$folder TH_BUILD=[file join $folder build] 2>@1
+        exec make -s th TH_SIZES=$path TH_SOURCE=$folder TH_BUILD=[file join $folder build] \
+            TH_LAYOUT=[file join $folder layout] 2>@1
     } output]
     cd $here
     return [list $code $output [file join $folder build plecta_th.spice]]
