@@ -122,7 +122,7 @@ views: prims th
 	    done; \
 	done
 	cp $(BUILD)/th/plecta_th.sch $(BUILD)/th/plecta_th.sym blocks/th/
-	cp $(BUILD)/lef/plecta_th.lef blocks/th/
+	cp $(BUILD)/th/plecta_th.lef blocks/th/
 	cp $(BUILD)/th/stress.sp benches/stress.sp
 
 # ---------------------------------------------------------------- ring check
@@ -202,11 +202,11 @@ th: $(TH_SIZES)
 	tclsh benches/stress_deck.tcl $(TH_BUILD)/plecta_th.spice $(TH_BUILD)/stress.sp \
 	    $$(ls views/spice/*.spice build/spice/*.spice)
 	@mkdir -p $(TH_LAYOUT)/log
-	@rm -f $(TH_LAYOUT)/mag/plecta_th.mag $(TH_LAYOUT)/gds/plecta_th.gds $(TH_LAYOUT)/lef/plecta_th.lef
+	@rm -f $(TH_LAYOUT)/mag/plecta_th.mag $(TH_LAYOUT)/gds/plecta_th.gds $(TH_LAYOUT)/th/plecta_th.lef
 	@$(MAGIC) blocks/th/layout.tcl $(TH_SIZES) $(TH_LAYOUT) </dev/null >$(TH_LAYOUT)/log/plecta_th_layout.log 2>&1 \
 	    || { grep -v '^ ' $(TH_LAYOUT)/log/plecta_th_layout.log | tail -n 20; exit 1; }
-	@for kind in mag gds lef; do \
-	    test -s $(TH_LAYOUT)/$$kind/plecta_th.$$kind || { echo "th: layout.tcl wrote no $$kind view"; exit 1; }; \
+	@for view in mag/plecta_th.mag gds/plecta_th.gds th/plecta_th.lef; do \
+	    test -s $(TH_LAYOUT)/$$view || { echo "th: layout.tcl wrote no $$view"; exit 1; }; \
 	done
 	@echo "layout $(TH_LAYOUT)/gds/plecta_th.gds"
 

@@ -466,3 +466,70 @@ comes from the signoff run of plecta_th.toml or the test named beside it.
      - moderate (bench)
      - A nodeset puts both switch gates at vcm + vdd before the operating point is solved.
      - noise and tnoise runs at ss_cold_low; hold_cap_pf printed beside each noise figure.
+
+8. Faults found in laying out the block
+=======================================
+
+Laying the block out (order of work 6) found the faults below, each in a signoff run of
+plecta_th.toml or a build of the layout; the fixes are in blocks/th/layout.tcl and
+blocks/route.tcl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 45
+     - A pfet cell's n-tap ring stands 0.18 um inside its n-well, so abutting pfets share the
+       well but not the ring. With one body pin for the clock generator's pfets, the other
+       rings reached vdd only through the well, and the LEF check found PIN vdd off its net's
+       li1 and met1 in M22.
+     - serious
+     - Abutting nfets still share one body pin, since their p-tap rings merge; every pfet ring
+       gets a pin of its own.
+     - lef and lvs checks of plecta_th in CI.
+   * - 46
+     - The pair cell holds M11's drain and its dummy's drain on two tracks that swap at the
+       centre. The first riser reached one track only, and LVS found voutp one source/drain
+       short.
+     - serious
+     - A via stack on each of the two drain tracks under the riser.
+     - lvs check of plecta_th in CI.
+   * - 47
+     - A via2 placed where a gate track of the pair covered it landed past the tracks'
+       crossing, on the dummy's gate (vss), and shorted gate_p to vss.
+     - serious
+     - A track pin is placed only on the piece of metal2 that holds the port's label.
+     - lvs check of plecta_th in CI.
+   * - 48
+     - Routed metal3 came within 1.34 um of a MiM (capm.11); a wire that ran beside a MiM's
+       sheet, joined to it at one end, left a notch under the 0.4 um that metal wider than
+       3 um needs (m3.3cd); a pad that met a shape only at a corner left a neck under 0.3 um.
+     - serious
+     - The router keeps metal3 1.34 um from every MiM but on the plate's own sheet, keeps
+       0.4 um from metal wider than 3 um, joins a shape only along 0.3 um or more of edge, and
+       enters the band beside a shape of its own net only straight away from it.
+     - drc check of plecta_th in CI; tests/route.test shape_corner, shape_wide,
+       clear_spacing and route_band_from_touch.
+   * - 49
+     - The router joins the nets one after another, and in the first order C1's bottom plate
+       (pump_clk) found no path to the rest of its net.
+     - moderate
+     - A net that finds no path is moved to the front and the whole routing starts again, up
+       to twelve orders; the order is fixed by the failures, so every build gives the same
+       layout.
+     - make th on the committed sizes and on the three faults' sizes (routed on the third or
+       fourth order).
+   * - 50
+     - signoff's rc extraction of the block holds about 11,000 resistors, most on the tap
+       rings and the array's sheet (vss and vdd), and its netlist simulates eleven times
+       slower than the schematic. The sign-off run of the three CI corners, with 40 hold-step
+       samples and the faults, would take hours on CI's two cores.
+     - moderate (CI time)
+     - CI extracts capacitance only; make signoff-rc runs every row on the rc extraction
+       outside CI, and plecta:rc_extraction stands in signoff/pending with the figures.
+     - signoff run of plecta_th.toml in CI (parasitics c); make signoff-rc.

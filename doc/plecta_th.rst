@@ -17,8 +17,8 @@ The schematic blocks/th/plecta_th.sch and its symbol plecta_th.sym are written b
 blocks/th/schematic.tcl from the sizes in blocks/th/sizes.tcl, which sizing/th_sizes.tcl
 computes (Plecta sizing). ``make th`` draws any library cell that the sizes name, writes the
 schematic and netlists it with xschem in batch to build/th/plecta_th.spice, the block's LVS
-schematic. ``make views`` copies the schematic, the symbol and the generated stress bench to
-their committed places.
+schematic, and lays the block out with blocks/th/layout.tcl (section 4). ``make views`` copies
+the schematic, the symbol, the LEF and the generated stress bench to their committed places.
 
 1.1 Operation
 -------------
@@ -72,8 +72,10 @@ The block's ports are listed below in the symbol's order.
      - supply
      - 1.8 V and ground
 
-The stress bench also probes the named inner nets of the schematic, which the layout will label
-in its top cell. They are listed below for side p; side n is the same with _n.
+The ports are labelled on metal in the layout's top cell: the inputs, clk, vdd and vss at the
+lower edge, the outputs at the upper edge. The stress bench also probes the named inner nets of
+the schematic, which the layout labels in its top cell too. They are listed below for side p;
+side n is the same with _n.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +258,73 @@ above it. C1, C2 and C3 are single MiM cells without a dummy ring, because their
 matter. The library's switch views carry the kit schematics' junction geometry (0.29 um of
 diffusion beyond the gate), so the schematic benches see junction diodes and capacitance.
 
-4. Figures on the schematic
+4. Layout
+=========
+
+The layout is drawn by blocks/th/layout.tcl, one Magic script that places the library's cells
+and wires them; no kit device and no cell outside the library is placed. The block measures
+166.34 by 120.07 um, 19,972 um2 against the 20,000 um2 of the area row. It is symmetric about
+a vertical axis: every cell of side n is the mirror image of its twin on side p, and so is
+every wire of a side. The plot below is drawn from build/gds/plecta_th.gds by
+doc/layout_plot.py.
+
+.. image:: plecta_th_layout.png
+   :width: 100%
+
+4.1 Floorplan
+-------------
+
+The sampling array (two 1 pF units a side in common centroid inside a ring of dummy units)
+sits in the middle, its lower edge 14.5 um above the block's. Each side's M11 pair, in its deep
+n-well ring, sits at the top of the side's column just outside the array's upper corner. Below
+it, next to the array, is the side's switch column (from the top M25, M9, M10, M8, M5, M7, M6,
+M4, M3, M14, M13, M12, M2 and M1); the nfet cells abut so that their p-tap rings merge, and M8
+and M5, each in an n-well of its own on that side's C3 top, lie 16 um below the deep n-well.
+Outside the switch column are the MiM capacitors, from the top C3, C4, C2, C1, C6 and C5. The
+clock generator is one row of cells below the array, nfets left of the axis and pfets right.
+
+4.2 Hold and input wiring
+-------------------------
+
+The array brings its top plates to two metal5 buses along its upper edge. Each is extended on
+metal5 to its pair, voutp's to the left and voutn's to the right, and both are as long as each
+other. From each pair's two drain tracks (M11's and its dummy's) a 1.18 um metal4 riser rises
+through both buses, with its via4 on its own bus, so each side's hold node crosses the other
+side's bus once. The outputs leave on 1.18 um metal4 strips from the buses to the upper edge.
+The hold wiring thus uses metal4 and metal5 over the array, because the array's own buses are
+metal5; both sides have the same layers and the same lengths (tests/th_layout.test
+hold_wiring_equal).
+
+Each input enters at the lower edge on a 1.12 um metal3 trunk that runs up the outer edge of
+its own side to M9 and its M11; a second trunk up the other side's outer edge feeds the
+cancelling dummy there, and a metal4 line along the lower edge joins the two. Input wiring
+thus runs at the block's outer edges and along its lower edge, and hold wiring at its top;
+the two cross nowhere but in the pair cells.
+
+4.3 Wiring
+----------
+
+Every other net is wired by the grid router of blocks/route.tcl on metal3 (vertical) and metal4
+(horizontal) at a 0.78 um pitch with 0.38 um wires. Pins are reached by via2 on the cells'
+metal2 tracks and by via1 and via2 on their tap rings. The router keeps 0.3 um from other nets,
+0.4 um from metal wider than 3 um and 1.34 um of metal3 from every MiM (capm.11), and never
+runs over a MiM or the array. Each side's nets are routed on side p and mirrored. The shared
+nets run from each side to a terminal left of the clock generator and its image, and the
+generator is then wired to both, so the generator, which is not symmetric, constrains no
+mirrored wire. vss also uses the array's metal3 sheet. A net that finds no path sends the
+router back to the start with that net first, up to twelve orders; the committed sizes route
+on the third.
+
+4.4 Checks
+----------
+
+The layout passes the kit's KLayout DRC deck and Magic's full rules, and LVS against the
+xschem netlist, in the signoff run of section 5. ``make check-rings`` follows it into every
+library cell that it places and finds 13 rings closed and 34 dummy sites filled. Its LEF
+(blocks/th/plecta_th.lef) and symbol are committed views, each naming its generator, and
+signoff's rebuilt check holds them equal to a fresh build.
+
+5. Figures on the schematic
 ===========================
 
 The rows below were judged on the schematic by ``signoff run signoff/plecta_th.toml`` (signoff
@@ -375,7 +443,7 @@ The transient-noise bench runs at each corner's own temperature (``signoff sim``
 ``make test``, because no row of the specification uses it): 39.0, 32.5 and 47.9 uV of sampled
 noise against 42.2, 35.1 and 51.9 uV from .noise.
 
-5. Benches
+6. Benches
 ==========
 
 Each bench is an ngspice deck run by signoff, one thread a run, with a 50 Ω source per side and
@@ -446,7 +514,7 @@ The junction goal of plecta_th.toml can't be judged by signoff while the block h
 because goals then get no bench figure. tests/all.tcl reads junction_v from the stress runs of
 the same signoff run instead (checks/stress_junction.tcl), and signoff/pending says so.
 
-6. Start-up
+7. Start-up
 ===========
 
 At power-up C3's top starts near 0 V, and M14 precharges it to VDD − Vt before the first hold
@@ -454,7 +522,7 @@ pump. With clk held high during the ramp M4 is off and C3's bottom floats up wit
 first samples after the clock starts are not valid. The stress bench covers both ramps; the
 THD bench starts its record at the fifth period of a run that begins with vdd up.
 
-7. Resistance of the switch cells
+8. Resistance of the switch cells
 =================================
 
 Magic's rc extraction, which the specification names for the block, was compared with a hand

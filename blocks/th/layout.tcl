@@ -14,13 +14,13 @@ namespace eval plecta::layout {
     # The array is centred on the block's axis (x = 0) with its lower
     # edge at array_y. Side p lies left of the axis and side n is its
     # mirror image.
-    variable array_y      14.5
+    variable array_y      16.2
     variable array_gap    1.2
-    variable switch_gap   1.5
+    variable switch_gap   1.2
     variable mim_gap      1.5
-    variable trunk_width  1.12
-    variable edge_margin  0.5
-    variable top_margin   1.2
+    variable trunk_width  0.8
+    variable edge_margin  0.3
+    variable top_margin   0.3
 
     # Switch column from the top down, next to the array. Cells of one
     # type abut, so their tap rings merge; a change of type leaves
@@ -31,9 +31,10 @@ namespace eval plecta::layout {
     # MiM column from the top down, outside the switch column.
     variable mims {C3 C4 C2 C1 C6 C5}
 
-    # Clock generator from left to right, below the array.
+    # Clock generator from left to right, below the array and above the
+    # input lines, which it must not cover.
     variable clock_cells {M20 M19 M23 M17 M15 M16 M18 M22 M21 M24}
-    variable clock_y 0.4
+    variable clock_y 3.8
 
     # Hold connection: the pair's drain track is reached at this distance
     # from the pair's inner edge, and the extended buses end there.
@@ -463,6 +464,33 @@ proc plecta::layout::is_pfet {instance} {
     return [string match plecta_psw_* [dict get $instance cell]]
 }
 
+# The array's two buses, the bands of metal5 that run more than 20 um
+# along it: {left right {y1 y2} {y1 y2}}, the lower bus first.
+proc plecta::layout::buses {array} {
+    set bands {}
+    set xs {}
+    foreach rect [rects $array metal5] {
+        lassign $rect x1 y1 x2 y2
+        if {$x2 - $x1 > [u 20]} {
+            lappend bands [list $y1 $y2]
+            lappend xs $x1 $x2
+        }
+    }
+    set merged {}
+    foreach band [lsort -integer -index 0 $bands] {
+        lassign $band y1 y2
+        if {[llength $merged] && $y1 <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $y2)}]
+        } else {
+            lappend merged $band
+        }
+    }
+    if {[llength $merged] != 2} {
+        fail "[dict get $array cell] has [llength $merged] metal5 buses, not two"
+    }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] {*}$merged]
+}
+
 proc plecta::layout::floorplan {} {
     variable instances
     variable array_y
@@ -489,8 +517,9 @@ proc plecta::layout::floorplan {} {
     # pair of M11 and its dummy, its drain tracks just below the buses
     set pair [instance xm11_p]
     lassign [size [dict get $pair cell]] pw ph
-    set bus_low  [expr {$ay + [u 96.635]}]
-    set bus_high [expr {$ay + [u 101.435]}]
+    lassign [buses $array] bus_left bus_right low high
+    set bus_low  [lindex $low 0]
+    set bus_high [lindex $high 1]
     set probe [dict replace $pair matrix [route::placement [dict get [cell_data [dict get $pair cell]] box] 0 0 0]]
     lassign [label_box $probe d1] layer d_box
     set d_centre [expr {([lindex $d_box 1] + [lindex $d_box 3]) / 2}]
@@ -579,7 +608,7 @@ proc plecta::layout::floorplan {} {
 
     set geometry [dict create \
         array $array pair_p $pair_p pair_n $pair_n \
-        bus_low $bus_low bus_high $bus_high \
+        bus_left $bus_left low $low high $high \
         trunk_inner $trunk_inner trunk_outer $trunk_outer \
         left $left right [expr {-$left}] bottom 0 top $top \
         clock_top $clock_top clock_left $clock_left clock_right $clock_right]
@@ -611,12 +640,9 @@ proc plecta::layout::hand_wiring {} {
     lassign $array_box ax1 ay1 ax2 ay2
     set hw [u $hold_width]
 
-    # buses: voutp's runs left to its pair, voutn's is its mirror
-    set bus_left [expr {$ax1 + [u 24.245]}]
-    set bus_right [expr {$ax1 + [u 54.445]}]
+    # Buses: voutp's runs left to its pair and voutn's is its mirror,
+    # each past the risers' via4 by 0.2 um (met5.3).
     set reach [expr {[lindex [dict get $pair_p box] 2] - [u $hold_inset]}]
-    set low  [list $bus_low [expr {$bus_low + [u 1.6]}]]
-    set high [list [expr {$bus_high - [u 1.6]}] $bus_high]
     set buses [dict create \
         voutp [list [expr {$reach - $hw / 2 - 40}] [lindex $low 0] [expr {-$bus_left}] [lindex $low 1]] \
         voutn [list $bus_left [lindex $high 0] [expr {-$reach + $hw / 2 + 40}] [lindex $high 1]]]
@@ -679,13 +705,18 @@ proc plecta::layout::hand_wiring {} {
         route::shape metal3 $main $net
         route::shape metal3 $other $net
         route::shape metal4 $line $net
+
+        # No other wire runs along an input line on metal4 within 1 um of
+        # it; a clock net there couples into one input and not the other.
+        route::keepout metal4 [list [lindex $line 0] [expr {[lindex $line 1] - [u 1.0]}] \
+            [lindex $line 2] [expr {[lindex $line 3] + [u 1.0]}]] $net
         dict lappend components $net [list metal3 $main] [list metal3 $other]
         dict set shapes_of port_$net [list metal3 [list [lindex $main 0] $bottom [lindex $main 2] [expr {$bottom + $tw}]]]
     }
 
     # Clock and supply ports on metal3 stubs from the lower edge, beside
-    # the clock generator, which sits over the input lines: vss and clk
-    # by its nfets on the left, vdd by its pfets on the right.
+    # the clock generator: vss and clk by its nfets on the left, vdd by
+    # its pfets on the right.
     set clock_left  [dict get $geometry clock_left]
     set clock_right [dict get $geometry clock_right]
     foreach net {vss clk vdd} x [list [expr {$clock_left - [u 3.2]}] [expr {$clock_left - [u 1.6]}] \
@@ -1032,16 +1063,18 @@ proc plecta::layout::labels {} {
 
 # ---------------------------------------------------------------- views
 
+# The LEF goes to build/th with the block's other views, apart from the
+# library's LEF folder, whose files views/lef holds one for one.
 proc plecta::layout::write {build} {
     variable cell
-    foreach folder {mag gds lef} { file mkdir [file join $build $folder] }
+    foreach folder {mag gds th} { file mkdir [file join $build $folder] }
     set here [pwd]
     cd [file join $build mag]
     save $cell
     cd $here
     select top cell
     gds write [file join $build gds $cell.gds]
-    set lef [file join $build lef $cell.lef]
+    set lef [file join $build th $cell.lef]
     lef write $lef
     set handle [open $lef]
     fconfigure $handle -encoding utf-8

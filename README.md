@@ -28,7 +28,7 @@ The tools below must be on PATH. The kit is sky130A under $PDK_ROOT (default /op
 
 Two commands set the project up and test it:
 
-    make          # every view and GDS, and the track-and-hold's netlist, under build/
+    make          # every view and GDS, and the track-and-hold's netlist and layout, under build/
     make test     # every test suite and the CI sign-off runs
 
 `make test` prints the open items of signoff/pending and ends with one line "N passed,
@@ -38,39 +38,44 @@ means that everything failing is on the pending list, which is not a sign-off.
 `make sizing` recomputes the device figures with ngspice, the block sizes (blocks/th/sizes.tcl,
 blocks/cfe/sizes.tcl) and doc/sizing.rst; commit what it writes.
 
-`make th` draws the track-and-hold's schematic and symbol (blocks/th/plecta_th.sch and .sym)
-from blocks/th/sizes.tcl, and xschem writes its netlist, build/th/plecta_th.spice. The schematic
-and symbol are committed with their generator, blocks/th/schematic.tcl. The subcircuit's ports
-are vinp, vinn, voutp, voutn, clk, vdd and vss in that order, so a bench places the block as
-`xdut vinp vinn voutp voutn clk vdd vss plecta_th`. The bench includes
+`make th` draws the library cells that blocks/th/sizes.tcl names, writes the track-and-hold's
+schematic and symbol (blocks/th/plecta_th.sch and .sym) from the sizes with
+blocks/th/schematic.tcl, and netlists it with xschem in batch (build/th/plecta_th.spice, its
+LVS schematic). It then writes the stress bench from that netlist and lays the block out with
+blocks/th/layout.tcl, which places the library cells and wires them with the grid router of
+blocks/route.tcl (build/mag/plecta_th.mag, build/gds/plecta_th.gds and build/th/plecta_th.lef).
+The subcircuit's ports are vinp, vinn, voutp, voutn, clk, vdd and vss in that order, so a bench
+places the block as `xdut vinp vinn voutp voutn clk vdd vss plecta_th`. The bench includes
 build/th/plecta_th_bench.spice, which loads the netlist after the library cells' SPICE views,
 and loads the kit's models at its own corner.
 
-`make th` draws the library cells that blocks/th/sizes.tcl names, writes the track-and-hold's
-schematic from the sizes with blocks/th/schematic.tcl and netlists it with xschem in batch
-(build/th/plecta_th.spice, its LVS schematic). It also writes the stress bench from that
-netlist.
-
 After a generator or sizing change, `make views` copies the fresh symbols, LEF and SPICE views to
-views/, and the track-and-hold's schematic, symbol and stress bench to blocks/th and benches,
-where they are committed. `make lock` copies the locked limits into signoff/.
+views/, and the track-and-hold's schematic, symbol, LEF and stress bench to blocks/th and
+benches, where they are committed. `make lock` copies the locked limits into signoff/.
+`make check-rings` checks every library cell with a ring and the track-and-hold's layout, which
+it follows into each cell that the block places.
 
-While the track-and-hold has no layout, signoff judges its rows on the schematic and gives its
-junction goal no figure; `make test` then reads that figure from the stress runs
-(checks/stress_junction.tcl), as signoff/pending records. `make test` also runs the project's
-own checks on the figures of the same signoff run (checks/noise_band.tcl, the sampled noise
-against the hold node's kT/C) and, after `signoff sim signoff/plecta_th.toml tnoise` (signoff
-run leaves out a bench that no row uses), on the transient-noise bench (checks/tnoise.tcl). An
-own check that misses while its row stands in signoff/pending is reported as open; one that is
-met while its row still stands there fails. Test cases that fail and are kept, with their
-cause, are listed in tests/misses. `tclsh tests/all.tcl -suites FOLDER` runs only the suites of
-one folder against that folder's misses file, without the sign-off runs; tests/runner.test
-uses it on the small suites of tests/cases/runner.
+signoff extracts the track-and-hold with capacitance only in CI (signoff/plecta_th.toml,
+parasitics c). Magic's rc extraction, which the specification names, gives a netlist that
+simulates about eleven times slower than the schematic, so `make signoff-rc` runs the same rows
+on it outside CI; signoff/pending records this (plecta:rc_extraction). signoff gives a goal only
+the figures that a row reads, so `make test` reads the junction goal from the stress runs
+(checks/stress_junction.tcl). `make test` also runs the project's own checks on the figures of
+the same signoff run (checks/noise_band.tcl, the sampled noise against the hold node's kT/C)
+and, after `signoff sim signoff/plecta_th.toml tnoise --schematic` (signoff run leaves out a
+bench that no row uses), on the transient-noise bench (checks/tnoise.tcl). An own check that
+misses while its row stands in signoff/pending is reported as open; one that is met while its
+row still stands there fails. Test cases that fail and are kept, with their cause, are listed
+in tests/misses. `tclsh tests/all.tcl -suites FOLDER` runs only the suites of one folder
+against that folder's misses file, without the sign-off runs; tests/runner.test uses it on the
+small suites of tests/cases/runner.
 
 ## 3. Documents
 
 doc/prims.rst describes the generators and the figures of their signed-off instances.
-doc/plecta_th.rst is the track-and-hold's datasheet.
+doc/plecta_th.rst is the track-and-hold's datasheet; its plot of the layout is drawn by
+doc/layout_plot.py (`$PYTHON_EXE doc/layout_plot.py build/gds/plecta_th.gds
+doc/plecta_th_layout.png`).
 doc/design_review.rst lists the faults found in the plan and what covers each.
 doc/sizing.rst prints the lecture's relations beside the slide values and the block sizes
 with their budgets.
