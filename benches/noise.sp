@@ -27,6 +27,9 @@ btemp temperature 0 v={temper}
 
 .control
 set num_threads=1
+* ngspice runs no noise analysis with its KLU solver, which the
+* configuration may select for the other benches
+option sparse
 op
 let kelvin = v(temperature) + 273.15
 set kelvin = "$&kelvin"

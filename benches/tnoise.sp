@@ -41,6 +41,9 @@ rboot_n xdut.boot_top_n force_n {rboot}
 
 .control
 set num_threads=1
+* ngspice runs no noise analysis with its KLU solver, which the
+* configuration may select for the other benches
+option sparse
 
 * ---------------------------------------------------------------- track noise
 op

@@ -533,3 +533,85 @@ blocks/route.tcl.
      - CI extracts capacitance only; make signoff-rc runs every row on the rc extraction
        outside CI, and plecta:rc_extraction stands in signoff/pending with the figures.
      - signoff run of plecta_th.toml in CI (parasitics c); make signoff-rc.
+
+9. Review of the layout
+=======================
+
+Once the layout passed DRC and LVS, the requirements and a description of the layout as built
+(not its code) were given to one fresh reviewer, who worked cases by hand and ran small ngspice
+checks of stand-in circuits. Six faults were reported; the first capacitance-only sign-off run
+of the compacted layout confirmed the third, which then failed the hold-step row. No
+requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 51
+     - No row was judged on the rc extraction that the specification names, and slow
+       simulation alone was given as the reason. The benches set no solver; on a stand-in
+       supply mesh ngspice's KLU solver ran three to five times faster than its default.
+     - serious
+     - KLU for every bench of plecta_th (the rc netlist runs three times faster with it, the
+       others as fast as before). make signoff-rc runs every row on the rc extraction outside
+       CI and the datasheet gives its figures beside the capacitance-only ones; the pending
+       row plecta:rc_extraction gives the measured times.
+     - make signoff-rc; signoff/pending.
+   * - 52
+     - The plan's budget of 30 minutes for the sign-off runs of the CI configurations is spent:
+       plecta_th took 27 minutes on two cores with capacitance only, plecta_prims 1.5 and the
+       transient-noise check 9.5, before the charge front end exists.
+     - moderate
+     - None in this step; the times are measured and reported, and the front end's step must
+       find the room (the faults' re-runs of the hold step and THD are the largest part).
+     - CI wall time in each closing note.
+   * - 53
+     - The clock generator sat over the two input lines, and its wires could run beside only
+       one of them. The extraction gave 4.1 fF from pump_clk_b and about 1.9 fF from the other
+       clock nets to vinn, and almost none to vinp; the hold step's mean moved to −0.43 mV and
+       its mean − 3σ to −1.512 mV against −1.5 mV.
+     - serious
+     - The clock generator stands above the input lines, and no other net may run along them
+       on metal4 within 1 um.
+     - hold_step row after extraction; the coupling from pump_clk to vinn left is 0.45 fF.
+   * - 54
+     - The hold wiring over the array is on metal4 and metal5, where the plan allows metal3 and
+       metal4 only; the description claimed that each riser crosses the other side's bus,
+       which it does not.
+     - moderate
+     - The array cell's own buses are metal5, so the extensions are too; the datasheet says
+       so. Each output strip crosses the other side's bus once, the risers cross none, and
+       both sides have the same layers and lengths. Extracted, voutp and voutn hold 127.8 and
+       128.6 fF to vss and 0.73 and 0.74 fF to their own gate net.
+     - tests/th_layout.test hold_wiring_equal; feedthrough and hold_step rows after
+       extraction.
+   * - 55
+     - The transient-noise check runs on the schematic while the noise row runs on the
+       extracted block, so it says nothing of the layout.
+     - moderate
+     - None: the check holds two simulations of one netlist against each other, and on the
+       extracted netlist its 200 samples a corner would take about 25 minutes of CI. The
+       README and tests/all.tcl say that it runs on the schematic.
+     - noise row after extraction; plecta:tnoise on the schematic.
+   * - 56
+     - The area was 19,972 um2 against the 20,000 um2 stretch row, and moving the clock
+       generator (row 53) cost 3.4 um of height.
+     - moderate (stretch row)
+     - Narrower input trunks (0.8 um), tighter gaps beside the switch column and under the
+       array: 19,894 um2.
+     - area row after extraction.
+
+The extraction also shows a coupling that the layout did not make. In M11's pair cell each
+finger has its drain on the left and its source on the right, all in one orientation as the
+library's matching rule asks, so the seven gaps between the eight fingers put a source beside a
+drain: three gaps hold M11's source and four the dummy's. The cell alone extracts 7.82 fF from
+the drains to the dummy's source and 6.61 fF to M11's, so 1.2 fF of the input's coupling to the
+hold node is not cancelled. The feedthrough row reads −65.8 dB against −55 dB (−126.4 dB on the
+schematic). It is kept as it is, because turning every other finger would break the matching
+rule; a wider gap or a tied shield between the fingers is the candidate if the full grid
+needs the margin.

@@ -263,9 +263,9 @@ diffusion beyond the gate), so the schematic benches see junction diodes and cap
 
 The layout is drawn by blocks/th/layout.tcl, one Magic script that places the library's cells
 and wires them; no kit device and no cell outside the library is placed. The block measures
-166.34 by 120.07 um, 19,972 um2 against the 20,000 um2 of the area row. It is symmetric about
-a vertical axis: every cell of side n is the mirror image of its twin on side p, and so is
-every wire of a side. The plot below is drawn from build/gds/plecta_th.gds by
+164.78 by 120.73 um, 19,894 um2 against the 20,000 um2 of the area row. It is symmetric
+about a vertical axis: every cell of side n is the mirror image of its twin on side p, and so
+is every wire of a side. The plot below is drawn from build/gds/plecta_th.gds by
 doc/layout_plot.py.
 
 .. image:: plecta_th_layout.png
@@ -275,13 +275,13 @@ doc/layout_plot.py.
 -------------
 
 The sampling array (two 1 pF units a side in common centroid inside a ring of dummy units)
-sits in the middle, its lower edge 14.5 um above the block's. Each side's M11 pair, in its deep
-n-well ring, sits at the top of the side's column just outside the array's upper corner. Below
-it, next to the array, is the side's switch column (from the top M25, M9, M10, M8, M5, M7, M6,
-M4, M3, M14, M13, M12, M2 and M1); the nfet cells abut so that their p-tap rings merge, and M8
-and M5, each in an n-well of its own on that side's C3 top, lie 16 um below the deep n-well.
-Outside the switch column are the MiM capacitors, from the top C3, C4, C2, C1, C6 and C5. The
-clock generator is one row of cells below the array, nfets left of the axis and pfets right.
+sits in the middle. Each side's M11 pair, in its deep n-well ring, sits at the top of the
+side's column just outside the array's upper corner. Below it, next to the array, is the side's
+switch column (from the top M25, M9, M10, M8, M5, M7, M6, M4, M3, M14, M13, M12, M2 and M1); the
+nfet cells abut so that their p-tap rings merge, and M8 and M5, each in an n-well of its own
+on that side's C3 top, lie 16 um below the deep n-well. Outside the switch column are the MiM
+capacitors, from the top C3, C4, C2, C1, C6 and C5. The clock generator is one row of cells
+below the array, nfets left of the axis and pfets right, above the input lines.
 
 4.2 Hold and input wiring
 -------------------------
@@ -289,17 +289,26 @@ clock generator is one row of cells below the array, nfets left of the axis and 
 The array brings its top plates to two metal5 buses along its upper edge. Each is extended on
 metal5 to its pair, voutp's to the left and voutn's to the right, and both are as long as each
 other. From each pair's two drain tracks (M11's and its dummy's) a 1.18 um metal4 riser rises
-through both buses, with its via4 on its own bus, so each side's hold node crosses the other
-side's bus once. The outputs leave on 1.18 um metal4 strips from the buses to the upper edge.
+to the upper bus's top with its via4 on its own bus. The outputs leave on 1.18 um metal4 strips
+from the lower bus to the upper edge, each joining its own bus and crossing the other side's.
 The hold wiring thus uses metal4 and metal5 over the array, because the array's own buses are
-metal5; both sides have the same layers and the same lengths (tests/th_layout.test
-hold_wiring_equal).
+metal5. Both sides have the same layers and lengths (tests/th_layout.test hold_wiring_equal),
+and the extraction gives voutp and voutn 127.8 and 128.6 fF to vss.
 
-Each input enters at the lower edge on a 1.12 um metal3 trunk that runs up the outer edge of
-its own side to M9 and its M11; a second trunk up the other side's outer edge feeds the
-cancelling dummy there, and a metal4 line along the lower edge joins the two. Input wiring
-thus runs at the block's outer edges and along its lower edge, and hold wiring at its top;
-the two cross nowhere but in the pair cells.
+Each input enters at the lower edge on a 0.8 um metal3 trunk that runs up the outer edge of its
+own side to M9 and its M11; a second trunk up the other side's outer edge feeds the cancelling
+dummy there, and a metal4 line along the lower edge joins the two. No other net runs along an
+input line on metal4 within 1 um of it, and the clock generator stands clear above them:
+with the generator over the lines, the extraction gave 4.1 fF from pump_clk_b to vinn alone
+and the hold step failed (design review row 53). Input wiring thus runs at the block's outer
+edges and along its lower edge, and hold wiring at its top; the two meet only in the pair
+cells.
+
+In the pair cell every finger has its drain on the left and its source on the right, as the
+library's matching rule asks, so the gaps between its eight fingers put the dummy's source
+beside a drain four times and M11's three times. The cell extracts 7.82 fF from the drains to
+the dummy's source and 6.61 fF to M11's, and that 1.2 fF is what sets the feedthrough after
+extraction (section 5); the schematic has none of it.
 
 4.3 Wiring
 ----------
@@ -313,7 +322,7 @@ nets run from each side to a terminal left of the clock generator and its image,
 generator is then wired to both, so the generator, which is not symmetric, constrains no
 mirrored wire. vss also uses the array's metal3 sheet. A net that finds no path sends the
 router back to the start with that net first, up to twelve orders; the committed sizes route
-on the third.
+on the fourth.
 
 4.4 Checks
 ----------
