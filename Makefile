@@ -213,10 +213,11 @@ th: $(TH_SIZES)
 test: all
 	tclsh tests/all.tcl
 
-# The track-and-hold's rows on Magic's rc extraction, outside CI: its
-# netlist simulates about eleven times slower than the schematic.
+# The track-and-hold's rows on Magic's rc extraction, outside CI, as the
+# run plecta_th-rc (build/signoff/plecta_th-rc): its netlist simulates six
+# to thirteen times slower than the capacitance-only one.
 signoff-rc: all
-	signoff run signoff/plecta_th.toml -D parasitics=rc
+	signoff run signoff/plecta_th.toml -D parasitics=rc -D variant=-rc
 
 clean:
 	rm -rf $(BUILD)

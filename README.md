@@ -56,9 +56,11 @@ benches, where they are committed. `make lock` copies the locked limits into sig
 it follows into each cell that the block places.
 
 signoff extracts the track-and-hold with capacitance only in CI (signoff/plecta_th.toml,
-parasitics c). Magic's rc extraction, which the specification names, gives a netlist that
-simulates about eleven times slower than the schematic, so `make signoff-rc` runs the same rows
-on it outside CI; signoff/pending records this (plecta:rc_extraction). signoff gives a goal only
+parasitics c). Magic's rc extraction, which the specification names, gives a netlist whose
+decks run six to thirteen times longer, so `make signoff-rc` runs the same rows on it outside
+CI, as the run plecta_th-rc in build/signoff/plecta_th-rc (about an hour on six cores);
+signoff/pending records this (plecta:rc_extraction) and the noise row that the rc run misses
+(plecta_th-rc:spec:noise). signoff gives a goal only
 the figures that a row reads, so `make test` reads the junction goal from the stress runs
 (checks/stress_junction.tcl). `make test` also runs the project's own checks on the figures of
 the same signoff run (checks/noise_band.tcl, the sampled noise against the hold node's kT/C)
