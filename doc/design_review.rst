@@ -525,10 +525,10 @@ blocks/route.tcl.
      - make th on the committed sizes and on the three faults' sizes (routed on the third or
        fourth order).
    * - 50
-     - signoff's rc extraction of the block holds about 11,000 resistors, most on the tap
-       rings and the array's sheet (vss and vdd), and its netlist simulates eleven times
-       slower than the schematic. The sign-off run of the three CI corners, with 40 hold-step
-       samples and the faults, would take hours on CI's two cores.
+     - signoff's rc extraction of the block holds 12,409 resistors, 11,046 of them on vss and
+       vdd (the tap rings and the array's sheet), and its decks run six to thirteen times
+       longer than on the capacitance-only netlist. The sign-off run of the three CI corners,
+       with 40 hold-step samples and the faults, would take over two hours on CI's two cores.
      - moderate (CI time)
      - CI extracts capacitance only; make signoff-rc runs every row on the rc extraction
        outside CI, and plecta:rc_extraction stands in signoff/pending with the figures.
@@ -615,3 +615,33 @@ hold node is not cancelled. The feedthrough row reads −65.8 dB against −55 d
 schematic). It is kept as it is, because turning every other finger would break the matching
 rule; a wider gap or a tied shield between the fingers is the candidate if the full grid
 needs the margin.
+
+10. Faults found on the rc extraction
+=====================================
+
+make signoff-rc (the run plecta_th-rc) judged every row on Magic's rc extraction and found the
+fault below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - The noise row reads 115.1 to 116.5 uV on the rc netlist against 60 uV. The bench
+       integrates the output port's .noise to 100 GHz, and on the rc netlist the port with its
+       50 fF load lies a few ohms from the hold capacitor, so part of the port's own kT/C
+       (331.6 uV over the whole band) falls in the band. Across the hold capacitor, the
+       voltage of the sampled charge, the same netlist gives 48.6 uV at tt against kT/C of
+       49.4 uV.
+     - serious (a row missed after extraction)
+     - None yet. Under 0.5 Ω from the port to the capacitor and back through vss would meet
+       the row as the bench reads it, and no wiring of the block gives that. The bench is to
+       read the hold capacitor on an rc netlist, which changes the architecture's bench and
+       waits for its design review; plecta_th-rc:spec:noise stands in signoff/pending.
+     - make signoff-rc; study/rc_noise/held_noise.tcl, against hand figures in
+       tests/rc_noise.test.

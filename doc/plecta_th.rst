@@ -333,124 +333,340 @@ library cell that it places and finds 13 rings closed and 34 dummy sites filled.
 (blocks/th/plecta_th.lef) and symbol are committed views, each naming its generator, and
 signoff's rebuilt check holds them equal to a fresh build.
 
-5. Figures on the schematic
+5. Figures after extraction
 ===========================
 
-The rows below were judged on the schematic by ``signoff run signoff/plecta_th.toml`` (signoff
-1.6c), run by ``make test`` on 2026-12-25 on the tree of the commit that last changed this
-section, at the three CI corners: tt (27 °C,
-1.8 V), ss_cold_low (ss, −40 °C, 1.62 V, res and cap high) and ff_hot_high (ff, 125 °C, 1.98 V,
-res and cap low). There is no layout yet, so no row is judged after extraction and each stays in
-signoff/pending.
+Every row is judged at the three CI corners, tt (27 °C, 1.8 V), ss_cold_low (ss, −40 °C,
+1.62 V, res and cap high) and ff_hot_high (ff, 125 °C, 1.98 V, res and cap low), on three
+netlists, each from a run on the tree of commit 62e45e5 on 2026-12-25 with signoff 1.6c:
+
+- schematic: ``signoff sim signoff/plecta_th.toml BENCH --schematic`` for each bench;
+- c: the layout extracted with capacitance only, in ``signoff run signoff/plecta_th.toml`` as
+  ``make test`` runs it in CI (.ci/run on a clean clone, two cores, 27 minutes in all);
+- rc: Magic's rc extraction, in ``make signoff-rc`` (six cores, 35 minutes for the rows).
+
+The junction goal, the noise band and the transient-noise ratio are the project's own checks
+(tests/all.tcl) on the same runs; the transient-noise bench runs on the schematic only. The
+area is 19,894 um2 against 20,000 um2 (met), and the c extraction puts 1,041 fF of wiring
+capacitance in the block (plecta_th.wiring_fF).
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 16 16 16 16
+   :widths: 24 12 12 14 14 14 10
 
    * - Row
      - Limit
+     - Netlist
      - tt
      - ss_cold_low
      - ff_hot_high
      - Status
    * - THD (dBc)
      - ≤ −64
+     - schematic
      - −95.3
      - −98.9
      - −76.8
      - met
+   * -
+     -
+     - c
+     - −87.9
+     - −92.3
+     - −77.9
+     -
+   * -
+     -
+     - rc
+     - −83.9
+     - −92.2
+     - −77.4
+     -
    * - THD, stretch (dBc)
      - ≤ −70
+     - schematic
      - −95.3
      - −98.9
      - −76.8
      - met
+   * -
+     -
+     - c
+     - −87.9
+     - −92.3
+     - −77.9
+     -
+   * -
+     -
+     - rc
+     - −83.9
+     - −92.2
+     - −77.4
+     -
    * - settling error (mV)
      - ≤ 0.3
+     - schematic
      - 0.00009
      - 0.000004
      - 0.00013
      - met
+   * -
+     -
+     - c
+     - 0.00093
+     - 0.00042
+     - 0.0015
+     -
+   * -
+     -
+     - rc
+     - 0.012
+     - 0.0040
+     - 0.027
+     -
    * - stress (VDD)
      - ≤ 1.10
+     - schematic
      - 1.034
      - 1.068
      - 1.036
      - met
+   * -
+     -
+     - c
+     - 1.032
+     - 1.080
+     - 1.027
+     -
+   * -
+     -
+     - rc
+     - 1.030
+     - 1.076
+     - 1.026
+     -
    * - supply (uA)
      - ≤ 40
+     - schematic
      - 9.09
-     - (not required)
-     - (not required)
+     - (tt only)
+     - (tt only)
      - met
+   * -
+     -
+     - c
+     - 14.91
+     - (tt only)
+     - (tt only)
+     -
+   * -
+     -
+     - rc
+     - 15.08
+     - (tt only)
+     - (tt only)
+     -
    * - junction forward bias (V), own goal
      - ≤ 0.3
+     - schematic
      - 0.265
      - 0.110
      - 0.076
      - met (stand-in check)
-   * - hold step (mV), 3σ of 40 samples
+   * -
+     -
+     - c
+     - 0.231
+     - 0.130
+     - 0.113
+     -
+   * -
+     -
+     - rc
+     - 0.207
+     - 0.124
+     - 0.103
+     -
+   * - hold step (mV), mean ± 3σ of 40 samples at tt
      - −1.5 to 1.5
-     - 0.98
+     - schematic
+     - −0.83 to 0.98
      - (tt only)
      - (tt only)
      - met
+   * -
+     -
+     - c
+     - −0.79 to 1.00
+     - (tt only)
+     - (tt only)
+     -
+   * -
+     -
+     - rc
+     - −0.94 to 0.97
+     - (tt only)
+     - (tt only)
+     -
    * - feedthrough (dB)
      - ≤ −55
+     - schematic
      - −126.4
      - −129.2
      - −124.4
      - met
-   * - noise at 125 °C (uV)
+   * -
+     -
+     - c
+     - −65.8
+     - −66.7
+     - −64.8
+     -
+   * -
+     -
+     - rc
+     - −65.8
+     - −66.7
+     - −64.8
+     -
+   * - noise at 125 °C (uV), worse side
      - ≤ 60
+     - schematic
      - 48.8
      - 46.2
      - 51.9
-     - met
+     - met on schematic and c; missed on rc (plecta_th-rc:spec:noise)
+   * -
+     -
+     - c
+     - 46.9
+     - 44.6
+     - 49.6
+     -
+   * -
+     -
+     - rc
+     - 115.9
+     - 115.4
+     - 116.5
+     -
    * - noise over sqrt(kT/C), own band
      - 0.97 to 1.15
+     - schematic
      - 0.955
      - 0.955
      - 0.955
      - missed (plecta:noise_band)
+   * -
+     -
+     - c
+     - 0.958
+     - 0.957
+     - 0.959
+     -
+   * -
+     -
+     - rc
+     - 2.35
+     - 2.47
+     - 2.24
+     -
    * - droop, stretch (mV)
      - ≤ 0.1
+     - schematic
      - 0.0001
      - 0.0002
      - 0.0002
      - met
+   * -
+     -
+     - c
+     - 0.0003
+     - 0.0005
+     - 0.0001
+     -
+   * -
+     -
+     - rc
+     - 0.0073
+     - 0.0021
+     - 0.0020
+     -
    * - transient over .noise, side p, own item
      - 0.85 to 1.15
+     - schematic
      - 0.923
      - 0.927
      - 0.924
-     - met (plecta:tnoise)
+     - met on the schematic (plecta:tnoise)
+
+On the c netlist, which CI signs off, every row of the specification is met, and the run ends
+SIGNOFF OPEN for the junction goal alone, which signoff can't judge (section 6). On the rc
+netlist every row but noise is met; noise stands in signoff/pending with its cause below.
+
+What the wiring changes:
+
+- THD at tt falls from −95.3 to −87.9 dBc with the wiring's capacitance and to −83.9 dBc with
+  its resistance, about 20 dB inside the row. At ff_hot_high, the worst corner, it moves by
+  1.1 dB at most, because there the switch's own nonlinearity dominates.
+- Feedthrough rises from −126 to −65 dB, the same on c and rc, so it is capacitive: the pair
+  cell puts 1.2 fF more between the drains and the dummy's source than between the drains and
+  M11's source (section 4.2), against 2.29 pF of hold node. By hand, 20·log10(1.2 fF /
+  2.29 pF) = −65.6 dB, against −65.8 dB at tt.
+- Supply current rises from 9.1 to 14.9 uA. The extraction puts 205 fF on the clock nets
+  (pump_clk 83, clkb 81, pump_clk_b 16, clkd 13 and clk 12 fF) and 107 fF on each side's C3
+  plates, which swing by up to VDD each period. Were all 0.42 pF charged from vdd by the full
+  1.8 V once a period at 10 MHz, they would draw 7.6 uA; 5.8 uA is seen.
+- The hold node grows from 2.10 to 2.29 pF at tt (the noise bench's 1 MHz probe); the
+  extraction gives voutp and voutn 127.8 and 128.6 fF to vss. The hold step's mean moves by
+  less than 0.1 mV.
+- Stress at ss_cold_low rises from 1.068 to 1.080, 0.02 inside the row.
+
+The noise row on the rc netlist. The bench integrates the .noise of the output port from 1 Hz
+to 100 GHz. On the rc netlist the port, with the bench's 50 fF load, lies a few ohms of wiring
+away from the hold capacitor (3.9 and 5.8 Ω to voutp's two units, 14 Ω of vss to the array).
+In thermal equilibrium the port's own voltage then has the variance kT/C of its load, 331.6 uV
+at 125 °C, spread up to the pole of those ohms with 50 fF, about 1 THz, and the integral to
+100 GHz takes in part of it: study/rc_noise/held_noise.tcl, on the rc noise run at tt, gives
+115.1 uV to 100 GHz, 213.4 uV to 1 THz and 329.0 uV to 100 THz. Across the hold capacitor, the
+mean of (top − bottom) over voutp's two units, which is the voltage of the sampled charge, the
+same netlist gives 48.6, 46.0 and 51.5 uV to 100 GHz at tt, ss_cold_low and ff_hot_high,
+against kT/C of 49.4, 46.9 and 52.2 uV. On the c netlist the port and the capacitor are one
+node, and the script reads the bench's figure (46.94 uV at tt). On a stand-in of two 1 pF
+units 5 Ω from a 50 fF port the script reads the hand figures within 2 % (tests/rc_noise.test).
+Meeting the row as the bench reads it would need under about 0.5 Ω from the port to the
+capacitor and back through vss (4kTR over 100 GHz within the 34 uV left at ff_hot_high), which
+no wiring of this block gives. Reading the hold capacitor instead changes the bench that the
+architecture gives, so the row stays open until a design review of that change.
 
 The benches run at ngspice's default tolerances. Rerun with reltol 1e-4 and chgtol 1e-16, the
-THD deck at tt gave −93.7 dBc against −95.3 dBc, and one hold-step sample moved by 0.7 uV, so
-a THD figure below about −90 dBc carries the solver's own error, far inside the row's limit.
+THD deck on the schematic at tt gave −93.7 dBc against −95.3 dBc, and one hold-step sample
+moved by 0.7 uV, so a THD figure below about −90 dBc carries the solver's own error, far inside
+the row's limit.
 
 Under the planted fault th_bootcap_tenth (C3 at a tenth of its sized value, through the sizing
-code) the THD row reads −24.7, −8.3 and −45.9 dBc at the three corners and fails, so the fault is
-caught on the schematic. Under th_unit_dropped (one 1 pF unit of voutp's group drawn as a dummy
-by the array generator, so that layout and schematic agree) the hold step lies between −10.23
-and −7.88 mV (mean ± 3σ) and fails.
+code) the THD row on the schematic reads −24.7, −8.3 and −45.9 dBc at the three corners and
+fails. Under th_unit_dropped (one 1 pF unit of voutp's group drawn as a dummy by the array
+generator, so that layout and schematic agree) the hold step on the schematic lies between
+−10.23 and −7.88 mV (mean ± 3σ) and fails. Both fail their rows again on the c netlist in CI,
+and th_unit_dropped_layout (the same unit dropped from the layout only) fails LVS.
 
-The hold step is the mean of 40 fixed-seed mismatch samples at tt plus three sigma. Each side's
-pedestal is −11.99 mV at tt without mismatch, of which about 5 mV comes from the input's dip
-through the 50 Ω source at the sampling edge (design review row 39); from a 1 mΩ source the
-pedestal is −7.12 mV against the sizing's hand figure of −6.38 mV. The droop is below the
-simulator's voltage resolution, because the hold node sees only switches held well below
-threshold and reverse-biased junctions.
+The hold step is the mean of 40 fixed-seed mismatch samples at tt, plus and minus three sigma.
+Each side's pedestal is −11.99 mV at tt on the schematic without mismatch, of which about 5 mV
+comes from the input's dip through the 50 Ω source at the sampling edge (design review row 39);
+from a 1 mΩ source the pedestal is −7.12 mV against the sizing's hand figure of −6.38 mV. The
+droop is below the simulator's voltage resolution on the schematic and the c netlist, because
+the hold node sees only switches held well below threshold and reverse-biased junctions.
 
-The noise row holds with margin, but the sampled noise lies below the kT/C of the hold node's
-own capacitance (2.10 pF at tt in track), at 0.955 of it at every corner, where the band of the
-design review starts at 0.97. A lone M11 with an ideal gate drive samples 0.949 of kT/C in the
-kit's model (study/noise_model/lone_switch.sp), so the shortfall comes with the model of the
-switch in triode (design review row 41). The own check stays open in signoff/pending.
-The transient-noise bench runs at each corner's own temperature (``signoff sim`` of tnoise, from
-``make test``, because no row of the specification uses it): 39.0, 32.5 and 47.9 uV of sampled
-noise against 42.2, 35.1 and 51.9 uV from .noise.
+On the schematic and the c netlist the noise row holds with margin, but the sampled noise lies
+below the kT/C of the hold node's own capacitance, at 0.955 of it on the schematic and 0.957 to
+0.959 on the c netlist, where the band of the design review starts at 0.97. A lone M11 with an
+ideal gate drive samples 0.949 of kT/C in the kit's model (study/noise_model/lone_switch.sp), so
+the shortfall comes with the model of the switch in triode (design review row 41). The own
+check stays open in signoff/pending. The transient-noise bench runs at each corner's own
+temperature on the schematic (``signoff sim`` of tnoise, from ``make test``, because no row of
+the specification uses it): 39.0, 32.5 and 47.9 uV of sampled noise against 42.2, 35.1 and
+51.9 uV from .noise.
 
 6. Benches
 ==========
@@ -519,9 +735,11 @@ Each bench is an ngspice deck run by signoff, one thread a run, with a 50 Ω sou
        figure. On an ideal switch into 2.05 pF the deck reads 44.86 uV against 44.96 uV of
        kT/C at 27 °C, and 42.10 uV in the transient (tests/tnoise.test).
 
-The junction goal of plecta_th.toml can't be judged by signoff while the block has no layout,
-because goals then get no bench figure. tests/all.tcl reads junction_v from the stress runs of
-the same signoff run instead (checks/stress_junction.tcl), and signoff/pending says so.
+signoff can't judge the junction goal of plecta_th.toml: it gives a goal only the figures
+that a row reads, and no row reads junction_v, which the stress bench prints beside the stress
+figure. tests/all.tcl reads junction_v from the stress runs of the same signoff run instead
+(checks/stress_junction.tcl), and signoff/pending says so in a row whose reason starts with
+'tool:'.
 
 7. Start-up
 ===========
