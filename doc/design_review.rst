@@ -563,9 +563,10 @@ requirement was eased.
        row plecta:rc_extraction gives the measured times.
      - make signoff-rc; signoff/pending.
    * - 52
-     - The plan's budget of 30 minutes for the sign-off runs of the CI configurations is spent:
-       plecta_th took 27 minutes on two cores with capacitance only, plecta_prims 1.5 and the
-       transient-noise check 9.5, before the charge front end exists.
+     - The plan's budget of 30 minutes for the sign-off runs of the CI configurations is nearly
+       spent before the charge front end exists. .ci/run took 27.8 minutes on two cores, of
+       which plecta_th's sign-off with capacitance only took 17.5 (550 s of rows and 499 s of
+       faults), the transient-noise runs 5.4, and the build, the suites and plecta_prims 5.
      - moderate
      - None in this step; the times are measured and reported, and the front end's step must
        find the room (the faults' re-runs of the hold step and THD are the largest part).

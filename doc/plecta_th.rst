@@ -338,12 +338,19 @@ signoff's rebuilt check holds them equal to a fresh build.
 
 Every row is judged at the three CI corners, tt (27 °C, 1.8 V), ss_cold_low (ss, −40 °C,
 1.62 V, res and cap high) and ff_hot_high (ff, 125 °C, 1.98 V, res and cap low), on three
-netlists, each from a run on the tree of commit 62e45e5 on 2026-12-25 with signoff 1.6c:
+netlists, each from a run of 2026-12-25 with signoff 1.6c on the same layout:
 
-- schematic: ``signoff sim signoff/plecta_th.toml BENCH --schematic`` for each bench;
+- schematic: ``signoff sim signoff/plecta_th.toml BENCH --schematic`` for each bench, on the
+  tree of commit 62e45e5;
 - c: the layout extracted with capacitance only, in ``signoff run signoff/plecta_th.toml`` as
-  ``make test`` runs it in CI (.ci/run on a clean clone, two cores, 27 minutes in all);
-- rc: Magic's rc extraction, in ``make signoff-rc`` (six cores, 35 minutes for the rows).
+  ``make test`` runs it in CI (.ci/run on a clean clone of commit d1a0003, two cores, 28
+  minutes in all);
+- rc: Magic's rc extraction, in ``make signoff-rc`` on a clean clone of commit f7c95bd (the
+  run plecta_th-rc, six cores, 35 minutes for the rows).
+
+Magic numbers the pieces of the rc netlist differently from one extraction to the next, so
+two rc runs of one layout differ slightly (THD at tt −83.90 and −83.92 dBc); the c runs of
+62e45e5 and d1a0003 gave the same figures.
 
 The junction goal, the noise band and the transient-noise ratio are the project's own checks
 (tests/all.tcl) on the same runs; the transient-noise bench runs on the schematic only. The
@@ -504,7 +511,7 @@ capacitance in the block (plecta_th.wiring_fF).
    * -
      -
      - rc
-     - −0.94 to 0.97
+     - −0.94 to 0.98
      - (tt only)
      - (tt only)
      -
@@ -588,9 +595,9 @@ capacitance in the block (plecta_th.wiring_fF).
    * -
      -
      - rc
-     - 0.0073
+     - 0.0074
      - 0.0021
-     - 0.0020
+     - 0.0019
      -
    * - transient over .noise, side p, own item
      - 0.85 to 1.15
