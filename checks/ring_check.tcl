@@ -27,6 +27,16 @@ namespace eval ring_check {
     # Drawing grid and contact cut, um
     variable grid 0.005
     variable cut  0.17
+
+    # Wells of a deep n-well ring, um. The inside overlap is the one that
+    # Magic's sky130A.tech checks with nwell.5a (its nwell_missing rule).
+    variable nwell_width   0.84
+    variable nwell_outside 0.40
+    variable nwell_inside  1.03
+    variable dnwell_width  3.00
+
+    # n-well round an n-tap ring without a deep n-well (diff/tap.10), um
+    variable ntap_enclosure 0.18
 }
 
 # ---------------------------------------------------------------- reading
@@ -398,15 +408,19 @@ proc ring_check::within {x y piece} {
 
 # ---------------------------------------------------------------- rings
 
-# A ring declaration as {tap x1 y1 x2 y2 width}, or an error message.
+# A ring declaration as {tap x1 y1 x2 y2 width ?dnwell?}, or an error
+# message. An n-tap ring that isolates a p-well carries the word dnwell.
 proc ring_check::declaration {ring} {
     variable layers
-    if {[llength $ring] != 6} {
+    if {[llength $ring] != 6 && [llength $ring] != 7} {
         error "garbled declaration '$ring'"
     }
-    lassign $ring tap x1 y1 x2 y2 width
+    lassign $ring tap x1 y1 x2 y2 width well
     if {![dict exists $layers $tap]} {
         error "unknown tap '$tap'"
+    }
+    if {[llength $ring] == 7 && ($tap ne "nsd" || $well ne "dnwell")} {
+        error "garbled declaration '$ring'"
     }
     foreach value [list $x1 $y1 $x2 $y2 $width] {
         if {![string is double -strict $value]} {
@@ -484,6 +498,251 @@ proc ring_check::ring {cell index ring layout} {
         lassign [lindex $found 0] gap x y
         lappend problems "$verdict: $cell ring $index ($tap round [um $x1] [um $y1] [um $x2] [um $y2]):\
             $role ([join $layer +]) gap of [um $gap] um at ([um $x] [um $y])"
+    }
+    if {$tap eq "nsd"} {
+        set name "$cell ring $index ($tap round [um $x1] [um $y1] [um $x2] [um $y2])"
+        if {[llength $ring] == 7} {
+            lappend problems {*}[deep_wells $name $ring $paint]
+        } else {
+            lappend problems {*}[nwell_under $name $ring $paint]
+        }
+    }
+    return $problems
+}
+
+# ---------------------------------------------------------------- wells
+
+# Rects of a layer in grid steps, those touching a box only when one is
+# given.
+proc ring_check::layer_steps {paint layer {box {}}} {
+    set rects {}
+    if {![dict exists $paint $layer]} { return $rects }
+    foreach rect [dict get $paint $layer] {
+        set rect [lmap value $rect { steps $value }]
+        if {$box eq "" || [touch $rect $box]} { lappend rects $rect }
+    }
+    return $rects
+}
+
+# The rect of greatest area in a list, the first of equals.
+proc ring_check::largest {rects} {
+    set best {}
+    set best_area -1
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        set area [expr {($x2 - $x1) * ($y2 - $y1)}]
+        if {$area > $best_area} {
+            set best $rect
+            set best_area $area
+        }
+    }
+    return $best
+}
+
+proc ring_check::centre {rect} {
+    variable grid
+    lassign $rect x1 y1 x2 y2
+    return "([um [expr {($x1 + $x2) / 2.0 * $grid}]] [um [expr {($y1 + $y2) / 2.0 * $grid}]])"
+}
+
+# An n-tap ring without a deep n-well sits in an n-well that covers the
+# ring and all it holds, and reaches diff/tap.10 past the ring.
+proc ring_check::nwell_under {name ring paint} {
+    variable ntap_enclosure
+    lassign $ring - x1 y1 x2 y2 width
+    set outer [lmap value [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
+        [expr {$x2 + $width}] [expr {$y2 + $width}]] { steps $value }]
+    set margin [steps $ntap_enclosure]
+    lassign $outer ox1 oy1 ox2 oy2
+    set around [list [expr {$ox1 - $margin}] [expr {$oy1 - $margin}] \
+        [expr {$ox2 + $margin}] [expr {$oy2 + $margin}]]
+    set wells [layer_steps $paint nwell $around]
+    set bare [difference [list $outer] $wells]
+    if {[llength $bare]} {
+        return [list "ring open: $name: nwell missing under the ring at [centre [largest $bare]]"]
+    }
+    set bare [difference [list $around] $wells]
+    if {[llength $bare]} {
+        return [list "ring narrowed: $name: nwell short of [um $ntap_enclosure] um past the ring\
+            at [centre [largest $bare]] (diff/tap.10)"]
+    }
+    return {}
+}
+
+# The covered stretch of the line through point along axis (x or y)
+# that holds position, as {from to} in grid steps, or {} if it is bare.
+proc ring_check::span {rects axis point position} {
+    set intervals {}
+    foreach rect $rects {
+        lassign $rect x1 y1 x2 y2
+        if {$axis eq "x"} {
+            if {$point < $y1 || $point > $y2} { continue }
+            lappend intervals [list $x1 $x2]
+        } else {
+            if {$point < $x1 || $point > $x2} { continue }
+            lappend intervals [list $y1 $y2]
+        }
+    }
+    set merged {}
+    foreach interval [lsort -integer -index 0 $intervals] {
+        lassign $interval from to
+        if {[llength $merged] && $from <= [lindex $merged end 1]} {
+            lset merged end 1 [expr {max([lindex $merged end 1], $to)}]
+        } else {
+            lappend merged [list $from $to]
+        }
+    }
+    foreach interval $merged {
+        lassign $interval from to
+        if {$position >= $from && $position <= $to} { return $interval }
+    }
+    return {}
+}
+
+# A deep n-well ring: the deep n-well under the whole ring, at least
+# dnwell.2 wide, and an n-well loop over its edge, closed all round, at
+# least nwell.1 wide and overlapping the edge by nwell.5a outside and
+# inside. The narrowest overlap and width are reported.
+proc ring_check::deep_wells {name ring paint} {
+    variable nwell_width
+    variable nwell_outside
+    variable nwell_inside
+    variable dnwell_width
+    variable grid
+    lassign $ring - x1 y1 x2 y2 width
+    set outer [lmap value [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
+        [expr {$x2 + $width}] [expr {$y2 + $width}]] { steps $value }]
+
+    # deep n-well, every rect joined to one under the ring
+    set deep [layer_steps $paint dnwell $outer]
+    if {![llength $deep]} {
+        return [list "ring open: $name: no dnwell under the ring"]
+    }
+    set others [lmap rect [layer_steps $paint dnwell] {
+        if {$rect in $deep} { continue }
+        set rect
+    }]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        set rest {}
+        foreach rect $others {
+            set joined 0
+            foreach member $deep {
+                if {[touch $rect $member]} { set joined 1; break }
+            }
+            if {$joined} {
+                lappend deep $rect
+                set grown 1
+            } else {
+                lappend rest $rect
+            }
+        }
+        set others $rest
+    }
+    set bare [difference [list $outer] $deep]
+    if {[llength $bare]} {
+        return [list "ring open: $name: dnwell missing under the ring at [centre [largest $bare]]"]
+    }
+    set dx1 [tcl::mathfunc::min {*}[lmap rect $deep { lindex $rect 0 }]]
+    set dy1 [tcl::mathfunc::min {*}[lmap rect $deep { lindex $rect 1 }]]
+    set dx2 [tcl::mathfunc::max {*}[lmap rect $deep { lindex $rect 2 }]]
+    set dy2 [tcl::mathfunc::max {*}[lmap rect $deep { lindex $rect 3 }]]
+    set problems {}
+    set narrow [expr {min($dx2 - $dx1, $dy2 - $dy1)}]
+    if {$narrow < [steps $dnwell_width]} {
+        lappend problems "ring narrowed: $name: dnwell [um [expr {$narrow * $grid}]] um wide,\
+            below [um $dnwell_width] um (dnwell.2)"
+    }
+
+    # n-well loop: the band from nwell.5a inside the deep n-well's edge
+    # to nwell.5a outside it must be covered
+    set inside  [steps $nwell_inside]
+    set outside [steps $nwell_outside]
+    set wells [layer_steps $paint nwell]
+
+    # A notch in the deep n-well's edge moves the edge inwards there, so
+    # the n-well must cover the notch and nwell.5a inside it as well.
+    set box [list $dx1 $dy1 $dx2 $dy2]
+    foreach notch [difference [list $box] $deep] {
+        lassign $notch nx1 ny1 nx2 ny2
+        set around [list [expr {max($dx1, $nx1 - $inside)}] [expr {max($dy1, $ny1 - $inside)}] \
+            [expr {min($dx2, $nx2 + $inside)}] [expr {min($dy2, $ny2 + $inside)}]]
+        set bare [difference [list $around] $wells]
+        if {[llength $bare]} {
+            lappend problems "ring narrowed: $name: nwell overlaps the dnwell edge by less than\
+                [um $nwell_inside] um inside at [centre [largest $bare]], where the dnwell is notched (nwell.5a)"
+            break
+        }
+    }
+    set across  [expr {$inside + $outside}]
+    set ix1 [expr {$dx1 + $inside}]
+    set iy1 [expr {$dy1 + $inside}]
+    set ix2 [expr {$dx2 - $inside}]
+    set iy2 [expr {$dy2 - $inside}]
+    set pieces [cuts [expr {$ix1 * $grid}] [expr {$iy1 * $grid}] [expr {$ix2 * $grid}] \
+        [expr {$iy2 * $grid}] [expr {$across * $grid}] [lmap rect $wells { lmap value $rect { expr {$value * $grid} } }]]
+    if {[llength $pieces]} {
+        set piece [lindex $pieces 0]
+        return [list {*}$problems "ring open: $name: nwell loop cut across at [centre [lindex $piece 0]]"]
+    }
+
+    # each bare rect of a side, by its depth from the band's outer edge
+    set worst [dict create]
+    foreach side [band $ix1 $iy1 $ix2 $iy2 $across] edge {bottom top left right} {
+        foreach rect [difference [list $side] $wells] {
+            lassign $rect rx1 ry1 rx2 ry2
+            switch $edge {
+                bottom { set from [expr {$ry1 - ($dy1 - $outside)}]; set to [expr {$ry2 - ($dy1 - $outside)}] }
+                top    { set from [expr {($dy2 + $outside) - $ry2}]; set to [expr {($dy2 + $outside) - $ry1}] }
+                left   { set from [expr {$rx1 - ($dx1 - $outside)}]; set to [expr {$rx2 - ($dx1 - $outside)}] }
+                right  { set from [expr {($dx2 + $outside) - $rx2}]; set to [expr {($dx2 + $outside) - $rx1}] }
+            }
+            set where [centre $rect]
+            if {$from <= 0} {
+                set overlap [expr {$outside - $to}]
+                if {![dict exists $worst outside] || $overlap < [lindex [dict get $worst outside] 0]} {
+                    dict set worst outside [list $overlap $where]
+                }
+            }
+            if {$to >= $across} {
+                set overlap [expr {$from - $outside}]
+                if {![dict exists $worst inside] || $overlap < [lindex [dict get $worst inside] 0]} {
+                    dict set worst inside [list $overlap $where]
+                }
+            }
+
+            # the n-well's width across the middle of the bare rect, the
+            # narrower of the pieces left beside it
+            if {$edge in {bottom top}} {
+                set axis y
+                set point [expr {($rx1 + $rx2) / 2.0}]
+                set ends [list $ry1 $ry2]
+            } else {
+                set axis x
+                set point [expr {($ry1 + $ry2) / 2.0}]
+                set ends [list $rx1 $rx2]
+            }
+            set kept $across
+            foreach end $ends {
+                set stretch [span $wells $axis $point $end]
+                if {[llength $stretch]} {
+                    set kept [expr {min($kept, [lindex $stretch 1] - [lindex $stretch 0])}]
+                }
+            }
+            if {![dict exists $worst width] || $kept < [lindex [dict get $worst width] 0]} {
+                dict set worst width [list $kept $where]
+            }
+        }
+    }
+    foreach {key limit text} [list \
+            outside $nwell_outside "nwell overlaps the dnwell edge by %s um outside at %s, below %s um (nwell.5a)" \
+            inside $nwell_inside "nwell overlaps the dnwell edge by %s um inside at %s, below %s um (nwell.5a)" \
+            width $nwell_width "nwell loop %s um wide at %s, below %s um (nwell.1)"] {
+        if {![dict exists $worst $key]} { continue }
+        lassign [dict get $worst $key] value where
+        if {$value >= [steps $limit]} { continue }
+        lappend problems "ring narrowed: $name: [format $text [um [expr {$value * $grid}]] $where [um $limit]]"
     }
     return $problems
 }

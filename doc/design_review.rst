@@ -646,3 +646,32 @@ fault below.
        waits for its design review; plecta_th-rc:spec:noise stands in signoff/pending.
      - make signoff-rc; study/rc_noise/held_noise.tcl, against hand figures in
        tests/rc_noise.test.
+
+11. Faults found by a random draw against the ring check
+========================================================
+
+One random layer of one ring, erased in a copy of each built ring cell at new seeds, left the
+ring check passing on 58 copies, every one a deep n-well ring cell with a piece of its n-well
+or deep n-well erased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 58
+     - The ring check read only a ring's tap, contact, li, mcon and metal1. An n-well loop cut
+       across its width, or a deep n-well cut back to half the ring, passed as "2 rings
+       closed", although the p-well inside is then no longer isolated.
+     - serious
+     - The deep n-well ring is declared with dnwell, and the check holds it to dnwell.2,
+       nwell.1 and nwell.5a (1.03 um inside, as Magic's technology file checks it), with a
+       notch in the deep n-well's edge moving the overlap inwards. An n-tap ring without a deep
+       n-well must sit in an n-well under the whole ring and 0.18 um past it (diff/tap.10). The
+       probe also erases one layer at a time, wells included.
+     - tests/rings.test deep_*, pfet_nwell_short and pfet_nwell_erased; make probe-rings (400
+       one-layer pieces, no survivor).

@@ -582,7 +582,8 @@ about 58 fF a unit. The same excess shows in the array's 2.118 pF a side.
 =============
 
 Every generator that draws a tap ring through prims/lib.tcl records it in the cell's
-``plecta_rings`` property as the ring's tap type, inner box and width. The MiM array, the
+``plecta_rings`` property as the ring's tap type, inner box and width, followed by the word
+dnwell for an n-tap ring over a deep n-well's edge. The MiM array, the
 resistor array, the switch pair and the current mirror record the centre of each dummy unit in
 ``plecta_dummy_sites``. ``make check-rings`` runs checks/ring_check.tcl on the .mag layout of
 every primitive instance and holds each layout both to what it declares and to what it draws.
@@ -597,6 +598,19 @@ piece missing anywhere is found. A tap, li or metal1 gap is reported as open whe
 reaches from the inner edge of the ring to its outer edge, and as narrowed when the layer still
 closes around it. A narrowed ring fails too, because the ring must keep its full width all
 round. A gap in a contact strip is always reported as open.
+
+An n-tap ring over the edge of a deep n-well is declared with the word dnwell after its width
+(prims/dnw_ring.tcl), and the check holds it to its wells as well. The deep n-well must lie under
+the whole ring and all it encloses, and be at least 3 um wide (dnwell.2). The n-well must cover
+the band from 1.03 um inside the deep n-well's edge to 0.4 um outside it. The outside figure is
+nwell.5a, and the inside one is the overlap that Magic's sky130A technology file checks with
+that rule. Where part of the band is bare, the n-well left beside it must still be 0.84 um wide
+(nwell.1). A notch in the deep n-well's edge moves the edge inwards, so there the n-well must
+cover the notch and 1.03 um inside it. A bare piece that crosses the band is reported as open,
+and a band short of either overlap or of the width as narrowed. The narrowest overlap and width
+are the ones reported. An n-tap ring declared without dnwell, as in the pfet cells, must sit in
+an n-well that covers the ring and all it encloses, and reaches 0.18 um past its outer edge
+(diff/tap.10).
 
 Every tap shape (psubdiff, psubdiffcont, nsubdiff or nsubdiffcont) in the top cell must lie
 within the band of a declared ring of its own tap type, the band being the outer box less the
@@ -630,9 +644,12 @@ The messages are listed below. Each names the cell, and the check exits 1 after 
      - Cause
    * - ring open
      - tap, li or metal1 of a declared ring cut across its whole width, a contact or mcon gap of
-       0.34 um or more, or a garbled ring declaration
+       0.34 um or more, a garbled ring declaration, a deep n-well ring's n-well band cut across
+       or its deep n-well missing under it, or an n-tap ring's n-well missing under it
    * - ring narrowed
-     - tap, li or metal1 of a declared ring missing over part of its width only
+     - tap, li or metal1 of a declared ring missing over part of its width only, a deep
+       n-well ring's n-well short of nwell.5a or nwell.1 or its deep n-well short of dnwell.2,
+       or an n-tap ring's n-well short of diff/tap.10 past the ring
    * - ring undeclared
      - a tap shape on no declared ring of its tap type
    * - dummy ring incomplete
@@ -663,9 +680,14 @@ sign-off in CI.
 seeds 1 to 20, across the whole ring width for odd seeds and across a random part of it for
 even ones, and runs the check on each copy. A full-width piece must be reported open. A
 part-width piece narrows the tap, li and metal1, and is reported open when it also takes a
-contact pitch or more out of a contact strip. On the seven cells of section 3, which hold seven
-rings, all 70 full-width pieces were reported open, and of the 70 part-width pieces 56 were
-reported open and 14 narrowed (make probe-rings, 2026-12-25), so no survivor is listed.
+contact pitch or more out of a contact strip. A second copy for each seed has a piece erased on
+one random layer of the ring, its wells included: on a ring layer a piece drawn the same way,
+on the n-well or the deep n-well a piece of one of the layer's rects that touch the ring. Such
+a piece must be reported, except a contact or mcon gap below one pitch and a piece that erased
+nothing. On the 19 cells with a ring, which hold 20 rings, all 200 full-width pieces were
+reported open, and of the 200 part-width pieces 176 were reported open and 24 narrowed. Of the
+400 one-layer pieces 164 were reported open and 210 narrowed, and 26 erased nothing, so no
+survivor is listed (make probe-rings, 2026-12-25).
 
 6. Limitations
 ==============

@@ -80,7 +80,7 @@ plecta::main {
 
     # ------------------------------------------------------------ rings
 
-    plecta::tap_ring nsd nsc {*}$ntap_inner $ring
+    plecta::tap_ring nsd nsc {*}$ntap_inner $ring dnwell
     plecta::ptap_ring {*}$inner $ring
 
     # ------------------------------------------------------------ ports

@@ -602,9 +602,13 @@ proc plecta::content_ports {content inside joins ring_ports} {
 # tap, li and metal1 all round, contact and mcon strips down the middle.
 # The side strips of contacts stop short of the top and bottom ones,
 # because overlapping strips would put cuts too close at the corners.
-proc plecta::tap_ring {tap contact x1 y1 x2 y2 width} {
+# An n-tap ring over a deep n-well's edge is declared with well dnwell,
+# so that the ring check holds it to its wells.
+proc plecta::tap_ring {tap contact x1 y1 x2 y2 width {well ""}} {
     variable rings
-    lappend rings [list $tap {*}[lmap value [list $x1 $y1 $x2 $y2 $width] { format %.3f $value }]]
+    set ring [list $tap {*}[lmap value [list $x1 $y1 $x2 $y2 $width] { format %.3f $value }]]
+    if {$well ne ""} { lappend ring $well }
+    lappend rings $ring
     set outer  [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
                      [expr {$x2 + $width}] [expr {$y2 + $width}]]
     lassign $outer left bottom right top

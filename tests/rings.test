@@ -22,6 +22,13 @@ proc check {args} {
     return [list $code [split $output \n]]
 }
 
+proc slurp {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc case {name args} {
     return [cases::write [file join $::scratch $name.mag] {*}$args]
 }
@@ -583,6 +590,175 @@ test block_cell_garbled {a block placing a garbled cell fails} -body {
     lassign [check [block garbled {plecta_nsw_bad}]] code lines
     list $code [lindex $lines 0]
 } -match glob -result {1 {ring check: plecta_block_garbled places plecta_nsw_bad: *garbled rect*}}
+
+# ---------------------------------------------------------------- deep n-well rings
+
+# Small deep n-well rings of tests/cases/rings, drawn at the kit's limits
+# (nwell.5a 0.4 um outside and 1.03 um inside the deep n-well's edge),
+# and edited one grid step either way on the left side.
+proc deep {name args} {
+    return [cases::deep [file join $::scratch $name.mag] {*}$args]
+}
+
+# Lines of the check that cite a rule
+proc cited {lines rule} {
+    return [llength [lsearch -all -glob $lines "*($rule)"]]
+}
+
+test deep_at_limits {a deep n-well ring drawn at every limit passes} -body {
+    check [deep deep_limits 10 5]
+} -result {0 {{ring check: 1 rings closed and 0 dummy sites filled in 1 layouts}}}
+
+test deep_outside_inside {n-well 0.405 um outside the deep n-well's edge passes} -body {
+    lindex [check [deep outside_in 10 5 paint {{nwell -0.925 2 -0.92 3}}]] 0
+} -result 0
+
+test deep_outside_past {n-well 0.395 um outside the deep n-well's edge fails} -body {
+    check [deep outside_past 10 5 erase {{nwell -0.92 2 -0.915 3}}]
+} -result {1 {{ring narrowed: outside_past ring 1 (nsd round 0.000 0.000 10.000 5.000): nwell overlaps the dnwell edge by 0.395 um outside at (-0.917 2.500), below 0.400 um (nwell.5a)} {ring check: 1 of 1 layouts fail}}}
+
+test deep_inside_inside {n-well 1.035 um inside the deep n-well's edge passes} -body {
+    lindex [check [deep inside_in 10 5 paint {{nwell 0.51 2 0.515 3}}]] 0
+} -result 0
+
+test deep_inside_past {n-well 1.025 um inside the deep n-well's edge fails} -body {
+    check [deep inside_past 10 5 erase {{nwell 0.505 2 0.51 3}}]
+} -result {1 {{ring narrowed: inside_past ring 1 (nsd round 0.000 0.000 10.000 5.000): nwell overlaps the dnwell edge by 1.025 um inside at (0.508 2.500), below 1.030 um (nwell.5a)} {ring check: 1 of 1 layouts fail}}}
+
+# An n-well narrower than 1.43 um also misses the inside overlap, so the
+# width cases count the lines that cite nwell.1.
+test deep_width_inside {an n-well loop 0.845 um wide is not held to nwell.1} -body {
+    lassign [check [deep width_in 10 5 erase {{nwell -0.075 2 0.51 3}}]] code lines
+    list $code [cited $lines nwell.5a] [cited $lines nwell.1]
+} -result {1 1 0}
+
+test deep_width_limit {an n-well loop 0.84 um wide is not held to nwell.1} -body {
+    lassign [check [deep width_limit 10 5 erase {{nwell -0.08 2 0.51 3}}]] code lines
+    list $code [cited $lines nwell.1]
+} -result {1 0}
+
+test deep_width_past {an n-well loop 0.835 um wide fails nwell.1} -body {
+    lassign [check [deep width_past 10 5 erase {{nwell -0.085 2 0.51 3}}]] code lines
+    list $code [lsearch -inline -glob $lines *nwell.1*]
+} -result {1 {ring narrowed: width_past ring 1 (nsd round 0.000 0.000 10.000 5.000): nwell loop 0.835 um wide at (0.212 2.500), below 0.840 um (nwell.1)}}
+
+test deep_dnwell_inside {a deep n-well 3.005 um wide passes} -body {
+    lindex [check [deep dnwell_in 1.965 5]] 0
+} -result 0
+
+test deep_dnwell_limit {a deep n-well 3.0 um wide passes} -body {
+    lindex [check [deep dnwell_limit 1.96 5]] 0
+} -result 0
+
+test deep_dnwell_past {a deep n-well 2.995 um wide fails dnwell.2} -body {
+    check [deep dnwell_past 1.955 5]
+} -result {1 {{ring narrowed: dnwell_past ring 1 (nsd round 0.000 0.000 1.955 5.000): dnwell 2.995 um wide, below 3.000 um (dnwell.2)} {ring check: 1 of 1 layouts fail}}}
+
+test deep_nwell_cut {an n-well loop cut across its width is open} -body {
+    check [deep nwell_cut 10 5 erase {{nwell -0.92 2 0.51 2.02}}]
+} -result {1 {{ring open: nwell_cut ring 1 (nsd round 0.000 0.000 10.000 5.000): nwell loop cut across at (-0.205 2.010)} {ring check: 1 of 1 layouts fail}}}
+
+test deep_no_dnwell {an n-tap ring declared with dnwell and drawn without it fails} -body {
+    check [deep no_dnwell 10 5 erase {{dnwell -1 -1 11 6}}]
+} -result {1 {{ring open: no_dnwell ring 1 (nsd round 0.000 0.000 10.000 5.000): no dnwell under the ring} {ring check: 1 of 1 layouts fail}}}
+
+test deep_dnwell_notched {a notch in the deep n-well's edge beside the ring leaves the n-well short inside it} -body {
+    lindex [check [deep notched 10 5 erase {{dnwell 4 -0.52 5 -0.47}}]] 1 0
+} -result {ring narrowed: notched ring 1 (nsd round 0.000 0.000 10.000 5.000): nwell overlaps the dnwell edge by less than 1.030 um inside at (4.500 0.535), where the dnwell is notched (nwell.5a)}
+
+test deep_dnwell_notch_covered {a notch in the deep n-well's edge with the n-well grown over it passes} -body {
+    lindex [check [deep notch_covered 10 5 erase {{dnwell 4 -0.52 5 -0.47}} \
+        paint {{nwell 2.97 0.51 6.03 0.56}}]] 0
+} -result 0
+
+# The narrowest overlap and width are reported, whichever comes first.
+foreach {name first second} {
+    outside {nwell -0.92 1 -0.915 2} {nwell -0.92 3 -0.905 4}
+    inside  {nwell 0.505 1 0.51 2} {nwell 0.495 3 0.51 4}
+    width   {nwell -0.085 1 0.51 2} {nwell -0.095 3 0.51 4}
+} {
+    set smaller [expr {$name eq "outside" ? "0.385 um outside" : $name eq "inside" ? "1.015 um inside" : "0.825 um wide"}]
+    test deep_worst_${name}_second "two $name narrowings, the narrower second: the narrower is reported" -body {
+        lassign [check [deep worst_${name}_2 10 5 erase [list $first $second]]] code lines
+        list $code [llength [lsearch -all -glob $lines "*$smaller*"]]
+    } -result {1 1}
+    test deep_worst_${name}_first "two $name narrowings, the narrower first: the narrower is reported" -body {
+        set low [lreplace $second 2 2 1]
+        set low [lreplace $low 4 4 2]
+        set high [lreplace $first 2 2 3]
+        set high [lreplace $high 4 4 4]
+        lassign [check [deep worst_${name}_1 10 5 erase [list $low $high]]] code lines
+        list $code [llength [lsearch -all -glob $lines "*$smaller*"]]
+    } -result {1 1}
+}
+
+test deep_dnwell_missing_larger {of two bare pieces under the ring the larger is reported, in either order} -body {
+    set a [check [deep bare_ab 10 5 erase {{dnwell -1 -1 1 6} {dnwell 8 -1 11 6}}]]
+    set b [check [deep bare_ba 10 5 erase {{dnwell -1 -1 2 6} {dnwell 9 -1 11 6}}]]
+    list [lindex $a 1 0] [lindex $b 1 0]
+} -result {{ring open: bare_ab ring 1 (nsd round 0.000 0.000 10.000 5.000): dnwell missing under the ring at (9.205 2.500)} {ring open: bare_ba ring 1 (nsd round 0.000 0.000 10.000 5.000): dnwell missing under the ring at (0.795 2.500)}}
+
+test deep_marker_dropped {a deep n-well ring declared without dnwell fails, its n-well leaving the inside bare} -body {
+    set path [deep marker 10 5]
+    set text [string map {" dnwell\}" "\}"} [slurp $path]]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    lindex [check $path] 1 0
+} -match glob -result {ring open: marker ring 1 (nsd round 0.000 0.000 10.000 5.000): nwell missing under the ring at *}
+
+test deep_garbled_marker {a ring declared with another word after its width fails} -body {
+    lindex [check [case garbled_marker rings {{psd 0.000 0.000 10.000 5.000 0.410 dnwell}}]] 1 0
+} -result {ring open: garbled_marker ring 1: garbled declaration 'psd 0.000 0.000 10.000 5.000 0.410 dnwell'}
+
+test deep_garbled_dnwell {a dnwell rect with a word for a number fails} -body {
+    set path [deep garbled_dnwell 10 5]
+    set text [regsub {(<< dnwell >>\nrect \S+) \S+} [slurp $path] {\1 x}]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    lindex [check $path] 1 0
+} -match glob -result {ring check: *garbled rect 'rect * x * *'}
+
+test deep_garbled_nwell {an nwell rect with a word for a number fails} -body {
+    set path [deep garbled_nwell 10 5]
+    set text [regsub {(<< nwell >>\nrect \S+ \S+) \S+} [slurp $path] {\1 x}]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    lindex [check $path] 1 0
+} -match glob -result {ring check: *garbled rect 'rect * * x *'}
+
+# The two copies of the built 15 um pair's deep n-well ring that the
+# check passed before it read the wells.
+test deep_built_nwell_cut {the built ring's left n-well cut from y = 5.0 to 5.2 um is open} -body {
+    set source [built plecta_dnw_ring_r0p41_nsw_w15_l0p15_f4_d2_none]
+    set path [edited deep_built_cut $source layer_erase {{nwell -1.97 5.0 -0.54 5.2}}]
+    check $path
+} -result {1 {{ring open: deep_built_cut ring 1 (nsd round -1.050 -1.050 15.070 11.770): nwell loop cut across at (-1.255 5.100)} {ring check: 1 of 1 layouts fail}}}
+
+test deep_built_dnwell_back {the built ring's deep n-well cut back to y = 6.0 um is open} -body {
+    set source [built plecta_dnw_ring_r0p41_nsw_w15_l0p15_f4_d2_none]
+    set path [edited deep_built_back $source layer_erase {{dnwell -1.57 6.0 15.59 12.29}}]
+    check $path
+} -result {1 {{ring open: deep_built_back ring 1 (nsd round -1.050 -1.050 15.070 11.770): dnwell missing under the ring at (7.010 9.090)} {ring check: 1 of 1 layouts fail}}}
+
+test pfet_nwell_short {a pfet cell's n-well reaching 0.175 um past its n-tap ring fails diff/tap.10} -body {
+    set source [built plecta_psw_w2_l0p15_f1_d1_none]
+    set ring [lindex [declared $source plecta_rings] 0]
+    lassign $ring - x1 y1 x2 y2 width
+    set edge [expr {$x1 - $width - 0.18}]
+    set path [edited pfet_short $source layer_erase [list [list nwell $edge $y1 [expr {$edge + 0.005}] $y2]]]
+    lindex [check $path] 1 0
+} -match glob -result {ring narrowed: pfet_short ring 1 (nsd round *): nwell short of 0.180 um past the ring at * (diff/tap.10)}
+
+test pfet_nwell_erased {a pfet cell with a piece of its n-well erased fails} -body {
+    set source [built plecta_psw_w2_l0p15_f1_d1_none]
+    set ring [lindex [declared $source plecta_rings] 0]
+    lassign $ring - x1 y1 x2 y2
+    set path [edited pfet_nwell $source layer_erase [list [list nwell $x1 $y1 [expr {$x1 + 0.5}] $y2]]]
+    lindex [check $path] 1 0
+} -match glob -result {ring open: pfet_nwell ring 1 (nsd round *): nwell missing under the ring at *}
 
 # ---------------------------------------------------------------- built cells
 

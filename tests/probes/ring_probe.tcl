@@ -13,20 +13,33 @@
 # A piece across the whole width cuts the ring and must be reported
 # open. One across part of it is reported open when it also cuts the
 # contact strip, and narrowed otherwise.
+#
+# A second copy for each seed has a piece erased on one random layer
+# that the ring is drawn on, its wells included: on a tap, contact, li,
+# mcon or metal1 layer a piece drawn as above, on a well a piece of one
+# of its rects that touch the ring, 0.005 to 1 um along the rect and
+# across the whole of it for odd seeds or a random span for even ones.
+# Such a piece must be reported, except a gap of less than one contact
+# pitch in a contact or mcon strip, which the check allows, and a piece
+# that erased nothing.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. checks ring_check.tcl]
 
-# Copies a .mag with every rect of the top cell cut by the box (um),
-# at the layout's own database unit.
-proc erase {source target box scale} {
+# Copies a .mag with every rect of the top cell, or of one layer, cut
+# by the box (um), at the layout's own database unit. Returns 1 when a
+# rect was cut.
+proc erase {source target box scale {layer ""}} {
     set handle [open $source]
     set text [read $handle]
     close $handle
     set cut [lmap value $box { expr {round($value / $scale)} }]
     set out {}
+    set section ""
     foreach line [split $text \n] {
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
+        regexp {^<< (\S+) >>$} $line -> section
+        if {($layer eq "" || $section eq $layer) &&
+                [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
             foreach rect [ring_check::subtract [list $x1 $y1 $x2 $y2] $cut] {
                 lappend out "rect [join $rect]"
             }
@@ -37,6 +50,60 @@ proc erase {source target box scale} {
     set handle [open $target w]
     puts -nonewline $handle [join $out \n]
     close $handle
+    return [expr {[join $out \n] ne $text}]
+}
+
+# Layers that a ring is drawn on, its wells included.
+proc ring_layers {ring} {
+    lassign $ring tap - - - - - well
+    if {$tap eq "psd"} {
+        return {psubdiff psubdiffcont locali viali metal1}
+    }
+    set layers {nsubdiff nsubdiffcont locali viali metal1 nwell}
+    if {$well eq "dnwell"} { lappend layers dnwell }
+    return $layers
+}
+
+# The erased box of one seed on a well: a piece of one of the layer's
+# rects that touch the ring's outer box.
+proc well_piece {ring rects seed} {
+    lassign $ring tap x1 y1 x2 y2 width
+    set outer [list [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]]
+    set touching [lmap rect $rects {
+        if {![ring_check::touch $rect $outer]} { continue }
+        set rect
+    }]
+    if {![llength $touching]} { return {} }
+    lassign [lindex $touching [expr {int(rand() * [llength $touching])}]] rx1 ry1 rx2 ry2
+    set length [expr {max(0.005, round(rand() * 200) * 0.005)}]
+    set along [expr {rand()}]
+    set a [expr {rand()}]
+    set b [expr {rand()}]
+    if {$a > $b} { lassign [list $a $b] b a }
+    if {$seed % 2 == 1} {
+        set a 0.0
+        set b 1.0
+    }
+    if {$rx2 - $rx1 >= $ry2 - $ry1} {
+        set x [expr {$rx1 + $along * ($rx2 - $rx1)}]
+        set box [list $x [expr {$ry1 + $a * ($ry2 - $ry1)}] [expr {$x + $length}] [expr {$ry1 + $b * ($ry2 - $ry1)}]]
+    } else {
+        set y [expr {$ry1 + $along * ($ry2 - $ry1)}]
+        set box [list [expr {$rx1 + $a * ($rx2 - $rx1)}] $y [expr {$rx1 + $b * ($rx2 - $rx1)}] [expr {$y + $length}]]
+    }
+    return [lmap value $box { expr {round($value / 0.005) * 0.005} }]
+}
+
+# The ring check's verdict on ring index of a copy
+proc verdict {copy cell index} {
+    lassign [ring_check::layout $copy] problems
+    if {[llength [lsearch -all -glob $problems "ring open: $cell ring $index *"]] > 0} {
+        return open
+    }
+    if {[llength [lsearch -all -glob $problems "ring narrowed: $cell ring $index *"]] > 0} {
+        return narrowed
+    }
+    return survived
 }
 
 # The erased box of one seed: a piece of one side of the ring.
@@ -74,7 +141,7 @@ proc piece {ring seed} {
             set box [list [expr {$x1 - $b}] $y [expr {$x1 - $a}] [expr {$y + $length}]]
         }
     }
-    return [list $box $full]
+    return [list $box $full $length]
 }
 
 lassign $argv outdir
@@ -85,6 +152,7 @@ if {$outdir eq "" || [llength $paths] == 0} {
 }
 file mkdir $outdir
 set tally [dict create full {0 0 0} partial {0 0 0}]
+set layer_tally [dict create tried 0 open 0 narrowed 0 allowed 0 untouched 0 survived 0]
 set survivors {}
 foreach path $paths {
     set cell [file rootname [file tail $path]]
@@ -98,13 +166,7 @@ foreach path $paths {
             lassign [piece $ring $seed] box full
             set copy [file join $outdir ${cell}.mag]
             erase $path $copy $box [dict get $layout scale]
-            lassign [ring_check::layout $copy] problems
-            set verdict survived
-            if {[llength [lsearch -all -glob $problems "ring open: $cell ring $index *"]] > 0} {
-                set verdict open
-            } elseif {[llength [lsearch -all -glob $problems "ring narrowed: $cell ring $index *"]] > 0} {
-                set verdict narrowed
-            }
+            set verdict [verdict $copy $cell $index]
             set kind [expr {$full ? "full" : "partial"}]
             lassign [dict get $tally $kind] tried open narrowed
             incr tried
@@ -118,6 +180,41 @@ foreach path $paths {
                 lappend survivors "$cell ring $index seed $seed ($kind, $box_text, $verdict)"
             }
             file delete $copy
+
+            # one layer alone
+            expr {srand(1000 + $seed)}
+            set layers [ring_layers $ring]
+            set layer [lindex $layers [expr {int(rand() * [llength $layers])}]]
+            set paint [dict get $layout paint]
+            set length 0
+            if {$layer in {nwell dnwell}} {
+                set rects [expr {[dict exists $paint $layer] ? [dict get $paint $layer] : {}}]
+                set box [well_piece $ring $rects $seed]
+            } else {
+                lassign [piece $ring [expr {1000 + $seed}]] box - length
+            }
+            dict incr layer_tally tried
+            set cut 0
+            if {[llength $box]} {
+                set cut [erase $path $copy $box [dict get $layout scale] $layer]
+            }
+            if {!$cut} {
+                set verdict untouched
+            } else {
+                set verdict [verdict $copy $cell $index]
+                if {$verdict eq "survived" && $layer in {psubdiffcont nsubdiffcont viali} &&
+                        $length < $ring_check::contact_pitch - 1e-9} {
+                    set verdict allowed
+                }
+            }
+            dict incr layer_tally $verdict
+            set box_text [join [lmap value $box { format %.3f $value }]]
+            puts [format "%-36s ring %d seed %2d %-12s erase %-36s %s" $cell $index $seed $layer \
+                $box_text $verdict]
+            if {$verdict eq "survived"} {
+                lappend survivors "$cell ring $index seed $seed ($layer, $box_text, $verdict)"
+            }
+            file delete $copy
         }
     }
 }
@@ -125,4 +222,8 @@ lassign [dict get $tally full] full_tried full_open full_narrowed
 lassign [dict get $tally partial] partial_tried partial_open partial_narrowed
 puts "ring probe: full-width pieces reported open $full_open of $full_tried;\
     part-width pieces reported open $partial_open and narrowed $partial_narrowed of $partial_tried"
+dict with layer_tally {
+    puts "ring probe: one-layer pieces reported open $open and narrowed $narrowed of $tried;\
+        $allowed contact gaps below one pitch, $untouched erased nothing, $survived survived"
+}
 foreach survivor $survivors { puts "survivor: $survivor" }

@@ -28,9 +28,9 @@ proc cases::n {value} {
     return [expr {round($value / $unit)}]
 }
 
-# The ring's rects by layer, in um.
-proc cases::ring_rects {} {
-    set x1 0.0; set y1 0.0; set x2 10.0; set y2 5.0; set w 0.41
+# The ring's rects by layer, in um, round the box 0 0 x2 y2.
+proc cases::ring_rects {{x2 10.0} {y2 5.0}} {
+    set x1 0.0; set y1 0.0; set w 0.41
     set left [expr {$x1 - $w}]; set right [expr {$x2 + $w}]
     set bottom [expr {$y1 - $w}]; set top [expr {$y2 + $w}]
     set sides [list [list $left $bottom $right $y1] [list $left $y2 $right $top] \
@@ -104,14 +104,71 @@ proc cases::write {path args} {
     return $path
 }
 
+# Writes a .mag file holding one n-tap ring round the box 0 0 x2 y2 um,
+# 0.41 um wide, over the edge of a deep n-well, drawn as
+# prims/dnw_ring.tcl draws it: the deep n-well 0.11 um past the ring's
+# outer edge and the n-well loop from 1.03 um inside that edge to 0.4 um
+# outside it. The ring is declared with dnwell.
+#
+#   paint   list of {layer x1 y1 x2 y2} (um) added to the drawing
+#   erase   list of {layer x1 y1 x2 y2} (um) cut out of one layer
+proc cases::deep {path x2 y2 args} {
+    array set option {paint {} erase {}}
+    array set option $args
+    set rects [ring_rects $x2 $y2]
+    set paint [dict create]
+    dict for {layer list} $rects {
+        set layer [string map {psubdiffcont nsubdiffcont psubdiff nsubdiff} $layer]
+        dict set paint $layer $list
+    }
+    set edge 0.52
+    set deep [list -$edge -$edge [expr {$x2 + $edge}] [expr {$y2 + $edge}]]
+    set out [expr {-$edge - 0.4}]
+    set in  [expr {-$edge + 1.03}]
+    set right_out [expr {$x2 - $out}]
+    set right_in  [expr {$x2 - $in}]
+    set top_out   [expr {$y2 - $out}]
+    set top_in    [expr {$y2 - $in}]
+    dict set paint dnwell [list $deep]
+    dict set paint nwell [list \
+        [list $out $out $right_out $in] \
+        [list $out $top_in $right_out $top_out] \
+        [list $out $in $in $top_in] \
+        [list $right_in $in $right_out $top_in]]
+    foreach shape $option(paint) {
+        dict lappend paint [lindex $shape 0] [lrange $shape 1 4]
+    }
+    foreach shape $option(erase) {
+        set layer [lindex $shape 0]
+        dict set paint $layer [concat {*}[lmap rect [dict get $paint $layer] {
+            ring_check::subtract $rect [lrange $shape 1 4]
+        }]]
+    }
+    set text "magic\ntech sky130A\nmagscale 1 2\ntimestamp 1\n"
+    dict for {layer list} $paint {
+        append text "<< $layer >>\n"
+        foreach rect $list {
+            append text "rect [join [lmap value $rect { n $value }]]\n"
+        }
+    }
+    append text "<< properties >>\n"
+    append text "string plecta_rings {nsd 0.000 0.000 [format %.3f $x2] [format %.3f $y2] 0.410 dnwell}\n"
+    append text "<< end >>\n"
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
 # Copies a built layout to path with pieces taken out of its top cell:
 #
-#   erase     list of boxes {x1 y1 x2 y2} (um) cut out of every layer
-#   uses      use names deleted
-#   drop      properties deleted
-#   property  list of {name value} properties set
+#   erase        list of boxes {x1 y1 x2 y2} (um) cut out of every layer
+#   layer_erase  list of {layer x1 y1 x2 y2} (um) cut out of one layer
+#   uses         use names deleted
+#   drop         properties deleted
+#   property     list of {name value} properties set
 proc cases::edit {source path args} {
-    array set option {erase {} uses {} drop {} property {}}
+    array set option {erase {} layer_erase {} uses {} drop {} property {}}
     array set option $args
     set handle [open $source]
     set text [read $handle]
@@ -119,7 +176,9 @@ proc cases::edit {source path args} {
     set scale 0.01
     set out {}
     set skip 0
+    set section ""
     foreach line [split [string trimright $text \n] \n] {
+        regexp {^<< (\S+) >>$} $line -> section
         if {[regexp {^magscale (\d+) (\d+)$} $line -> a b]} {
             set scale [expr {0.01 * $a / $b}]
         }
@@ -142,7 +201,11 @@ proc cases::edit {source path args} {
         }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> x1 y1 x2 y2]} {
             set rects [list [list $x1 $y1 $x2 $y2]]
-            foreach box $option(erase) {
+            set boxes $option(erase)
+            foreach shape $option(layer_erase) {
+                if {[lindex $shape 0] eq $section} { lappend boxes [lrange $shape 1 4] }
+            }
+            foreach box $boxes {
                 set box [lmap value $box { expr {round($value / $scale)} }]
                 set rects [concat {*}[lmap rect $rects { ring_check::subtract $rect $box }]]
             }
