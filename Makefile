@@ -67,21 +67,6 @@ plecta_psw_w6_l0p5_f2_d2_none_ARGS   := prims/switch_pair.tcl type=p w=6 l=0.5 f
 plecta_res_xhpo_w5p73_l25_s8_g2_d1_ARGS := prims/res_array.tcl width=5.73 length=25 segments=8 groups=2 dummies=1
 plecta_nmirror_w2_l16_f1_r4_d1_ARGS     := prims/mirror.tcl type=n w=2 l=16 fingers=1 ratio=4 dummies=1
 
-plecta_nsw_w0p5_l0p15_f1_d1_none_ARGS := prims/switch_pair.tcl type=n w=0.5 l=0.15 fingers=1 devices=1
-plecta_nsw_w1_l0p15_f1_d1_none_ARGS   := prims/switch_pair.tcl type=n w=1 l=0.15 fingers=1 devices=1
-plecta_nsw_w2_l0p15_f1_d1_none_ARGS   := prims/switch_pair.tcl type=n w=2 l=0.15 fingers=1 devices=1
-plecta_nsw_w4p5_l0p15_f1_d1_none_ARGS := prims/switch_pair.tcl type=n w=4.5 l=0.15 fingers=1 devices=1
-plecta_psw_w1_l0p15_f1_d1_none_ARGS   := prims/switch_pair.tcl type=p w=1 l=0.15 fingers=1 devices=1
-plecta_psw_w2_l0p15_f1_d1_none_ARGS   := prims/switch_pair.tcl type=p w=2 l=0.15 fingers=1 devices=1
-plecta_psw_w9_l0p15_f2_d1_none_ARGS   := prims/switch_pair.tcl type=p w=9 l=0.15 fingers=2 devices=1
-plecta_nsw_w15_l0p15_f4_d2_none_ARGS  := prims/switch_pair.tcl type=n w=15 l=0.15 fingers=4 devices=2
-plecta_mim_cc_1x1_u0p04_r0_ARGS       := prims/mim_array.tcl groups=1 units=1 unit=0.04 ring=0
-plecta_mim_cc_1x1_u0p15_r0_ARGS       := prims/mim_array.tcl groups=1 units=1 unit=0.15 ring=0
-plecta_mim_cc_1x1_u0p2_r0_ARGS        := prims/mim_array.tcl groups=1 units=1 unit=0.2 ring=0
-plecta_mim_cc_1x1_u0p5_r0_ARGS        := prims/mim_array.tcl groups=1 units=1 unit=0.5 ring=0
-plecta_dnw_ring_r0p41_nsw_w15_l0p15_f4_d2_none_ARGS  := prims/dnw_ring.tcl content=plecta_nsw_w15_l0p15_f4_d2_none
-plecta_dnw_ring_r0p41_nsw_w15_l0p15_f4_d2_none_NEEDS := $(BUILD)/stamp/plecta_nsw_w15_l0p15_f4_d2_none
-
 # A ring cell around a content cell is drawn after its content.
 plecta_ptap_ring_r0p41_nmirror_w2_l16_f1_r4_d1_ARGS := prims/ptap_ring.tcl content=plecta_nmirror_w2_l16_f1_r4_d1
 plecta_ptap_ring_r0p41_nmirror_w2_l16_f1_r4_d1_NEEDS := $(BUILD)/stamp/plecta_nmirror_w2_l16_f1_r4_d1

@@ -44,6 +44,7 @@ foreach folder $folders {
     set path [file join $runs $folder run.log]
     if {![file readable $path]} { fail "no run log $path" }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
 

@@ -9,6 +9,7 @@ proc pins::read_file {path} {
         error "pins: can't read $path"
     }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return $text

@@ -38,6 +38,7 @@ foreach corner $corners {
     set path [file join $runs $corner run.log]
     if {![file readable $path]} { fail "no run log $path" }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
 

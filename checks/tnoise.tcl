@@ -43,6 +43,7 @@ if {[llength $argv] != 1} {
 set path [lindex $argv 0]
 if {![file isfile $path] || ![file readable $path]} { fail "no run log $path" }
 set handle [open $path]
+fconfigure $handle -encoding utf-8
 set text [read $handle]
 close $handle
 

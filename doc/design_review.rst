@@ -675,3 +675,35 @@ or deep n-well erased.
        probe also erases one layer at a time, wells included.
      - tests/rings.test deep_*, pfet_nwell_short and pfet_nwell_erased; make probe-rings (400
        one-layer pieces, no survivor).
+
+12. Faults found by a clean run without a locale
+================================================
+
+.ci/run on a clean clone with an empty HOME, two cores and no LANG set found the faults below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 59
+     - Without LANG, doc/sizing.rst regenerated differed from the committed file. Tcl takes
+       the encoding of its channels and of the scripts it reads from the locale, so −, °, Ω and
+       · came out as other bytes under the POSIX locale.
+     - moderate
+     - Every channel that the project's Tcl opens for text is set to utf-8, and the characters
+       outside ASCII in the strings of sizing/doc.tcl and sizing/sampling.tcl are written as
+       Tcl escapes, so no script depends on the locale it is read in.
+     - tests/sizing.test sizing_doc_no_locale and sizing_doc_c_locale; .ci/run with LANG and
+       LC_ALL unset.
+   * - 60
+     - The Makefile still drew three cells that no size or configuration names
+       (plecta_nsw_w4p5_l0p15_f1_d1_none, plecta_psw_w9_l0p15_f2_d1_none and
+       plecta_mim_cc_1x1_u0p04_r0), in a second list that repeated the track-and-hold's cells.
+     - minor
+     - The second list is removed; each cell's generator call is given once.
+     - tests/th_schematic.test makefile_cells_signed_off.

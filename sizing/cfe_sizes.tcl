@@ -210,6 +210,7 @@ proc plecta::cfe::write {path result} {
     }
     append text "}\n"
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
 }

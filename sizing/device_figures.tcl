@@ -243,10 +243,13 @@ dict for {run deck} $decks {
     set folder [file join $rundir $run]
     file mkdir $folder
     set handle [open [file join $folder $run.sp] w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $deck
     close $handle
     cd $folder
-    dict set pipes $run [open |[list ngspice -b $run.sp 2>@1] r]
+    set pipe [open |[list ngspice -b $run.sp 2>@1] r]
+    fconfigure $pipe -encoding utf-8
+    dict set pipes $run $pipe
 }
 cd $here
 set runs [dict keys $decks]
@@ -256,6 +259,7 @@ foreach run $runs {
     set text [read $pipe]
     set log [file join $rundir $run $run.log]
     set handle [open $log w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     if {[catch {close $pipe} message]} {
@@ -349,6 +353,7 @@ dict for {name entry} $result {
 }
 append text "    }\n}\n"
 set handle [open $out w]
+fconfigure $handle -encoding utf-8
 puts -nonewline $handle $text
 close $handle
 puts "device_figures: wrote $out"

@@ -76,12 +76,12 @@ proc lecture_section {} {
     set dw [f %.3g [expr {[plecta::sizing::mim_parameter sw_cap_mim_dw] * 1e6}]]
     set matching [plecta::sizing::global_parameter sw_mm_cmim]
     set rows [list \
-        [list "kT/C minimum, 12kT·2^(2B)/VFS², B = 14, 1 V, 300 K" "16, 17" "13 pF" \
+        [list "kT/C minimum, 12kT\u00b72^(2B)/VFS\u00b2, B = 14, 1 V, 300 K" "16, 17" "13 pF" \
             "[f %.2f [expr {$ktc * 1e12}]] pF"] \
-        [list "settling ratio Ts/τ, B = 14" "29, 30" "19.4 (2B·ln2)" \
-            "[f %.2f $ratio] (2(B+1)·ln2); [f %.2f $ratio_l] (2B·ln2)"] \
-        [list "R limit, 13 pF, 100 MHz, half-period track" "30" "40 Ω" \
-            "[f %.1f $r] Ω; [f %.1f $r_l] Ω with 2B·ln2"] \
+        [list "settling ratio Ts/\u03c4, B = 14" "29, 30" "19.4 (2B\u00b7ln2)" \
+            "[f %.2f $ratio] (2(B+1)\u00b7ln2); [f %.2f $ratio_l] (2B\u00b7ln2)"] \
+        [list "R limit, 13 pF, 100 MHz, half-period track" "30" "40 \u03a9" \
+            "[f %.1f $r] \u03a9; [f %.1f $r_l] \u03a9 with 2B\u00b7ln2"] \
         [list "slow-clock feedthrough, 10/0.18 on 1 pF, Vin = 0" "66, 67" "0.4 mV" \
             "[f %.4f [expr {$slow * 1e3}]] mV"] \
         [list "its gain error Cov/Cs" "67" "0.1 %" "[f %.2f [expr {$gain * 100}]] %"] \
@@ -91,26 +91,26 @@ proc lecture_section {} {
             "[f %.2f [expr {[dict get $fast overlap_v] * 1e3}]] mV"] \
         [list "fast-clock injection, total (a comparison, not a pass mark)" "70" "16.4 mV" \
             "[f %.2f [expr {[dict get $fast total_v] * 1e3}]] mV"] \
-        [list "MiM unit side for 1 pF, ca·(w+$dw)·(l+$dw)" "(kit model)" "22.2 um" "$side1 um"] \
+        [list "MiM unit side for 1 pF, ca\u00b7(w+$dw)\u00b7(l+$dw)" "(kit model)" "22.2 um" "$side1 um"] \
         [list "MiM unit side for 100 fF" "(kit model)" "6.9 um" "$side01 um"]]
     append text [table {Relation "Slides" "Slide value" "Recomputed"} $rows]
 
     append text [heading "2.1 Why the figures differ" -]
-    append text "Settling. The lecture asks the output to settle to one LSB and writes Ts/τ ≥ 2B·ln2.\n"
+    append text "Settling. The lecture asks the output to settle to one LSB and writes Ts/\u03c4 \u2265 2B\u00b7ln2.\n"
     append text "Settling to half an LSB, the usual requirement that keeps the sampling error below the\n"
-    append text "quantisation step, needs one more factor of two, 2(B+1)·ln2. With a half-period track\n"
-    append text "the R limit is 1/(fs·ratio·C): [f %.1f $r] Ω against the slide's [f %.1f $r_l] Ω, which the slide\n"
-    append text "rounds to 40 Ω.\n\n"
-    append text "Fast-clock injection. The slide's channel term, 14.6 mV, is W·L·Cox·VH/(2Cs) with VH = 1.8 V,\n"
-    append text "but the channel holds W·L·Cox·(VH − Vin − Vth) when the gate falls; with Vin = 0 and\n"
+    append text "quantisation step, needs one more factor of two, 2(B+1)\u00b7ln2. With a half-period track\n"
+    append text "the R limit is 1/(fs\u00b7ratio\u00b7C): [f %.1f $r] \u03a9 against the slide's [f %.1f $r_l] \u03a9, which the slide\n"
+    append text "rounds to 40 \u03a9.\n\n"
+    append text "Fast-clock injection. The slide's channel term, 14.6 mV, is W\u00b7L\u00b7Cox\u00b7VH/(2Cs) with VH = 1.8 V,\n"
+    append text "but the channel holds W\u00b7L\u00b7Cox\u00b7(VH \u2212 Vin \u2212 Vth) when the gate falls; with Vin = 0 and\n"
     append text "Vth = 0.4 V that is 1.4 V, which gives [f %.2f [expr {[dict get $fast channel_v] * 1e3}]] mV. The overlap term is the same in both.\n"
     append text "The recomputed total is reported beside the slide's and is not a pass mark.\n\n"
-    append text "Slow-clock feedthrough. Cov/(Cov + Cs)·(Vin + Vth − VL) with Cov = 10 um × 0.1 fF/um.\n\n"
-    append text "MiM side. The kit's model gives C = ca·(w + dw)·(l + dw) with ca and dw read from the\n"
-    append text "capacitor parameter files under PDK_ROOT. At the nominal corner ca = $ca F/um² and\n"
+    append text "Slow-clock feedthrough. Cov/(Cov + Cs)\u00b7(Vin + Vth \u2212 VL) with Cov = 10 um \u00d7 0.1 fF/um.\n\n"
+    append text "MiM side. The kit's model gives C = ca\u00b7(w + dw)\u00b7(l + dw) with ca and dw read from the\n"
+    append text "capacitor parameter files under PDK_ROOT. At the nominal corner ca = $ca F/um\u00b2 and\n"
     append text "dw = $dw um. The side is rounded to the 0.01 um grid. The kit's matching constant for the\n"
     append text "MiM, also read from the kit, is $matching, so one unit's capacitance has a relative sigma of\n"
-    append text "$matching/sqrt((w + dw)·(l + dw)) with the sides in um.\n\n"
+    append text "$matching/sqrt((w + dw)\u00b7(l + dw)) with the sides in um.\n\n"
 
     append text [heading "2.2 The minimum capacitance table" -]
     append text "The lecture's table (slide 17) is recomputed below at 300 K and at 290 K. The slide's\n"
@@ -133,7 +133,7 @@ proc lecture_section {} {
     append text [heading "2.3 Plausible arguments" -]
     append text "Every physical argument of the package must lie in a range that is plausible for this\n"
     append text "kit, and a value outside it is refused with the argument's name and unit, so that a value\n"
-    append text "given in the wrong unit (an oxide capacitance in fF/um², say) cannot pass. The ranges are\n"
+    append text "given in the wrong unit (an oxide capacitance in fF/um\u00b2, say) cannot pass. The ranges are\n"
     append text "listed below.\n\n"
     set rows {}
     dict for {name range} $::plecta::sizing::ranges {
@@ -152,13 +152,13 @@ proc device_section {} {
     append text "sizing/device_figures.tcl simulates the kit's transistors in ngspice with the model set\n"
     append text "that sign-off uses (libs.tech/combined), one thread a run, and writes sizing/devices.tcl.\n"
     append text "On-resistance is taken with 5 mV across the channel; capacitances per um of width.\n"
-    append text "The first three corners are those of the limits. The last two, slow nfets at 125 °C and\n"
+    append text "The first three corners are those of the limits. The last two, slow nfets at 125 \u00b0C and\n"
     append text "1.62 V, give M11 its highest on-resistance and are simulated for the sizing only.\n\n"
     set rows {}
     foreach corner $plecta::th::corner_names {
         set entry [dict get $devices $corner]
         set m11 [dict get $entry ron_m11_w 0.9 1.0]
-        lappend rows [list "$corner, [dict get $entry vdd] V, [dict get $entry temp] °C" \
+        lappend rows [list "$corner, [dict get $entry vdd] V, [dict get $entry temp] \u00b0C" \
             [f %.1f [expr {$m11 / 10}]] \
             [f %.3f [dict get $entry vth_m11 0.9]] \
             [f %.3f [expr {[dict get $entry cgg_on_per_um 0.9] * 1e15}]] \
@@ -167,19 +167,19 @@ proc device_section {} {
             [f %.0f [dict get $entry ron_nlow_w]] [f %.0f [dict get $entry ron_p15_w]] \
             [f %.0f [dict get $entry ron_p50_w]]]
     }
-    append text [table {Corner "M11 Ron, Ω" "Vth, V" "Cgg on, fF/um" "Cgd off, fF/um" "Cdb off, fF/um" \
-        "nfet Ron·W, Ω·um" "pfet 0.15 Ron·W" "pfet 0.5 Ron·W"} $rows]
+    append text [table {Corner "M11 Ron, \u03a9" "Vth, V" "Cgg on, fF/um" "Cgd off, fF/um" "Cdb off, fF/um" \
+        "nfet Ron\u00b7W, \u03a9\u00b7um" "pfet 0.15 Ron\u00b7W" "pfet 0.5 Ron\u00b7W"} $rows]
     set cds 0.0
     foreach corner $plecta::th::corner_names {
         set cds [expr {max($cds, abs([dict get $devices $corner cds_off_per_um]) * 10)}]
     }
     append text "M11 is 10/0.15 with its source at 0.9 V, VGS = vdd and its body at vss. The nfet and pfet\n"
-    append text "Ron·W figures are for a device pulling its node to vss or vdd with full gate drive. The\n"
+    append text "Ron\u00b7W figures are for a device pulling its node to vss or vdd with full gate drive. The\n"
     append text "model gives M11 almost no drain-source capacitance when off (at most [f %.1g $cds] F at 10 um),\n"
     append text "so the hold-mode coupling is the gate path of 4.4 and the layout's.\n\n"
     append text "The clock inverters (4.7) are sized from each device's edge resistance, the mean of VDS/ID\n"
     append text "at VDS = vdd and vdd/2 with full gate drive (nfet 1/0.15, pfet 2/0.15 with its body on its\n"
-    append text "source). It is listed below with M11's on-resistance at 1.2 V in and VGS = 0.85·vdd, near\n"
+    append text "source). It is listed below with M11's on-resistance at 1.2 V in and VGS = 0.85\u00b7vdd, near\n"
     append text "its bootstrapped drive at the top of the swing, and with the threshold of the pfet 2/0.15,\n"
     append text "on, with its body on its source, which sets the charge M5 and M14 take from the gate (4.2).\n\n"
     set rows {}
@@ -188,7 +188,7 @@ proc device_section {} {
         lappend rows [list $corner [f %.0f [dict get $entry redge_n_w]] [f %.0f [dict get $entry redge_p_w]] \
             [f %.1f [expr {[dict get $entry ron_m11_w 1.2 0.85] / 10}]] [f %.3f [dict get $entry vth_p15]]]
     }
-    append text [table {Corner "nfet edge R·W, Ω·um" "pfet edge R·W, Ω·um" "M11 Ron at 1.2 V in, Ω" \
+    append text [table {Corner "nfet edge R\u00b7W, \u03a9\u00b7um" "pfet edge R\u00b7W, \u03a9\u00b7um" "M11 Ron at 1.2 V in, \u03a9" \
         "pfet Vth magnitude, V"} $rows]
 
     set mismatch [dict get $devices mismatch]
@@ -228,11 +228,11 @@ proc th_section {result} {
     append text "- M11, L = 0.15 um. The THD estimate (4.5) is far inside the limit at every width scanned,\n"
     append text "  so the width comes from settling. The worst on-resistance over the swing and the corners\n"
     append text "  is to keep the tracking time constant within a tenth of the settling budget, that is\n"
-    append text "  Ron ≤ [f %.0f [dict get $settling ron_target_ohm]] Ω. This leaves the rest of the budget for the gate rise and for the fall\n"
+    append text "  Ron \u2264 [f %.0f [dict get $settling ron_target_ohm]] \u03a9. This leaves the rest of the budget for the gate rise and for the fall\n"
     append text "  of VGS while a step's current flows (slide 51 of the lecture). The width is the least\n"
     append text "  whole number of 5 um fingers of the switch pair that does it. The worst Ron is taken over\n"
     append text "  all five corners of section 3 and comes from [dict get $settling ron_worst_corner] (4.6).\n"
-    append text "- C3. C3/(C3 + Cx) ≥ 0.9 at every corner, where Cx is the gate capacitance of M11, M9 and\n"
+    append text "- C3. C3/(C3 + Cx) \u2265 0.9 at every corner, where Cx is the gate capacitance of M11, M9 and\n"
     append text "  M10 plus the junctions of M8 and M25 and the wiring on the gate node, this last part\n"
     append text "  doubled for layout. C3 is sized in steps of 50 fF.\n"
     append text "- C4. The first-order fall of C3's bottom at track start is at most [dict get $plecta::th::choice bottom_dip_v] V (4.8).\n"
@@ -259,15 +259,15 @@ proc th_section {result} {
     append text "In hold C3 is charged to vdd and the gate node is discharged to vss. In track C3 is\n"
     append text "placed across gate and source, and its charge is shared with the gate node. Charge\n"
     append text "conservation on the gate node gives\n\n"
-    append text "    VGS = (C3·vdd − (Coff + Cgnd)·Vin + Cch·Vth(Vin) − Qp) / (C3 + Cx)\n\n"
+    append text "    VGS = (C3\u00b7vdd \u2212 (Coff + Cgnd)\u00b7Vin + Cch\u00b7Vth(Vin) \u2212 Qp) / (C3 + Cx)\n\n"
     append text "where Cch is the channel part of the gate capacitance of M11, M9 and M10 (it forms only\n"
     append text "above threshold), Coff is their off-state gate capacitance, whose far side is at the input\n"
     append text "or at vss in both phases, and Cgnd is the junction and wiring capacitance to vss. The pfets\n"
     append text "M5 and M14 have their gates on the node. They are on in hold and give up their inversion\n"
-    append text "charge as the gate passes vdd − Vtp, with Vtp the magnitude of their threshold, after which\n"
-    append text "they carry almost none. They enter as that charge, Qp = Cgg·(vdd − Vtp) with their on-state\n"
+    append text "charge as the gate passes vdd \u2212 Vtp, with Vtp the magnitude of their threshold, after which\n"
+    append text "they carry almost none. They enter as that charge, Qp = Cgg\u00b7(vdd \u2212 Vtp) with their on-state\n"
     append text "Cgg, and not as part of Cx. The\n"
-    append text "lecture's vdd·C3/(C3 + Cx) (slide 53) is the case Vin = 0 without threshold or pfets.\n"
+    append text "lecture's vdd\u00b7C3/(C3 + Cx) (slide 53) is the case Vin = 0 without threshold or pfets.\n"
     append text "At tt VGS is [f %.3f [dict get $boot vgs_tt_low_v]] V, [f %.3f [dict get $boot vgs_tt_mid_v]] V and [f %.3f [dict get $boot vgs_tt_high_v]] V at 0.6 V, 0.9 V and 1.2 V in, and the least over the swing and\n"
     append text "the corners is [f %.3f [dict get $boot vgs_least_v]] V. tests/sizing.test compares the expression with a transient\n"
     append text "run of the charge sharing at tt that contains M11, M9, M10, M5 and M14. Every on-resistance,\n"
@@ -289,37 +289,37 @@ proc th_section {result} {
     set hold_ns [f %.0f [expr {[dict get $clock hold_s] * 1e9}]]
     set rows [list \
         [list settling "0.3 mV in the track" \
-            "τ = [f %.2f [expr {[dict get $settling tau_s] * 1e9}]] ns against [f %.2f [expr {[dict get $settling tau_budget_s] * 1e9}]] ns (ln(1200/0.3) = [f %.2f [dict get $settling time_constants]] τ in $window_ns ns). Ron [f %.0f [dict get $settling ron_worst_ohm]] Ω against [f %.0f [dict get $settling ron_max_ohm]] Ω with 50 Ω source and [f %.3f [expr {[dict get $settling load_f] * 1e12}]] pF (cap high, 50 fF load)" \
-            "[f %.1f [dict get $settling constants_available]] τ available"] \
+            "\u03c4 = [f %.2f [expr {[dict get $settling tau_s] * 1e9}]] ns against [f %.2f [expr {[dict get $settling tau_budget_s] * 1e9}]] ns (ln(1200/0.3) = [f %.2f [dict get $settling time_constants]] \u03c4 in $window_ns ns). Ron [f %.0f [dict get $settling ron_worst_ohm]] \u03a9 against [f %.0f [dict get $settling ron_max_ohm]] \u03a9 with 50 \u03a9 source and [f %.3f [expr {[dict get $settling load_f] * 1e12}]] pF (cap high, 50 fF load)" \
+            "[f %.1f [dict get $settling constants_available]] \u03c4 available"] \
         [list "gate rise" "3 ns (plan)" \
-            "τ = [f %.0f [expr {[dict get $gate rise_tau_s] * 1e12}]] ps through M8 and M9, M9 also charging C4, against [f %.0f [expr {[dict get $gate rise_limit_s] * 1e12}]] ps (1 % in 3 ns)" \
+            "\u03c4 = [f %.0f [expr {[dict get $gate rise_tau_s] * 1e12}]] ps through M8 and M9, M9 also charging C4, against [f %.0f [expr {[dict get $gate rise_limit_s] * 1e12}]] ps (1 % in 3 ns)" \
             "[f %.0f [expr {100 * (1 - [dict get $gate rise_tau_s] / [dict get $gate rise_limit_s])}]] %"] \
         [list "C3 recharge" "in the hold" \
-            "τ = [f %.2f [expr {[dict get $gate recharge_tau_s] * 1e9}]] ns through M3 and M4, M4 also discharging C4, against [f %.2f [expr {[dict get $gate recharge_limit_s] * 1e9}]] ns (0.1 % in $hold_ns ns)" \
+            "\u03c4 = [f %.2f [expr {[dict get $gate recharge_tau_s] * 1e9}]] ns through M3 and M4, M4 also discharging C4, against [f %.2f [expr {[dict get $gate recharge_limit_s] * 1e9}]] ns (0.1 % in $hold_ns ns)" \
             "[f %.0f [expr {100 * (1 - [dict get $gate recharge_tau_s] / [dict get $gate recharge_limit_s])}]] %"] \
         [list "clkb edge" "0.25 ns (choice)" \
-            "τ = [f %.0f [expr {[dict get $clkb tau_s] * 1e12}]] ps into [f %.0f [expr {[dict get $clkb load_f] * 1e15}]] fF through M15 [dict get $clkb nfet_w_um] um and M16 [dict get $clkb pfet_w_um] um (4.7)" \
+            "\u03c4 = [f %.0f [expr {[dict get $clkb tau_s] * 1e12}]] ps into [f %.0f [expr {[dict get $clkb load_f] * 1e15}]] fF through M15 [dict get $clkb nfet_w_um] um and M16 [dict get $clkb pfet_w_um] um (4.7)" \
             "[f %.0f [expr {100 * (1 - [dict get $clkb tau_s] / [dict get $clkb tau_limit_s])}]] %"] \
         [list "pump clock edge" "0.25 ns (choice)" \
-            "τ = [f %.0f [expr {[dict get $pump tau_s] * 1e12}]] ps into [f %.0f [expr {[dict get $pump load_f] * 1e15}]] fF through M23 [dict get $pump nfet_w_um] um and M24 [dict get $pump pfet_w_um] um (4.7)" \
+            "\u03c4 = [f %.0f [expr {[dict get $pump tau_s] * 1e12}]] ps into [f %.0f [expr {[dict get $pump load_f] * 1e15}]] fF through M23 [dict get $pump nfet_w_um] um and M24 [dict get $pump pfet_w_um] um (4.7)" \
             "[f %.0f [expr {100 * (1 - [dict get $pump tau_s] / [dict get $pump tau_limit_s])}]] %"] \
-        [list noise "60 uV at 125 °C" \
-            "kT/C [f %.1f [expr {[dict get $noise ktc_v] * 1e6}]] uV at the cap-low corner ([f %.3f [expr {[dict get $cs low_f] * 1e12}]] pF), so all other noise ≤ [f %.1f [expr {[dict get $noise other_v] * 1e6}]] uV rms" \
+        [list noise "60 uV at 125 \u00b0C" \
+            "kT/C [f %.1f [expr {[dict get $noise ktc_v] * 1e6}]] uV at the cap-low corner ([f %.3f [expr {[dict get $cs low_f] * 1e12}]] pF), so all other noise \u2264 [f %.1f [expr {[dict get $noise other_v] * 1e6}]] uV rms" \
             "[f %.1f [dict get $noise margin_pct]] %"] \
         [list "hold step" "1.5 mV, 3 sigma" \
             "[f %.3f [expr {[dict get $hold estimate_v] * 1e3}]] mV, 3 sigma of the difference of the sides' pedestals ([f %.2f [expr {[dict get $hold pedestal_v] * 1e3}]] mV at tt). Sigma is [f %.2f [dict get $hold sigma_pct]] % of the pedestal against the plan's [f %.0f [dict get $hold plan_sigma_pct]] % (4.4)" \
             "[f %.0f [dict get $hold margin_pct]] %"] \
-        [list THD "−64 dBc" \
-            "[f %.1f [dict get $thd estimate_dbc]] dBc (tracking lag [f %.1f [dict get $thd lag_dbc]], injection [f %.1f [dict get $thd injection_dbc]], turn-off delay [f %.1f [dict get $thd delay_dbc]]) with C3/(C3 + Cx) ≥ [f %.3f [dict get $boot k_least]]" \
+        [list THD "\u221264 dBc" \
+            "[f %.1f [dict get $thd estimate_dbc]] dBc (tracking lag [f %.1f [dict get $thd lag_dbc]], injection [f %.1f [dict get $thd injection_dbc]], turn-off delay [f %.1f [dict get $thd delay_dbc]]) with C3/(C3 + Cx) \u2265 [f %.3f [dict get $boot k_least]]" \
             "[f %.1f [dict get $thd margin_db]] dB"] \
-        [list feedthrough "−55 dB" \
+        [list feedthrough "\u221255 dB" \
             "[f %.2g [dict get $feed estimate_f]] F ([f %.0f [dict get $feed estimate_db]] dB) from input to hold node after the dummy, against [f %.2f [expr {[dict get $feed allowed_f] * 1e15}]] fF at cap low (4.4). Wiring is not estimated" \
             "[f %.0f [dict get $feed margin_db]] dB"] \
         [list supply "40 uA at tt" \
-            "[f %.2f [expr {[dict get $supply estimate_a] * 1e6}]] uA from vdd at 10 MHz: per side C3's recharge from VGS at mid-scale to vdd, both pump nodes' loads with C5 and C6 at 2·vdd and the gates of M1, M2, M5, M8 and M10 ([f %.0f [expr {[dict get $supply side_charge_c] * 1e15}]] fC a cycle), the clkb net ([f %.0f [expr {[dict get $supply clkb_charge_c] * 1e15}]] fC) and clkd, the NAND's output and the pump clock ([f %.0f [expr {[dict get $supply clock_charge_c] * 1e15}]] fC). C4 is charged to the input through M9, so its [f %.0f [expr {[dict get $supply input_charge_c] * 1e15}]] fC a cycle ([f %.2f [expr {[dict get $supply input_a] * 1e6}]] uA at mid-scale) is drawn from each input, not from vdd. Crowbar current is not estimated" \
+            "[f %.2f [expr {[dict get $supply estimate_a] * 1e6}]] uA from vdd at 10 MHz: per side C3's recharge from VGS at mid-scale to vdd, both pump nodes' loads with C5 and C6 at 2\u00b7vdd and the gates of M1, M2, M5, M8 and M10 ([f %.0f [expr {[dict get $supply side_charge_c] * 1e15}]] fC a cycle), the clkb net ([f %.0f [expr {[dict get $supply clkb_charge_c] * 1e15}]] fC) and clkd, the NAND's output and the pump clock ([f %.0f [expr {[dict get $supply clock_charge_c] * 1e15}]] fC). C4 is charged to the input through M9, so its [f %.0f [expr {[dict get $supply input_charge_c] * 1e15}]] fC a cycle ([f %.2f [expr {[dict get $supply input_a] * 1e6}]] uA at mid-scale) is drawn from each input, not from vdd. Crowbar current is not estimated" \
             "[f %.0f [dict get $supply margin_pct]] %"] \
-        [list area "20,000 um²" \
-            "[f %.0f [dict get $area estimate_um2]] um², the library cells' own [f %.0f [dict get $area cells_um2]] um² with the routing allowance and the array's clearance (4.10). An estimate, no layout yet" \
+        [list area "20,000 um\u00b2" \
+            "[f %.0f [dict get $area estimate_um2]] um\u00b2, the library cells' own [f %.0f [dict get $area cells_um2]] um\u00b2 with the routing allowance and the array's clearance (4.10). An estimate, no layout yet" \
             "[f %.0f [dict get $area margin_pct]] %"]]
     append text [table {Figure Limit Estimate Margin} $rows]
 
@@ -342,11 +342,11 @@ proc th_section {result} {
         [list "C3, through VGS" "[f %.4f [expr {[dict get $hold c3_pair_sigma] * 100}]] % of C3" [f %.2f [expr {[dict get $hold booster_v] * 1e6}]]] \
         [list "total" "" [f %.2f [expr {[dict get $hold sigma_v] * 1e6}]]]]
     append text [table {"Hold-step term" "Sigma of the difference" "Sigma, uV"} $rows]
-    append text "The allowance for feedthrough is Cs at cap low times 10^(−55/20). The dummy cancels M11's\n"
+    append text "The allowance for feedthrough is Cs at cap low times 10^(\u221255/20). The dummy cancels M11's\n"
     append text "drain-source capacitance to the extent the two devices match. Their widths are equal, and\n"
     append text "the kit gives no matching figure for Cds, so the whole Cds of the larger device is taken\n"
     append text "as the mismatch. M11's gate is held at vss in hold only through M12 and M13, so the input\n"
-    append text "also reaches the hold node through both overlaps, about ω·R·Cov² at the input frequency.\n"
+    append text "also reaches the hold node through both overlaps, about \u03c9\u00b7R\u00b7Cov\u00b2 at the input frequency.\n"
     append text "The dummy's gate sits on vss and has no such path. The terms are listed below at their\n"
     append text "worst corner.\n\n"
     set rows [list \
@@ -362,13 +362,13 @@ proc th_section {result} {
 
     append text [heading "4.5 The THD estimate and the M11 scan" -]
     append text "The estimate takes the held value's error on each side at 64 phases of the full-scale\n"
-    append text "4.53 MHz sine. The error is the tracking lag (Ron(v) + 50 Ω)·(Cs + 50 fF)·dv/dt with Ron at\n"
+    append text "4.53 MHz sine. The error is the tracking lag (Ron(v) + 50 \u03a9)\u00b7(Cs + 50 fF)\u00b7dv/dt with Ron at\n"
     append text "the bootstrapped VGS, the pedestal of 4.4, and the\n"
     append text "turn-off delay of a gate falling exponentially through M12 and M13 times dv/dt. The\n"
     append text "differential output's harmonics 2 to 9 give the THD. It leaves out the fall of VGS during\n"
     append text "a step (slide 51), the clock edge's own shape and mismatch between the sides, so it is a\n"
     append text "guide and not a prediction.\n\n"
-    append text "The plan's schematic feasibility run gave −91 to −98 dBc over its corners, against\n"
+    append text "The plan's schematic feasibility run gave \u221291 to \u221298 dBc over its corners, against\n"
     append text "[f %.1f [dict get $thd estimate_dbc]] dBc here. A first-order estimate is more optimistic because it keeps only\n"
     append text "the smooth, memoryless error of each sample, while the simulated switch adds the fall of\n"
     append text "VGS under a step's current, the nonlinear junction capacitance of M11 and its dummy on the\n"
@@ -380,14 +380,14 @@ proc th_section {result} {
         lassign $row w c3 ron estimate corner
         lappend rows [list $w [f %.2f [expr {$c3 * 1e12}]] [f %.0f $ron] [f %.1f $estimate] $corner]
     }
-    append text [table {"M11 W, um" "C3, pF" "worst Ron, Ω" "THD estimate, dBc" "Ron corner"} $rows]
+    append text [table {"M11 W, um" "C3, pF" "worst Ron, \u03a9" "THD estimate, dBc" "Ron corner"} $rows]
 
     append text [heading "4.6 Corners that bound each figure" -]
     append text "Every worst case of the sizing is taken over the five corners of section 3. The corner\n"
     append text "that bounds each figure is listed below, with the figure there.\n\n"
     set bounding [list \
         [list "M11 worst Ron over the swing (M11's width)" [dict get $settling ron_worst_corner] \
-            "[f %.1f [dict get $settling ron_worst_ohm]] Ω"] \
+            "[f %.1f [dict get $settling ron_worst_ohm]] \u03a9"] \
         [list "THD estimate" [dict get $thd estimate_corner] "[f %.1f [dict get $thd estimate_dbc]] dBc"] \
         [list "C3/(C3 + Cx) (C3)" [dict get $boot k_least_corner] [f %.4f [dict get $boot k_least]]] \
         [list "least bootstrapped VGS" [dict get $boot vgs_least_corner] "[f %.3f [dict get $boot vgs_least_v]] V"] \
@@ -415,8 +415,8 @@ proc th_section {result} {
         [list "feedthrough through M11's gate" [dict get $feed gate_path_corner] \
             "[f %.2g [dict get $feed gate_path_f]] F"] \
         [list "hold step, supply" tt "taken at tt only"] \
-        [list "noise" "cap low, 125 °C" "[f %.1f [expr {[dict get $noise ktc_v] * 1e6}]] uV kT/C"] \
-        [list "settling limit on Ron" "cap high" "[f %.0f [dict get $settling ron_max_ohm]] Ω"]]
+        [list "noise" "cap low, 125 \u00b0C" "[f %.1f [expr {[dict get $noise ktc_v] * 1e6}]] uV kT/C"] \
+        [list "settling limit on Ron" "cap high" "[f %.0f [dict get $settling ron_max_ohm]] \u03a9"]]
     append text [table {Figure Corner Value} $bounding]
     set saved $plecta::th::corner_names
     try {
@@ -428,8 +428,8 @@ proc th_section {result} {
     set ten [lsearch -index 0 -inline [dict get $result m11_scan] 10]
     set ten_limits [lsearch -index 0 -inline [dict get $limits_only m11_scan] 10]
     append text "The hot slow corners set most of the worst cases. At M11's former 10 um the worst Ron is\n"
-    append text "[f %.0f [lindex $ten 2]] Ω at [lindex $ten 4], against [f %.0f [lindex $ten_limits 2]] Ω over the three corners of the limits and the\n"
-    append text "[f %.1f [dict get $settling ron_target_ohm]] Ω target. Sized over the three corners alone, M11 would stay at\n"
+    append text "[f %.0f [lindex $ten 2]] \u03a9 at [lindex $ten 4], against [f %.0f [lindex $ten_limits 2]] \u03a9 over the three corners of the limits and the\n"
+    append text "[f %.1f [dict get $settling ron_target_ohm]] \u03a9 target. Sized over the three corners alone, M11 would stay at\n"
     append text "[dict get $limits_only sizes m11_w] um with C3 = [f %.2f [expr {[dict get $limits_only sizes c3_f] * 1e12}]] pF. Over all five it is [dict get $sizes m11_w] um with\n"
     append text "C3 = [f %.2f [expr {[dict get $sizes c3_f] * 1e12}]] pF.\n\n"
 
@@ -477,7 +477,7 @@ proc th_section {result} {
     append text "series and rises through one pfet. The sizing does not estimate the non-overlap of the pump\n"
     append text "clock and clkb, which depends on the switching thresholds during the 1 ns edges of clk and\n"
     append text "is left to the benches.\n\n"
-    append text [table {Net Load "Load, fF" "τ, ps" Corner} [list \
+    append text [table {Net Load "Load, fF" "\u03c4, ps" Corner} [list \
         [list clkd "gates of M19 and M22, junctions of M17 and M18, [f %.0f [expr {[dict get $choice local_wiring_f] * 1e15}]] fF wiring, doubled" \
             [f %.1f [expr {[dict get $generator clkd_load_f] * 1e15}]] [f %.0f [expr {[dict get $generator clkd_tau_s] * 1e12}]] \
             [dict get $generator clkd_corner]] \
@@ -490,18 +490,18 @@ proc th_section {result} {
     append text "C4 ties C3's bottom to vss. At track start M8 joins C3's top to the gate node, which is at\n"
     append text "0 V, while M4 has let go of the bottom plate and M9 is not yet on. The gate node takes its\n"
     append text "charge from C3, and the capacitor falls as a whole. To first order the bottom plate falls by\n\n"
-    append text "    ΔV = vdd·Cg/(Cg + C4 + Cbot)\n\n"
+    append text "    \u0394V = vdd\u00b7Cg/(Cg + C4 + Cbot)\n\n"
     append text "where Cg is the gate node's load with M11, M9 and M10 at their on-state gate capacitance,\n"
     append text "the pfet gates of M5 and M14 and the junctions of M8 and M25 with wiring, and Cbot is C3's\n"
     append text "bottom plate and the junctions of M4, M9 and M10, not doubled so that C4 comes out larger.\n"
-    append text "C4 is the least value on a [f %.0f [expr {[dict get $choice c1_step_f] * 1e15}]] fF step, at least [f %.1f [expr {2 * [dict get $choice c1_step_f] * 1e12}]] pF, for which ΔV ≤ [dict get $bottom dip_limit_v] V at every corner.\n"
+    append text "C4 is the least value on a [f %.0f [expr {[dict get $choice c1_step_f] * 1e15}]] fF step, at least [f %.1f [expr {2 * [dict get $choice c1_step_f] * 1e12}]] pF, for which \u0394V \u2264 [dict get $bottom dip_limit_v] V at every corner.\n"
     append text "The bound is set at [dict get $bottom dip_corner]. The terms there are listed below.\n\n"
     append text [table {Quantity Value} [list \
         [list "Cg" "[f %.1f [expr {[dict get $bottom gate_f] * 1e15}]] fF"] \
         [list "Cbot" "[f %.1f [expr {[dict get $bottom bottom_f] * 1e15}]] fF"] \
         [list "vdd" "[dict get $bottom vdd_v] V"] \
         [list "C4" "[f %.2f [expr {[dict get $bottom c4_f] * 1e12}]] pF"] \
-        [list "ΔV" "[f %.3f [dict get $bottom dip_v]] V"] \
+        [list "\u0394V" "[f %.3f [dict get $bottom dip_v]] V"] \
         [list "limit" "[dict get $bottom dip_limit_v] V"]]]
     append text "The figure overstates the dip, because M9 turns on as the gate rises and pulls the bottom\n"
     append text "plate back to the input. It bounds the forward bias of the n+ junctions on C3's bottom,\n"
@@ -514,11 +514,11 @@ proc th_section {result} {
     append text "C5 and C6 tie the doubler's pump nodes (C1's and C2's tops) to vss and set the pump ratio\n\n"
     append text "    kd = C1/(C1 + C5 + Cload)\n\n"
     append text "with C1 = C2 and C5 = C6. Two figures bound it. On the first clock edges after power-up\n"
-    append text "the pump nodes start from vdd or vdd − Vt, and M1 and M2 see about (2·kd − Vt/vdd)·vdd, so kd\n"
+    append text "the pump nodes start from vdd or vdd \u2212 Vt, and M1 and M2 see about (2\u00b7kd \u2212 Vt/vdd)\u00b7vdd, so kd\n"
     append text "must be at most [dict get $doubler kd_maximum]. This is taken with Cload at the devices alone (M3's gate and M1's and\n"
     append text "M2's junctions, as in the schematic), where kd is highest. In hold M3's gate rises to\n"
-    append text "(1 + kd)·vdd, and M3 must still charge C3's top to vdd with its body at vss, so kd must be\n"
-    append text "at least [dict get $doubler kd_minimum] with Cload doubled and with wiring, where kd is least, and kd·vdd must\n"
+    append text "(1 + kd)\u00b7vdd, and M3 must still charge C3's top to vdd with its body at vss, so kd must be\n"
+    append text "at least [dict get $doubler kd_minimum] with Cload doubled and with wiring, where kd is least, and kd\u00b7vdd must\n"
     append text "cover M3's threshold at source vdd at every corner. That threshold is M11's device threshold\n"
     append text "of section 3, extended beyond 1.2 V along its last segment, which overstates the body effect.\n\n"
     append text "C1 is the least value on a [f %.0f [expr {[dict get $choice c1_step_f] * 1e15}]] fF step, at least [f %.1f [expr {2 * [dict get $choice c1_step_f] * 1e12}]] pF, for which a C5 on a [f %.0f [expr {[dict get $choice c5_step_f] * 1e15}]] fF step\n"
@@ -534,7 +534,7 @@ proc th_section {result} {
         [list "highest kd, limit [dict get $doubler kd_maximum]" [f %.3f [dict get $doubler kd_most]] [dict get $doubler kd_most_corner]] \
         [list "least kd, limit [dict get $doubler kd_minimum]" [f %.3f [dict get $doubler kd_least]] [dict get $doubler kd_least_corner]] \
         [list "M3's threshold at source vdd" "[f %.3f [dict get $doubler m3_threshold_v]] V" [dict get $doubler m3_corner]] \
-        [list "M3's headroom, kd·vdd − Vt" "[f %.3f [dict get $doubler m3_headroom_v]] V" [dict get $doubler m3_corner]]]]
+        [list "M3's headroom, kd\u00b7vdd \u2212 Vt" "[f %.3f [dict get $doubler m3_headroom_v]] V" [dict get $doubler m3_corner]]]]
 
     append text [heading "4.10 Cells and area" -]
     set area [dict get $result area]
@@ -553,16 +553,16 @@ proc th_section {result} {
     foreach row [dict get $result cells] {
         lassign $row devices count cell width height
         if {$count == 0} { continue }
-        lappend rows [list [join $devices ", "] $cell $count "$width × $height" \
+        lappend rows [list [join $devices ", "] $cell $count "$width \u00d7 $height" \
             [f %.0f [expr {$count * $width * $height}]]]
     }
-    append text [table {Devices Cell Count "W × H, um" "Total, um²"} $rows]
+    append text [table {Devices Cell Count "W \u00d7 H, um" "Total, um\u00b2"} $rows]
     append text "The columns and the clock generator get a routing allowance of [f %.0f [expr {100 * [dict get $plecta::th::choice routing_allowance]}]] % of their cells' area for\n"
     append text "wiring channels and the spacing between rings. Wells on different nets must stay 1.27 um\n"
     append text "apart, and other n-wells 4.5 um from the deep n-well. The array gets a [dict get $plecta::th::choice array_clearance_um] um band on its left\n"
     append text "and right edges only, because the hold nodes leave it on met3 and met4 over the top. The\n"
     append text "sum is listed below.\n\n"
-    append text [table {Part "Area, um²"} [list \
+    append text [table {Part "Area, um\u00b2"} [list \
         [list "sampling array" [f %.0f [dict get $area array_um2]]] \
         [list "cells of one column" [f %.0f [dict get $area column_um2]]] \
         [list "clock generator" [f %.0f [dict get $area clock_um2]]] \
@@ -587,10 +587,10 @@ proc cfe_section {result} {
     append text "Reference array: [dict get $array units] units of [f %.1f [expr {[dict get $array unit_f] * 1e15}]] fF (side [dict get $array unit_side_um] um) in [dict get $array groups] binary groups;\n"
     append text "the sensor of the benches is [dict get $array sensor_units] units. One LSB is [f %.0f [expr {[dict get $array lsb_c] * 1e15}]] fC at 1.8 V.\n\n"
     append text "Excitation switches: the drive plate is to settle to 0.1 % of vdd within 18 ns (20 ns less\n"
-    append text "the 2 ns non-overlap) into 3 pF, so Ron ≤ [f %.0f [dict get $exc ron_limit_ohm]] Ω; with a margin of 1.5 on Ron at every corner\n"
-    append text "the nfet is [dict get $exc nfet_w_um]/[dict get $exc l_um] ([f %.0f [dict get $exc nfet_ron_ohm]] Ω worst) and the pfet [dict get $exc pfet_w_um]/[dict get $exc l_um] ([f %.0f [dict get $exc pfet_ron_ohm]] Ω worst),\n"
-    append text "τ = [f %.2f [expr {[dict get $exc tau_s] * 1e9}]] ns and an error of [f %.4f [dict get $exc error_pct]] % at 18 ns. The pfet pair signed off in the\n"
-    append text "primitive library at the plan's excitation size, 6/0.5, has [f %.0f [dict get $exc pfet_6_0p5_ron_ohm]] Ω at the worst corner,\n"
+    append text "the 2 ns non-overlap) into 3 pF, so Ron \u2264 [f %.0f [dict get $exc ron_limit_ohm]] \u03a9; with a margin of 1.5 on Ron at every corner\n"
+    append text "the nfet is [dict get $exc nfet_w_um]/[dict get $exc l_um] ([f %.0f [dict get $exc nfet_ron_ohm]] \u03a9 worst) and the pfet [dict get $exc pfet_w_um]/[dict get $exc l_um] ([f %.0f [dict get $exc pfet_ron_ohm]] \u03a9 worst),\n"
+    append text "\u03c4 = [f %.2f [expr {[dict get $exc tau_s] * 1e9}]] ns and an error of [f %.4f [dict get $exc error_pct]] % at 18 ns. The pfet pair signed off in the\n"
+    append text "primitive library at the plan's excitation size, 6/0.5, has [f %.0f [dict get $exc pfet_6_0p5_ron_ohm]] \u03a9 at the worst corner,\n"
     append text "above the limit: the plan's size would not settle, and the pending list keeps the item\n"
     append text "until the charge front end is built with the sized switch.\n\n"
     set rows {}
@@ -600,7 +600,7 @@ proc cfe_section {result} {
         set weight [expr {$weight * 2}]
     }
     append text "Reference switches. The unit's pair is sized for one unit with its bottom plate's 5 %,\n"
-    append text "which allows Ron ≤ [f %.0f [dict get $ref ron_limit_unit_ohm]] Ω. With the margin of 1.5 on Ron at every corner, and\n"
+    append text "which allows Ron \u2264 [f %.0f [dict get $ref ron_limit_unit_ohm]] \u03a9. With the margin of 1.5 on Ron at every corner, and\n"
     append text "at least the 0.42 um minimum width, the unit's pair is [dict get $ref unit_nfet_w_um] um (nfet) and [dict get $ref unit_pfet_w_um] um (pfet).\n"
     append text "Every other group's pair is the unit's times its weight, so every group has one time\n"
     append text "constant,\n"
@@ -611,7 +611,7 @@ proc cfe_section {result} {
     append text "The estimates of the charge front end's budgets are listed below.\n\n"
     set rows [list \
         [list supply "20 uA at tt" "[f %.1f [expr {[dict get $supply estimate_a] * 1e6}]] uA: sensor, 3 pF, the 16-unit group and the switch gates charged once a period at 1 MHz" "[f %.0f [dict get $supply margin_pct]] %"] \
-        [list area "10,000 um² (stretch)" "[f %.0f [dict get $area estimate_um2]] um²: [dict get $area sites]×[dict get $area sites] sites ([dict get $area core_sites]×[dict get $area core_sites] core and a dummy ring) [f %.0f [dict get $area array_um2]] um² and switches [f %.0f [dict get $area switches_um2]] um² (an estimate)" "[f %.0f [dict get $area margin_pct]] %"]]
+        [list area "10,000 um\u00b2 (stretch)" "[f %.0f [dict get $area estimate_um2]] um\u00b2: [dict get $area sites]\u00d7[dict get $area sites] sites ([dict get $area core_sites]\u00d7[dict get $area core_sites] core and a dummy ring) [f %.0f [dict get $area array_um2]] um\u00b2 and switches [f %.0f [dict get $area switches_um2]] um\u00b2 (an estimate)" "[f %.0f [dict get $area margin_pct]] %"]]
     append text [table {Figure Limit Estimate Margin} $rows]
     return $text
 }
@@ -644,6 +644,7 @@ if {[catch {
     append text [th_section $th]
     append text [cfe_section $cfe]
     set handle [open [lindex $argv 0] w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
 } message]} {

@@ -261,7 +261,7 @@ proc plecta::sizing::fast_injection {args} {
     }
     set overdrive [expr {$high_v - $input_v - $threshold_v}]
     if {$overdrive <= 0} {
-        error "fast_injection: the switch is off, VH − Vin − Vth = $overdrive V"
+        error "fast_injection: the switch is off, VH \u2212 Vin \u2212 Vth = $overdrive V"
     }
     set channel [expr {0.5 * $width_um * $length_um * $oxide_f_um2 * $overdrive / $capacitance_f}]
     set overlap [expr {$overlap_f / ($overlap_f + $capacitance_f) * ($high_v - $low_v)}]
@@ -289,6 +289,7 @@ proc plecta::sizing::mim_parameter {name {corner nom}} {
         error "mim_parameter: can't read the kit's capacitor parameters $path"
     }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}
@@ -347,6 +348,7 @@ proc plecta::sizing::global_parameter {name} {
         error "global_parameter: can't read the kit's global parameters $path"
     }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     set number {[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?}

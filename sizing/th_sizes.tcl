@@ -1265,8 +1265,10 @@ proc plecta::th::draw {jobs fresh} {
             if {$fresh} { file delete -force $folder }
             file mkdir $folder
             cd $folder
-            lappend pipes [open |[list magic -dnull -noconsole -rcfile $rc \
+            set pipe [open |[list magic -dnull -noconsole -rcfile $rc \
                 [file join $root $generator] {*}$arguments < /dev/null 2>@1] r]
+            fconfigure $pipe -encoding utf-8
+            lappend pipes $pipe
         }
     } finally {
         cd $here
@@ -1277,6 +1279,7 @@ proc plecta::th::draw {jobs fresh} {
         set text [read $pipe]
         set log [file join $folder $cell.log]
         set handle [open $log w]
+        fconfigure $handle -encoding utf-8
         puts -nonewline $handle $text
         close $handle
         if {[catch {close $pipe}] && $failed eq ""} {
@@ -1294,6 +1297,7 @@ proc plecta::th::lef_size {path} {
         error "th_sizes: can't read $path"
     }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     set number {[0-9]+(?:\.[0-9]*)?}
@@ -1346,6 +1350,7 @@ proc plecta::th::write {path result} {
     }
     append text "}\n"
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
 }

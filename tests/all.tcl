@@ -40,6 +40,7 @@ proc read_misses {path} {
     set misses [dict create]
     if {![file exists $path]} { return $misses }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     foreach line [split [read $handle] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
@@ -73,6 +74,7 @@ foreach suite $found {
     set log [file join $logs $name.log]
     catch {exec tclsh $suite >& $log}
     set handle [open $log]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
 
@@ -126,6 +128,7 @@ foreach configuration $configurations {
     puts "signoff run $configuration"
     catch {exec signoff run $configuration >& $log}
     set handle [open $log]
+    fconfigure $handle -encoding utf-8
     set lines [split [string trimright [read $handle]] \n]
     close $handle
     puts [join $lines \n]
@@ -161,6 +164,7 @@ proc pending_keys {path} {
     set keys {}
     if {![file exists $path]} { return $keys }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     foreach line [split [read $handle] \n] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "#"} { continue }
@@ -220,6 +224,7 @@ foreach {key command} $own_checks {
 puts "\nsignoff/pending:"
 if {[file exists signoff/pending]} {
     set handle [open signoff/pending]
+    fconfigure $handle -encoding utf-8
     puts [string trimright [read $handle]]
     close $handle
 }

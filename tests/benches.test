@@ -15,6 +15,7 @@ file mkdir $scratch
 
 proc slurp {path} {
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return $text
@@ -31,6 +32,7 @@ proc run_bench {name deck standin {vdd 1.8}} {
     set text "* $name on a stand-in\n.param vdd=$vdd\n$standin\n"
     append text [join [lrange $lines 1 end] \n]
     set handle [open [file join $folder run.sp] w]
+    fconfigure $handle -encoding utf-8
     puts $handle $text
     close $handle
 
@@ -181,6 +183,7 @@ proc block_pedestal {name source_ohm} {
     set text [slurp [file join $::root benches hold_step.sp]]
     set text [string map [list "sp vinp 50" "sp vinp $source_ohm" "sn vinn 50" "sn vinn $source_ohm"] $text]
     set handle [open $deck w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     set header ".lib \"$::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice\" tt
@@ -306,6 +309,7 @@ test droop_n {a leak on side n: worst at the negative polarity, signs positive} 
 test stress_deck_garbled {the stress deck generator refuses a netlist without the block} -body {
     set path [file join $scratch garbled.spice]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts $handle ".subckt other a b\nr1 a b 1k\n.ends other"
     close $handle
     catch {exec tclsh [file join $root benches stress_deck.tcl] $path [file join $scratch out.sp]} message
@@ -315,6 +319,7 @@ test stress_deck_garbled {the stress deck generator refuses a netlist without th
 test stress_deck_unknown {the stress deck generator refuses an instance of an unknown cell} -body {
     set path [file join $scratch unknown.spice]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts $handle ".subckt plecta_th vinp vinn voutp voutn clk vdd vss\nx1 vinp voutp mystery\n.ends plecta_th"
     close $handle
     catch {exec tclsh [file join $root benches stress_deck.tcl] $path [file join $scratch out.sp]} message

@@ -32,6 +32,7 @@ proc record {name tones args} {
     set pi [expr {acos(-1.0)}]
     set path [file join $::scratch $name.record]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts $handle "# thd record: time_s clk_v vdiff_v"
     if {[dict get $options -vdd] ne ""} { puts $handle "vdd [dict get $options -vdd]" }
     for {set n 0} {$n < [dict get $options -count]} {incr n} {
@@ -74,6 +75,7 @@ proc run {args} {
     set code [catch {exec [info nameofexecutable] $::check {*}$args 2> $errors} output]
     cd $here
     set handle [open $errors]
+    fconfigure $handle -encoding utf-8
     set text [string trim [read $handle]]
     close $handle
     if {$code} { regsub {\n?child process exited abnormally$} $output {} output }
@@ -169,6 +171,7 @@ test record_empty {an empty record is refused} -body {
 test garbled_letters {a sample with a letter in its voltage is refused} -body {
     set path [record garbled_letters [list $sine]]
     set handle [open $path a]
+    fconfigure $handle -encoding utf-8
     puts $handle "sample 6.85e-06 0.0 0.0l23"
     close $handle
     refused $path
@@ -178,10 +181,12 @@ test garbled_letters {a sample with a letter in its voltage is refused} -body {
 proc garbled {name word} {
     set path [record $name [list $::sine]]
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set lines [split [read $handle] \n]
     close $handle
     lset lines 11 [lreplace [lindex $lines 11] 3 3 $word]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle [join $lines \n]
     close $handle
     return $path
@@ -362,10 +367,12 @@ test known_ngspice {fft.tcl agrees with ngspice's fourier within 0.5 dB, both wi
 # deck's expression less its fundamental, differs from ngspice by 6 dB.
 test known_doubled {harmonics doubled in the record are caught by the 0.5 dB comparison} {
     set handle [open [dict get $known record]]
+    fconfigure $handle -encoding utf-8
     set lines [split [string trim [read $handle]] \n]
     close $handle
     set path [file join $scratch doubled.record]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     foreach line $lines {
         if {[lindex $line 0] eq "sample"} {
             lassign $line - time clock value
@@ -386,6 +393,7 @@ test known_bin_28 {the known sine read onto bin 28 is far from ngspice's THD} -b
     set spacing [expr {28.0 / 64 / $fft_known::frequency}]
     set path [file join $scratch bin_28.record]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts $handle "vdd 1.8"
     for {set n 0} {$n < 64} {incr n} {
         set time [expr {$fft_known::first + $n * $spacing}]

@@ -19,6 +19,7 @@ proc runs {name folders} {
     foreach {folder figures} $folders {
         file mkdir [file join $top $folder]
         set handle [open [file join $top $folder run.log] w]
+        fconfigure $handle -encoding utf-8
         puts $handle "hold_cap_pf = 2.1"
         foreach {figure value} $figures { puts $handle "$figure = $value" }
         close $handle

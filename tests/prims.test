@@ -311,6 +311,7 @@ test switch_junctions {a 3.5/0.15 switch in two fingers has the kit's junction g
     lassign [generate switch_pair.tcl type=n w=3.5 l=0.15 fingers=2 devices=1] code output files
     if {$code != 0} { return "failed: [lindex [split $output \n] end]" }
     set handle [open [lsearch -inline -glob $files *.spice]]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     lmap line [regexp -all -inline -line {^XM.*$} $text] { lrange $line 6 end }
@@ -325,6 +326,7 @@ proc mirror_row {arguments} {
     if {$code != 0} { return "failed: [lindex [split $output \n] end]" }
     set spice [lsearch -inline -glob $files *.spice]
     set handle [open $spice]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     set roles {}
@@ -367,6 +369,7 @@ test mirror-pfet "a pfet mirror holds pfet_01v8 fingers in an n-tap ring" -body 
     lassign [generate mirror.tcl type=p w=2 l=1 ratio=2] code output files
     set mag [lsearch -inline -glob $files *plecta_pmirror*.mag]
     set handle [open $mag]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     lassign [mirror_row {type=p w=2 l=1 ratio=2}] roles models
@@ -394,11 +397,13 @@ proc ring_around {ring content_generator content_arguments content} {
     set spice [lindex [glob -directory [file join $folder build spice] plecta_*ring_*.spice] 0]
     set cell  [file rootname [file tail $spice]]
     set handle [open $spice]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     set sizes {}
     foreach name [list $cell $content] {
         set handle [open [file join $folder build lef $name.lef]]
+        fconfigure $handle -encoding utf-8
         regexp {SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)} [read $handle] -> width height
         close $handle
         lappend sizes [list $width $height]
@@ -517,10 +522,12 @@ proc xschem_instance {cell} {
     file mkdir $folder
     file copy [file join $::root views sym $cell.sym] $folder
     set handle [open [file join $folder top.sch] w]
+    fconfigure $handle -encoding utf-8
     puts $handle "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
     puts $handle "C {$cell.sym} 0 0 0 0 {name=x1}"
     close $handle
     set handle [open [file join $folder xschemrc] w]
+    fconfigure $handle -encoding utf-8
     puts $handle "set XSCHEM_LIBRARY_PATH [list $folder]"
     close $handle
     set saved $::env(HOME)
@@ -531,6 +538,7 @@ proc xschem_instance {cell} {
     set netlist [file join $folder top.spice]
     if {![file exists $netlist]} { error "xschem wrote no netlist: $output" }
     set handle [open $netlist]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     set line [lsearch -inline -regexp [split $text \n] {^x1 }]
@@ -559,6 +567,7 @@ proc unit_capacitance {} {
     cd [file join $folder build mag]
     set script [file join $folder extract.tcl]
     set handle [open $script w]
+    fconfigure $handle -encoding utf-8
     puts $handle "load $cell\nextract all\next2spice lvs\next2spice cthresh 0\next2spice -o $cell.ext.spice\nquit -noprompt"
     close $handle
     catch {exec magic -dnull -noconsole -rcfile $::magicrc $script </dev/null 2>@1} log
@@ -568,6 +577,7 @@ proc unit_capacitance {} {
 
     set deck [file join $folder unit.sp]
     set handle [open $deck w]
+    fconfigure $handle -encoding utf-8
     puts $handle "unit capacitance\n.lib $::pdk/sky130A/libs.tech/combined/sky130.lib.spice tt"
     puts $handle ".include $netlist\nxdut top1 bot $cell\nvtop top1 0 dc 0.9 ac 1\nvbot bot 0 dc 0"
     puts $handle ".control\nset num_threads=1\nac lin 1 1meg 1meg\nlet c = -imag(i(vtop))/(2*pi*1e6)\nprint c\n.endc\n.end"

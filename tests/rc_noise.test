@@ -21,6 +21,7 @@ source $script
 
 proc slurp {path} {
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return $text
@@ -29,6 +30,7 @@ proc slurp {path} {
 proc write_text {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     return $path

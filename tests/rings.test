@@ -24,6 +24,7 @@ proc check {args} {
 
 proc slurp {path} {
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return $text
@@ -345,18 +346,18 @@ test garbled_line {an unknown line fails} -body {
 
 test garbled_rect {a rect with a word for a number fails} -body {
     set path [case garbled_rect]
-    set handle [open $path]; set text [read $handle]; close $handle
+    set handle [open $path]; fconfigure $handle -encoding utf-8; set text [read $handle]; close $handle
     regsub {rect -82 -82} $text {rect -82 x} text
-    set handle [open $path w]; puts -nonewline $handle $text; close $handle
+    set handle [open $path w]; fconfigure $handle -encoding utf-8; puts -nonewline $handle $text; close $handle
     lassign [check $path] code lines
     list $code [lindex $lines 0]
 } -match glob -result {1 {ring check: *garbled rect*}}
 
 test cut_short {a layout without << end >> fails} -body {
     set path [case cut_short]
-    set handle [open $path]; set text [read $handle]; close $handle
+    set handle [open $path]; fconfigure $handle -encoding utf-8; set text [read $handle]; close $handle
     set cut [string last \n [string range $text 0 200]]
-    set handle [open $path w]; puts -nonewline $handle [string range $text 0 $cut]; close $handle
+    set handle [open $path w]; fconfigure $handle -encoding utf-8; puts -nonewline $handle [string range $text 0 $cut]; close $handle
     lassign [check $path] code lines
     list $code [lindex $lines 0]
 } -match glob -result {1 {ring check: *cut short*}}
@@ -383,9 +384,9 @@ test garbled_ring_property {a ring property that is no Tcl list fails} -body {
 
 test wrong_tech {a layout of another technology fails} -body {
     set path [case other_tech]
-    set handle [open $path]; set text [read $handle]; close $handle
+    set handle [open $path]; fconfigure $handle -encoding utf-8; set text [read $handle]; close $handle
     regsub {tech sky130A} $text {tech nokit} text
-    set handle [open $path w]; puts -nonewline $handle $text; close $handle
+    set handle [open $path w]; fconfigure $handle -encoding utf-8; puts -nonewline $handle $text; close $handle
     lassign [check $path] code lines
     list $code [lindex $lines 0]
 } -match glob -result {1 {ring check: *technology 'nokit', not sky130A}}
@@ -400,9 +401,9 @@ test port_on_ring {a port labelled on the ring is found on it} -body {
 
 test port_inside_ring {a port labelled inside the inner box is on no ring} -body {
     set path [case port_inside extra {}]
-    set handle [open $path]; set text [read $handle]; close $handle
+    set handle [open $path]; fconfigure $handle -encoding utf-8; set text [read $handle]; close $handle
     regsub {flabel metal1 0 -60 40 -20} $text {flabel metal1 400 400 440 440} text
-    set handle [open $path w]; puts -nonewline $handle $text; close $handle
+    set handle [open $path w]; fconfigure $handle -encoding utf-8; puts -nonewline $handle $text; close $handle
     ring_check::port_ring [ring_check::read_layout $path] sub
 } -result {0 {}}
 
@@ -525,6 +526,7 @@ proc block {name cells {paint {}}} {
     append text "<< end >>\n"
     set path [file join $folder plecta_block_$name.mag]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     return $path
@@ -585,6 +587,7 @@ test block_cell_garbled {a block placing a garbled cell fails} -body {
     set folder [file join $scratch block_garbled]
     file mkdir $folder
     set handle [open [file join $folder plecta_nsw_bad.mag] w]
+    fconfigure $handle -encoding utf-8
     puts $handle "magic\ntech sky130A\n<< metal1 >>\nrect 0 0 x 1\n<< end >>"
     close $handle
     lassign [check [block garbled {plecta_nsw_bad}]] code lines
@@ -702,6 +705,7 @@ test deep_marker_dropped {a deep n-well ring declared without dnwell fails, its 
     set path [deep marker 10 5]
     set text [string map {" dnwell\}" "\}"} [slurp $path]]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     lindex [check $path] 1 0
@@ -715,6 +719,7 @@ test deep_garbled_dnwell {a dnwell rect with a word for a number fails} -body {
     set path [deep garbled_dnwell 10 5]
     set text [regsub {(<< dnwell >>\nrect \S+) \S+} [slurp $path] {\1 x}]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     lindex [check $path] 1 0
@@ -724,6 +729,7 @@ test deep_garbled_nwell {an nwell rect with a word for a number fails} -body {
     set path [deep garbled_nwell 10 5]
     set text [regsub {(<< nwell >>\nrect \S+ \S+) \S+} [slurp $path] {\1 x}]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     lindex [check $path] 1 0

@@ -16,6 +16,7 @@ source [file join $root blocks route.tcl]
 proc write_mag {name text} {
     set path [file join $::scratch $name.mag]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     return $path

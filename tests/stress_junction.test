@@ -19,6 +19,7 @@ proc runs {name values} {
     foreach {corner value} $values {
         file mkdir [file join $folder $corner]
         set handle [open [file join $folder $corner run.log] w]
+        fconfigure $handle -encoding utf-8
         puts $handle "clk held low: stress 1.03, junction $value"
         puts $handle "stress_ratio = 1.03"
         if {$value ne ""} { puts $handle "junction_v = $value" }

@@ -26,6 +26,7 @@ set instances [plecta::schematic::instances [plecta::schematic::read_cells $size
 
 proc read_text {path} {
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return $text
@@ -288,6 +289,7 @@ test sizes_missing {a sizes file that is not there fails} -body {
 test sizes_garbled {a sizes file that does not load fails} -body {
     set path [file join $scratch garbled.tcl]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts $handle "namespace eval plecta::th \{ variable cells \{"
     close $handle
     run_layout $path [file join $scratch out_garbled]
@@ -298,6 +300,7 @@ test cell_not_drawn {a cell that the sizes name and nobody drew fails} -body {
     set text [read_text $sizes]
     set text [string map {plecta_nsw_w0p5_l0p15_f1_d1_none plecta_nsw_w0p42_l0p15_f1_d1_none} $text]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     run_layout $path [file join $scratch out_undrawn]

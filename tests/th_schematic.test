@@ -27,6 +27,7 @@ source $generator
 
 proc read_text {path} {
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return $text
@@ -35,6 +36,7 @@ proc read_text {path} {
 proc write_text {path text} {
     file mkdir [file dirname $path]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     return $path
@@ -564,6 +566,22 @@ test library_instances {the sizes' cells are Makefile instances with the same ca
         }
     }
     set report
+} {}
+
+test makefile_cells_signed_off {every cell that the Makefile can draw is drawn once and is a cell of plecta_prims} {
+    set makefile [read_text [file join $root Makefile]]
+    set config   [read_text [file join $root signoff plecta_prims.toml]]
+    set report {}
+    set cells [regexp -all -line -inline {^(plecta_\S+)_ARGS\s*:=} $makefile]
+    foreach {- cell} $cells {
+        if {[llength [lsearch -all -exact $cells $cell]] > 1} {
+            lappend report "$cell: ARGS given more than once"
+        }
+        if {[string first "\"$cell\"" $config] < 0} {
+            lappend report "$cell: not a cell of plecta_prims.toml"
+        }
+    }
+    lsort -unique $report
 } {}
 
 cleanupTests

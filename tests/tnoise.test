@@ -16,6 +16,7 @@ file mkdir $scratch
 
 proc slurp {path} {
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return $text
@@ -26,6 +27,7 @@ proc slurp {path} {
 proc runlog {name sampled tracked} {
     set path [file join $::scratch $name.log]
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts $handle "value               =  8.883828e-01"
     foreach value $tracked { puts $handle "noise_uv = $value" }
     foreach value $sampled { puts $handle "tnoise_uv = $value" }
@@ -95,6 +97,7 @@ proc run_standin {} {
     append text ".include [file join $::root tests cases tnoise_standin.spice]\n"
     append text [join [lrange $lines 1 end] \n]
     set handle [open [file join $folder run.sp] w]
+    fconfigure $handle -encoding utf-8
     puts $handle $text
     close $handle
 

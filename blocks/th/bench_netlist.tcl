@@ -23,6 +23,7 @@ proc plecta::bench_netlist::fail {message} {
 proc plecta::bench_netlist::read_text {path} {
     if {![file readable $path]} { fail "can't read $path" }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return [regsub -all {\n\+} $text { }]
@@ -99,6 +100,7 @@ proc plecta::bench_netlist::main {netlist out} {
     }
     append text ".include [relative $netlist $folder]\n"
     set handle [open $out w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
 }

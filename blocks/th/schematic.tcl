@@ -186,6 +186,7 @@ proc plecta::schematic::symbol_path {name} {
 proc plecta::schematic::symbol_pins {name} {
     set path [symbol_path $name]
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
 
@@ -446,6 +447,7 @@ proc plecta::schematic::symbol_text {} {
 
 proc plecta::schematic::write_file {path text} {
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
 }

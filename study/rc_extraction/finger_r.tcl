@@ -10,6 +10,7 @@
 
 proc read_netlist {path} {
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     set resistors {}

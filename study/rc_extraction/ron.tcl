@@ -18,6 +18,7 @@ namespace eval ron {
 # Name and ports of the first subcircuit in a netlist file.
 proc ron::subcircuit {path} {
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     if {![regexp -line -nocase {^\.subckt\s+(\S+)\s+(.*)$} $text -> name ports]} {
@@ -66,9 +67,11 @@ proc ron::run {folder netlist} {
     lassign [subcircuit $netlist] name ports
 
     set handle [open [file join $folder run.sp] w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle [deck $name $ports]
     close $handle
     set handle [open [file join $folder .spiceinit] w]
+    fconfigure $handle -encoding utf-8
     puts $handle "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck"
     close $handle
 
@@ -77,6 +80,7 @@ proc ron::run {folder netlist} {
     catch {exec ngspice -b run.sp > run.log 2>@1}
     cd $here
     set handle [open [file join $folder run.log]]
+    fconfigure $handle -encoding utf-8
     set log [read $handle]
     close $handle
     if {![regexp -line {^ron\s*=\s*(\S+)} $log -> value]} {

@@ -15,6 +15,7 @@ namespace eval swap {
 
 proc swap::slurp {path} {
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return $text
@@ -22,6 +23,7 @@ proc swap::slurp {path} {
 
 proc swap::spit {path text} {
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
 }

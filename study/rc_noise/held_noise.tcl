@@ -30,6 +30,7 @@ namespace eval held {
 proc held::read_file {path} {
     if {![file readable $path]} { error "$path can't be read" }
     set handle [open $path]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     return $text
@@ -171,12 +172,14 @@ proc held::main {run out} {
     file mkdir $out
     file copy -force [file join $run cells.spice] [file join $out cells.spice]
     set handle [open [file join $out held.sp] w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle [held::deck $deck $units [held::ports $cells]]
     close $handle
     if {[catch {exec ngspice -b held.sp 2>@1} log]} {
         # ngspice exits non-zero on some warnings; the figures decide.
     }
     set handle [open [file join $out held.log] w]
+    fconfigure $handle -encoding utf-8
     puts $handle $log
     close $handle
     set result [held::parse $log [list kelvin {*}$figures]]

@@ -82,6 +82,7 @@ proc fft_known::deck {path} {
     variable count
     variable stop
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts $handle "known distorted sine for checks/fft.tcl
 bsine x 0 v = [expression]
 vclk clk 0 pulse(0 $vdd 0 1n 1n 43n 100n)
@@ -123,6 +124,7 @@ proc fft_known::run {folder} {
     if {$code} { error "fft_known: ngspice failed: $text" }
 
     set handle [open [file join $folder known.log]]
+    fconfigure $handle -encoding utf-8
     set log [read $handle]
     close $handle
     if {![regexp {Fourier analysis for v\(x\):\s+No. Harmonics: 10, THD: ([-+0-9.eE]+) %} $log -> percent]} {

@@ -15,6 +15,7 @@ exec make prims >@stdout 2>@stderr
 set script [file normalize build/fault/ring_segment_deleted.tcl]
 file mkdir [file dirname $script]
 set handle [open $script w]
+fconfigure $handle -encoding utf-8
 puts $handle [string map [list @CELL@ $cell] {
     cd build/mag
     load @CELL@

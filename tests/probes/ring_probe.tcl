@@ -31,6 +31,7 @@ source [file join $here .. .. checks ring_check.tcl]
 # rect was cut.
 proc erase {source target box scale {layer ""}} {
     set handle [open $source]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     set cut [lmap value $box { expr {round($value / $scale)} }]
@@ -48,6 +49,7 @@ proc erase {source target box scale {layer ""}} {
         }
     }
     set handle [open $target w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle [join $out \n]
     close $handle
     return [expr {[join $out \n] ne $text}]

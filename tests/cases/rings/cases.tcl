@@ -99,6 +99,7 @@ proc cases::write {path args} {
     append text $option(extra)
     append text "<< end >>\n"
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     return $path
@@ -155,6 +156,7 @@ proc cases::deep {path x2 y2 args} {
     append text "string plecta_rings {nsd 0.000 0.000 [format %.3f $x2] [format %.3f $y2] 0.410 dnwell}\n"
     append text "<< end >>\n"
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts -nonewline $handle $text
     close $handle
     return $path
@@ -171,6 +173,7 @@ proc cases::edit {source path args} {
     array set option {erase {} layer_erase {} uses {} drop {} property {}}
     array set option $args
     set handle [open $source]
+    fconfigure $handle -encoding utf-8
     set text [read $handle]
     close $handle
     set scale 0.01
@@ -215,6 +218,7 @@ proc cases::edit {source path args} {
         lappend out $line
     }
     set handle [open $path w]
+    fconfigure $handle -encoding utf-8
     puts $handle [join $out \n]
     close $handle
     return $path
