@@ -346,7 +346,7 @@ netlists, each from a run of 2026-12-25 with signoff 1.6c on the same layout:
   ``make test`` runs it in CI (.ci/run on a clean clone of commit d1a0003, two cores, 28
   minutes in all);
 - rc: Magic's rc extraction, in ``make signoff-rc`` on a clean clone of commit f7c95bd (the
-  run plecta_th-rc, six cores, 35 minutes for the rows).
+  run plecta_th-rc, six cores, 35 minutes for the rows and 42 for the faults).
 
 Magic numbers the pieces of the rc netlist differently from one extraction to the next, so
 two rc runs of one layout differ slightly (THD at tt −83.90 and −83.92 dBc); the c runs of
@@ -655,8 +655,9 @@ Under the planted fault th_bootcap_tenth (C3 at a tenth of its sized value, thro
 code) the THD row on the schematic reads −24.7, −8.3 and −45.9 dBc at the three corners and
 fails. Under th_unit_dropped (one 1 pF unit of voutp's group drawn as a dummy by the array
 generator, so that layout and schematic agree) the hold step on the schematic lies between
-−10.23 and −7.88 mV (mean ± 3σ) and fails. Both fail their rows again on the c netlist in CI,
-and th_unit_dropped_layout (the same unit dropped from the layout only) fails LVS.
+−10.23 and −7.88 mV (mean ± 3σ) and fails. Both fail their rows again on the c netlist in CI
+and on the rc netlist in make signoff-rc, and th_unit_dropped_layout (the same unit dropped
+from the layout only) fails LVS in both.
 
 The hold step is the mean of 40 fixed-seed mismatch samples at tt, plus and minus three sigma.
 Each side's pedestal is −11.99 mV at tt on the schematic without mismatch, of which about 5 mV

@@ -58,7 +58,7 @@ it follows into each cell that the block places.
 signoff extracts the track-and-hold with capacitance only in CI (signoff/plecta_th.toml,
 parasitics c). Magic's rc extraction, which the specification names, gives a netlist whose
 decks run six to thirteen times longer, so `make signoff-rc` runs the same rows on it outside
-CI, as the run plecta_th-rc in build/signoff/plecta_th-rc (about an hour on six cores);
+CI, as the run plecta_th-rc in build/signoff/plecta_th-rc (77 minutes on six cores);
 signoff/pending records this (plecta:rc_extraction) and the noise row that the rc run misses
 (plecta_th-rc:spec:noise). signoff gives a goal only
 the figures that a row reads, so `make test` reads the junction goal from the stress runs
