@@ -8,6 +8,7 @@ export PDK_ROOT
 
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC    := magic -dnull -noconsole -rcfile $(MAGICRC)
+OPENVAF  := openvaf
 BUILD    := build
 
 # ---------------------------------------------------------------- primitive instances
@@ -77,9 +78,9 @@ VIEW_KINDS := sym lef spice
 
 # ---------------------------------------------------------------- targets
 
-.PHONY: all prims views check-rings probe-rings lock sizing devices th test signoff-rc clean
+.PHONY: all prims views check-rings probe-rings lock sizing devices th model fit check-model test signoff-rc clean
 
-all: prims th
+all: prims th model
 
 prims: $(PRIM_CELLS:%=$(BUILD)/stamp/%)
 
@@ -194,6 +195,26 @@ th: $(TH_SIZES)
 	    test -s $(TH_LAYOUT)/$$view || { echo "th: layout.tcl wrote no $$view"; exit 1; }; \
 	done
 	@echo "layout $(TH_LAYOUT)/gds/plecta_th.gds"
+
+# ---------------------------------------------------------------- behavioural model
+
+# The per-corner values come from models/plecta_th_params.va, which
+# openvaf finds beside the model.
+model: $(BUILD)/osdi/plecta_th.osdi
+
+$(BUILD)/osdi/plecta_th.osdi: models/plecta_th.va models/plecta_th_params.va
+	@mkdir -p $(@D)
+	$(OPENVAF) -o $@ models/plecta_th.va
+
+# Refits the parameter sets on the capacitance-only extraction at the CI
+# corners; commit what it writes.
+fit: all
+	tclsh models/fit.tcl
+
+# The model against the block's figures of the CI sign-off run, which
+# make test runs first.
+check-model: model
+	tclsh checks/model_agreement.tcl
 
 test: all
 	tclsh tests/all.tcl

@@ -11,14 +11,9 @@ xdut vinp vinn voutp voutn clk vdd vss plecta_th
 clp voutp 0 50f
 cln voutn 0 50f
 
-* Bench only: C3 holds vdd, as at the end of hold, so that the track
-* operating point exists in DC.
-vboot_p xdut.boot_top_p xdut.boot_bot_p {vdd}
-vboot_n xdut.boot_top_n xdut.boot_bot_n {vdd}
-
-* The forced point has a second solution with the switch off (gate_p at
-* 1.18 V at ss_cold_low, 27 C). The nodeset keeps the gates high.
-.nodeset v(xdut.gate_p)={vcm+vdd} v(xdut.gate_n)={vcm+vdd}
+* Bench only: the track operating point of the netlist under test,
+* forced by the include that the netlist comes with (empty for a model)
+.include $ROOT/benches/noise_track.inc
 
 * capacitance probes of the hold nodes, driven in the ac run only
 iprobe_p 0 voutp dc 0 ac 0

@@ -707,3 +707,53 @@ or deep n-well erased.
      - minor
      - The second list is removed; each cell's generator call is given once.
      - tests/th_schematic.test makefile_cells_signed_off.
+
+13. Faults found in building the behavioural model
+==================================================
+
+Building the model, its fit and its agreement check (order of work 7) found the faults below.
+The figures come from checks/model_agreement.tcl run on 2026-12-25 against the sign-off run of
+.ci/run at commit 0febbac, whose layout and netlist the model's commit keeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 61
+     - The noise bench forces its track operating point with a source across C3 by
+       hierarchical name, which the model does not have, so the bench could not run on it.
+     - moderate
+     - The forcing lines live in benches/noise_track.inc, which the bench includes for the
+       block; the agreement check includes the empty models/noise_track.inc in its place.
+     - The noise figure of make check-model at the three CI corners, run by make test in
+       .ci/run; the block's noise row is unchanged (46.94 uV at tt before and after).
+   * - 62
+     - The block's residual input coupling is negative (the other side's input outweighs the
+       own one), and a negative feedthrough capacitance on an input that has no other
+       capacitance stopped every hold-step transient of the model ("Timestep too small").
+     - serious
+     - A negative cft is drawn from the other side's input with its magnitude, which gives the
+       same differential coupling with positive capacitances only.
+     - The pedestal figures of make check-model (met at every corner, within 0.10 mV).
+   * - 63
+     - The model's THD is −112.4, −111.6 and −113.3 dBc against the block's −89.1, −94.0 and
+       −77.9 dBc. The on-resistance is fitted with C3 forced to vdd in a DC operating point,
+       where the bootstrapped gate drive is fixed, so the fit holds only the channel's own
+       input dependence (55 to 58 Ω at tt) and none of the gate's movement in operation.
+     - serious (an agreement figure missed)
+     - None yet. A fit of the on-resistance from the switch in operation, with the pump
+       running, is the candidate; plecta:model_agreement stands in signoff/pending.
+     - make check-model, THD figure.
+   * - 64
+     - The model's noise is 5.0 to 5.3 % above the block's against 5 %. The model integrates
+       to kT/C of its hold node fitted at each corner's own temperature, and the block samples
+       0.957 to 0.959 of its own kT/C (row 41) at 125 °C, where its node is 2 % larger.
+     - moderate (an agreement figure missed by 0.3 %)
+     - None. The model's noise is kT/C of its own capacitance by design, and the tolerance is
+       not widened; plecta:model_agreement stands in signoff/pending.
+     - make check-model, noise figure.

@@ -788,3 +788,210 @@ thd_swap.tcl).
 
 Most of the 1.8 dB comes from the gate resistance of about 830 Ω per finger that the rc
 netlist adds; with those resistors shorted the THD is −93.9 dBc.
+
+9. Behavioural model
+====================
+
+models/plecta_th.va is a Verilog-A model of the block with the symbol's ports (section 2), for
+use in place of the extracted netlist at system level. OpenVAF compiles it to
+build/osdi/plecta_th.osdi (``make model``), and ngspice 45 loads it with ``pre_osdi``:
+
+.. code-block:: spice
+
+   .control
+   pre_osdi /path/to/build/osdi/plecta_th.osdi
+   .endc
+   .model plecta_th_tt plecta_th corner=0
+   nth vinp vinn voutp voutn clk vdd vss plecta_th_tt
+
+Each side is a switch from its input to its output, whose conductance follows clk through a
+logistic step of 20 mV at VDD/2. In track the on-resistance is a cubic in the input less
+0.9 V, into the hold capacitance, and the switch's conductance carries its thermal noise, so
+.noise in track integrates to kT/C of the hold node. A noiseless copy of the switch holds the
+sampled input on an inner node. At the falling clk edge the pedestal, a quadratic in that
+sampled input, is added as a charge once the switch has opened, and it is taken out again at
+the next rising edge while the switch is on. In hold the input reaches the output through
+cft, which is negative because the block's residual coupling comes from the other side's
+input (section 4.2). vdd draws qsup a period, half at each clk edge. The model has no event
+constructs, because OpenVAF evaluates an @(cross) body at every step.
+
+The parameter ``corner`` selects one of three sets (0 tt, 1 ss_cold_low, 2 ff_hot_high), which
+models/plecta_th_params.va holds. ``make fit`` writes that file with models/fit.tcl, which runs
+three fitting benches on the capacitance-only extraction at each CI corner with ``signoff
+sim``: benches/fit_track.sp (on-resistance and hold capacitance from a 1 MHz current probe in
+track, inputs at 0.6 to 1.2 V in steps of 0.1 V, C3 forced as in the noise bench),
+benches/fit_pedestal.sp (held less tracked output at the same seven DC levels through the
+50 Ω sources) and benches/fit_hold.sp (the held change over a 0.6 V differential step in hold,
+and the vdd charge a period with the clock running and the inputs at 0.9 V). None uses the
+THD stimulus. The fitted values are listed below (make fit on 2026-12-25, on the tree of the
+commit that added the model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 24
+
+   * - Parameter
+     - Unit
+     - tt
+     - ss_cold_low
+     - ff_hot_high
+   * - ron0
+     - Ω
+     - 56.35
+     - 58.89
+     - 58.30
+   * - ron1
+     - Ω/V
+     - 4.461
+     - 7.485
+     - 2.373
+   * - ron2
+     - Ω/V²
+     - −1.528
+     - −1.574
+     - −1.561
+   * - ron3
+     - Ω/V³
+     - 0.236
+     - 0.172
+     - 0.306
+   * - ped0
+     - mV
+     - −12.377
+     - −4.129
+     - −16.506
+   * - ped1
+     - mV/V
+     - 0.814
+     - 0.451
+     - 0.520
+   * - ped2
+     - mV/V²
+     - −0.494
+     - 5.931
+     - 0.831
+   * - chold
+     - pF
+     - 2.1936
+     - 2.4441
+     - 1.9569
+   * - cft
+     - fF
+     - −1.154
+     - −1.155
+     - −1.152
+   * - qsup
+     - pC
+     - 1.4934
+     - 1.2671
+     - 2.1879
+
+The pedestal coefficients are the bench's held-less-tracked steps scaled by
+(C + 50 fF)/C, because the model puts its charge on its own capacitance C = chold + cft and
+the bench's load shares it. cft is the bench's differential ratio times (C + 50 fF), and chold
+is the track capacitance less cft.
+
+The model is held against the extracted block by checks/model_agreement.tcl (``make
+check-model``, which ``make test`` runs after the sign-off run). It runs the project's THD,
+hold-step and noise benches with the model in place of the block at each CI corner, and takes
+the block's figures from the same build: THD from the sign-off run, and again with the deck
+rerun at reltol 1e-4, which becomes the reference where the two differ by more than 1 dB;
+the pedestal per side from the hold-step bench at its nominal sample (``signoff sim ...
+hold_step --samples 0``); the noise per side from the sign-off run. The tolerances are 3 dB
+for THD, 10 % or 0.2 mV for the pedestal, whichever is larger, and 5 % for the noise. The
+table below gives side p (side n is within 0.13 mV and 0.02 uV of it) from the check run on
+2026-12-25 against the sign-off run of .ci/run at commit 0febbac, whose layout this commit
+keeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 17 17 17 17
+
+   * - Figure
+     - Corner
+     - Model
+     - Block
+     - Difference
+     - Verdict
+   * - THD (dBc)
+     - tt
+     - −112.40
+     - −87.89 (−89.12 at reltol 1e-4)
+     - −23.28
+     - missed
+   * -
+     - ss_cold_low
+     - −111.62
+     - −92.27 (−94.01)
+     - −17.61
+     - missed
+   * -
+     - ff_hot_high
+     - −113.25
+     - −77.87 (−78.55)
+     - −35.38
+     - missed
+   * - pedestal (mV)
+     - tt
+     - −12.101
+     - −12.048
+     - −0.053
+     - met
+   * -
+     - ss_cold_low
+     - −4.047
+     - −3.947
+     - −0.100
+     - met
+   * -
+     - ff_hot_high
+     - −16.094
+     - −16.022
+     - −0.073
+     - met
+   * - noise (uV)
+     - tt
+     - 49.39
+     - 46.94
+     - 5.22 %
+     - missed
+   * -
+     - ss_cold_low
+     - 46.85
+     - 44.61
+     - 5.03 %
+     - missed
+   * -
+     - ff_hot_high
+     - 52.21
+     - 49.59
+     - 5.29 %
+     - missed
+
+The pedestal agrees at every corner. THD misses by 18 to 35 dB, because the on-resistance is
+fitted with C3 forced to vdd in a DC operating point, where the bootstrapped gate drive is
+fixed. The fit therefore holds only the channel's own input dependence (55 to 58 Ω at tt,
+almost linear) and none of the gate's movement in operation, which sets the block's distortion
+(design review row 63). The noise misses by 0.3 % at most, because the model integrates to
+exactly kT/C of its hold node and the block samples 0.957 to 0.959 of its own (design review
+rows 41 and 64). Both stay open in signoff/pending (plecta:model_agreement), and the model is
+not retuned to meet them.
+
+The block is handed over with the views below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - View
+     - File
+   * - layout
+     - build/gds/plecta_th.gds, built by ``make`` (GDS is not committed)
+   * - abstract
+     - blocks/th/plecta_th.lef, written by blocks/th/layout.tcl
+   * - symbol and schematic
+     - blocks/th/plecta_th.sym and blocks/th/plecta_th.sch, written by blocks/th/schematic.tcl
+   * - behavioural model
+     - models/plecta_th.va with models/plecta_th_params.va, written by models/fit.tcl
+   * - datasheet
+     - this document

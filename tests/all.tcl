@@ -184,6 +184,7 @@ foreach corner {tt ss_cold_low ff_hot_high} {
     lappend own_checks plecta:tnoise \
         [list tclsh checks/tnoise.tcl build/signoff/plecta_th.sim.tnoise/spec/tnoise/$corner/run.log]
 }
+lappend own_checks plecta:model_agreement [list tclsh checks/model_agreement.tcl]
 
 # signoff run leaves out a bench that no row uses, so the transient
 # noise bench is simulated on its own at the three CI corners. It runs
@@ -217,6 +218,36 @@ foreach {key command} $own_checks {
     } else {
         incr failed
     }
+}
+
+# ---------------------------------------------------------------- planted model fault
+
+# A copy of the model with the pedestal's sign swapped must miss the
+# pedestal figure of the agreement check.
+puts "planted fault model_pedestal_sign"
+set copy [file normalize build/fault/model_pedestal_sign]
+file delete -force $copy
+file mkdir $copy
+file copy models $copy
+set status -1
+if {[catch {exec patch -d $copy -p1 -s < tests/faults/model_pedestal_sign.patch 2>@1} output]} {
+    puts "the patch does not apply: $output"
+} else {
+    if {[catch {exec tclsh checks/model_agreement.tcl -va [file join $copy models plecta_th.va] \
+            -figures pedestal -out [file join $copy run] 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} { set status [lindex $code 2] }
+    } else {
+        set status 0
+    }
+    puts [join [lsearch -all -inline -not -exact [split $output \n] "child process exited abnormally"] \n]
+}
+if {$status == 1 && [regexp -line {^pedestal.*missed} $output]} {
+    puts "model_pedestal_sign caught by the pedestal figure"
+    incr passed
+} else {
+    puts "model_pedestal_sign not caught"
+    incr failed
 }
 
 # ---------------------------------------------------------------- open items

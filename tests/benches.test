@@ -28,7 +28,7 @@ proc run_bench {name deck standin {vdd 1.8}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir $folder
-    set lines [split [slurp [file join $::root $deck]] \n]
+    set lines [split [string map [list {$ROOT} $::root] [slurp [file join $::root $deck]]] \n]
     set text "* $name on a stand-in\n.param vdd=$vdd\n$standin\n"
     append text [join [lrange $lines 1 end] \n]
     set handle [open [file join $folder run.sp] w]

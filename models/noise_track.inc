@@ -1,0 +1,3 @@
+* ----------------------------------------------------------------------
+* noise_track.inc   no forced track point for the model
+* ----------------------------------------------------------------------

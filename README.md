@@ -28,12 +28,19 @@ The tools below must be on PATH. The kit is sky130A under $PDK_ROOT (default /op
 
 Two commands set the project up and test it:
 
-    make          # every view and GDS, and the track-and-hold's netlist and layout, under build/
+    make          # every view and GDS, the track-and-hold's netlist and layout, and its model, under build/
     make test     # every test suite and the CI sign-off runs
 
 `make test` prints the open items of signoff/pending and ends with one line "N passed,
 M failed". Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything failing is on the pending list, which is not a sign-off.
+
+`make model` compiles the track-and-hold's behavioural model, models/plecta_th.va, with
+OpenVAF into build/osdi/plecta_th.osdi. Its parameter sets, models/plecta_th_params.va, are
+written by `make fit`, which runs the fitting benches (benches/fit_*.sp) on the
+capacitance-only extraction at the three CI corners with `signoff sim`; commit what it writes.
+`make check-model`, which `make test` also runs after the sign-off run, holds the model's THD,
+pedestal and noise against the extracted block's (checks/model_agreement.tcl).
 
 `make sizing` recomputes the device figures with ngspice, the block sizes (blocks/th/sizes.tcl,
 blocks/cfe/sizes.tcl) and doc/sizing.rst; commit what it writes.
