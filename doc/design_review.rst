@@ -746,8 +746,11 @@ The figures come from checks/model_agreement.tcl run on 2026-12-25 against the s
        where the bootstrapped gate drive is fixed, so the fit holds only the channel's own
        input dependence (55 to 58 Ω at tt) and none of the gate's movement in operation.
      - serious (an agreement figure missed)
-     - None yet. A fit of the on-resistance from the switch in operation, with the pump
-       running, is the candidate; plecta:model_agreement stands in signoff/pending.
+     - None yet. A second fit, of the on-resistance in operation (10 uA through each switch
+       late in the third track phase with the clock running, reltol 1e-6, a trial bench not
+       committed), read 67.6 to 77.6 Ω at tt and gave the model −113.3 dBc, so the static
+       on-resistance does not set the block's THD. Its dynamic cause is not found yet;
+       plecta:model_agreement stands in signoff/pending.
      - make check-model, THD figure.
    * - 64
      - The model's noise is 5.0 to 5.3 % above the block's against 5 %. The model integrates
