@@ -545,13 +545,19 @@ proc ring_check::centre {rect} {
     return "([um [expr {($x1 + $x2) / 2.0 * $grid}]] [um [expr {($y1 + $y2) / 2.0 * $grid}]])"
 }
 
+# A ring's outer box in grid steps
+proc ring_check::outer_steps {ring} {
+    lassign $ring - x1 y1 x2 y2 width
+    return [lmap value [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
+        [expr {$x2 + $width}] [expr {$y2 + $width}]] { steps $value }]
+}
+
 # An n-tap ring without a deep n-well sits in an n-well that covers the
 # ring and all it holds, and reaches diff/tap.10 past the ring.
 proc ring_check::nwell_under {name ring paint} {
     variable ntap_enclosure
     lassign $ring - x1 y1 x2 y2 width
-    set outer [lmap value [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
-        [expr {$x2 + $width}] [expr {$y2 + $width}]] { steps $value }]
+    set outer [outer_steps $ring]
     set margin [steps $ntap_enclosure]
     lassign $outer ox1 oy1 ox2 oy2
     set around [list [expr {$ox1 - $margin}] [expr {$oy1 - $margin}] \
@@ -610,8 +616,7 @@ proc ring_check::deep_wells {name ring paint} {
     variable dnwell_width
     variable grid
     lassign $ring - x1 y1 x2 y2 width
-    set outer [lmap value [list [expr {$x1 - $width}] [expr {$y1 - $width}] \
-        [expr {$x2 + $width}] [expr {$y2 + $width}]] { steps $value }]
+    set outer [outer_steps $ring]
 
     # deep n-well, every rect joined to one under the ring
     set deep [layer_steps $paint dnwell $outer]
