@@ -749,8 +749,12 @@ The figures come from checks/model_agreement.tcl run on 2026-12-25 against the s
      - None yet. A second fit, of the on-resistance in operation (10 uA through each switch
        late in the third track phase with the clock running, reltol 1e-6, a trial bench not
        committed), read 67.6 to 77.6 Ω at tt and gave the model −113.3 dBc, so the static
-       on-resistance does not set the block's THD. Its dynamic cause is not found yet;
-       plecta:model_agreement stands in signoff/pending.
+       on-resistance does not set the block's THD. The study of the sample's memory
+       (study/thd_memory, run of 2026-12-25 at tt) found that the block's sample depends on
+       the input before the edge: a step in the previous hold phase moves it by 1.3e-4 of the
+       step, and a step 10 or 25 ns before the edge by 40 to 154 uV, unequally for the two
+       signs, where the memoryless model moves by nothing. A model with a state for that
+       memory is not built; plecta:model_agreement stands in signoff/pending.
      - make check-model, THD figure.
    * - 64
      - The model's noise is 5.0 to 5.3 % above the block's against 5 %. The model integrates

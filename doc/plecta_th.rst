@@ -968,13 +968,16 @@ keeps.
      - 5.29 %
      - missed
 
-The pedestal agrees at every corner. THD misses by 18 to 35 dB, because the on-resistance is
-fitted with C3 forced to vdd in a DC operating point, where the bootstrapped gate drive is
-fixed. The fit therefore holds only the channel's own input dependence (55 to 58 Ω at tt,
-almost linear) and none of the gate's movement in operation. A trial fit of the on-resistance
-in operation (67.6 to 77.6 Ω at tt, read with a 10 uA probe late in track with the clock
-running) gave −113.3 dBc as well, so the block's distortion has a dynamic cause that the model
-does not hold yet (design review row 63). The noise misses by 0.3 % at most, because the model integrates to
+The pedestal agrees at every corner. THD misses by 18 to 35 dB. The on-resistance is fitted
+with C3 forced to vdd in a DC operating point, where the bootstrapped gate drive is fixed, so
+the fit holds only the channel's own input dependence (55 to 58 Ω at tt, almost linear). A
+trial fit of the on-resistance in operation (67.6 to 77.6 Ω at tt, read with a 10 uA probe
+late in track with the clock running) gave −113.3 dBc as well. The study of the sample's
+memory (study/thd_memory, run of 2026-12-25 at tt) shows why: the block's sample depends on
+the input before the edge (a step in the previous hold phase moves it by 1.3e-4 of the step,
+a step 10 to 25 ns before the edge by 40 to 154 uV, unequally for the two signs), and the
+model, whose sample depends on the input at the edge alone, moves by nothing. A model state
+for that memory is not built (design review row 63). The noise misses by 0.3 % at most, because the model integrates to
 exactly kT/C of its hold node and the block samples 0.957 to 0.959 of its own (design review
 rows 41 and 64). Both stay open in signoff/pending (plecta:model_agreement), and the model is
 not retuned to meet them.
