@@ -17,37 +17,39 @@ BUILD    := build
 # blocks/th/sizes.tcl names them, and make th draws them again when the
 # sizing renames one.
 TH_CELLS := plecta_dnw_ring_r0p41_nsw_w15_l0p15_f4_d2_none \
-            plecta_mim_cc_1x1_u0p08_r0 \
+            plecta_mim_cc_1x1_u0p09_r0 \
             plecta_mim_cc_1x1_u0p15_r0 \
-            plecta_mim_cc_1x1_u0p2_r0 \
+            plecta_mim_cc_1x1_u0p25_r0 \
             plecta_mim_cc_1x1_u0p5_r0 \
             plecta_nsw_w0p5_l0p15_f1_d1_none \
             plecta_nsw_w15_l0p15_f4_d2_none \
             plecta_nsw_w1_l0p15_f1_d1_none \
             plecta_nsw_w2_l0p15_f1_d1_none \
-            plecta_nsw_w5p5_l0p15_f2_d1_none \
-            plecta_nsw_w6_l0p15_f2_d1_none \
-            plecta_psw_w11_l0p15_f4_d1_none \
-            plecta_psw_w12_l0p15_f3_d1_none \
-            plecta_psw_w1_l0p15_f1_d1_none \
+            plecta_nsw_w4_l0p15_f1_d1_none \
+            plecta_nsw_w6p5_l0p15_f2_d1_none \
+            plecta_nsw_w7_l0p15_f2_d1_none \
+            plecta_psw_w0p42_l0p15_f1_d1_none \
+            plecta_psw_w13_l0p15_f4_d1_none \
+            plecta_psw_w14_l0p15_f4_d1_none \
             plecta_psw_w2_l0p15_f1_d1_none \
             plecta_psw_w4_l0p15_f1_d1_none
 
 plecta_dnw_ring_r0p41_nsw_w15_l0p15_f4_d2_none_ARGS := prims/dnw_ring.tcl content=plecta_nsw_w15_l0p15_f4_d2_none
-plecta_dnw_ring_r0p41_nsw_w15_l0p15_f4_d2_none_NEEDS:= $(BUILD)/stamp/plecta_nsw_w15_l0p15_f4_d2_none
-plecta_mim_cc_1x1_u0p08_r0_ARGS                     := prims/mim_array.tcl groups=1 units=1 unit=0.08 ring=0
+plecta_dnw_ring_r0p41_nsw_w15_l0p15_f4_d2_none_NEEDS := $(BUILD)/stamp/plecta_nsw_w15_l0p15_f4_d2_none
+plecta_mim_cc_1x1_u0p09_r0_ARGS                     := prims/mim_array.tcl groups=1 units=1 unit=0.09 ring=0
 plecta_mim_cc_1x1_u0p15_r0_ARGS                     := prims/mim_array.tcl groups=1 units=1 unit=0.15 ring=0
-plecta_mim_cc_1x1_u0p2_r0_ARGS                      := prims/mim_array.tcl groups=1 units=1 unit=0.2 ring=0
+plecta_mim_cc_1x1_u0p25_r0_ARGS                     := prims/mim_array.tcl groups=1 units=1 unit=0.25 ring=0
 plecta_mim_cc_1x1_u0p5_r0_ARGS                      := prims/mim_array.tcl groups=1 units=1 unit=0.5 ring=0
 plecta_nsw_w0p5_l0p15_f1_d1_none_ARGS               := prims/switch_pair.tcl type=n w=0.5 l=0.15 fingers=1 devices=1
 plecta_nsw_w15_l0p15_f4_d2_none_ARGS                := prims/switch_pair.tcl type=n w=15 l=0.15 fingers=4 devices=2
 plecta_nsw_w1_l0p15_f1_d1_none_ARGS                 := prims/switch_pair.tcl type=n w=1 l=0.15 fingers=1 devices=1
 plecta_nsw_w2_l0p15_f1_d1_none_ARGS                 := prims/switch_pair.tcl type=n w=2 l=0.15 fingers=1 devices=1
-plecta_nsw_w5p5_l0p15_f2_d1_none_ARGS               := prims/switch_pair.tcl type=n w=5.5 l=0.15 fingers=2 devices=1
-plecta_nsw_w6_l0p15_f2_d1_none_ARGS                 := prims/switch_pair.tcl type=n w=6 l=0.15 fingers=2 devices=1
-plecta_psw_w11_l0p15_f4_d1_none_ARGS                := prims/switch_pair.tcl type=p w=11 l=0.15 fingers=4 devices=1
-plecta_psw_w12_l0p15_f3_d1_none_ARGS                := prims/switch_pair.tcl type=p w=12 l=0.15 fingers=3 devices=1
-plecta_psw_w1_l0p15_f1_d1_none_ARGS                 := prims/switch_pair.tcl type=p w=1 l=0.15 fingers=1 devices=1
+plecta_nsw_w4_l0p15_f1_d1_none_ARGS                 := prims/switch_pair.tcl type=n w=4 l=0.15 fingers=1 devices=1
+plecta_nsw_w6p5_l0p15_f2_d1_none_ARGS               := prims/switch_pair.tcl type=n w=6.5 l=0.15 fingers=2 devices=1
+plecta_nsw_w7_l0p15_f2_d1_none_ARGS                 := prims/switch_pair.tcl type=n w=7 l=0.15 fingers=2 devices=1
+plecta_psw_w0p42_l0p15_f1_d1_none_ARGS              := prims/switch_pair.tcl type=p w=0.42 l=0.15 fingers=1 devices=1
+plecta_psw_w13_l0p15_f4_d1_none_ARGS                := prims/switch_pair.tcl type=p w=13 l=0.15 fingers=4 devices=1
+plecta_psw_w14_l0p15_f4_d1_none_ARGS                := prims/switch_pair.tcl type=p w=14 l=0.15 fingers=4 devices=1
 plecta_psw_w2_l0p15_f1_d1_none_ARGS                 := prims/switch_pair.tcl type=p w=2 l=0.15 fingers=1 devices=1
 plecta_psw_w4_l0p15_f1_d1_none_ARGS                 := prims/switch_pair.tcl type=p w=4 l=0.15 fingers=1 devices=1
 
@@ -78,7 +80,7 @@ VIEW_KINDS := sym lef spice
 
 # ---------------------------------------------------------------- targets
 
-.PHONY: all prims views check-rings probe-rings lock sizing devices th model fit check-model test signoff-rc clean
+.PHONY: all prims views check-rings probe-rings lock sizing devices th model fit check-model test signoff-rc characterise grid crossings clean
 
 all: prims th model
 
@@ -224,6 +226,36 @@ test: all
 # to thirteen times slower than the capacitance-only one.
 signoff-rc: all
 	signoff run signoff/plecta_th.toml -D parasitics=rc -D variant=-rc
+
+# The track-and-hold over the full grid, outside CI, as the run
+# plecta_th_pvt (build/signoff/plecta_th_pvt), on every core that this
+# process may use, then the crossings; doc/th_grid.tcl types the grid's
+# table into doc/plecta_th_grid.rst from the run's values, naming the
+# commit, date, cores and minutes that build/signoff/plecta_th_pvt.run
+# records. checks/stress_junction.tcl stands in for the junction goal, as
+# in make test (signoff/pending, plecta_th_pvt:goals).
+GRID_RUN = $(BUILD)/signoff/plecta_th_pvt.run
+
+characterise: grid crossings
+	tclsh checks/stress_junction.tcl $(BUILD)/signoff/plecta_th_pvt/spec/stress 0.3 \
+	    $$(ls $(BUILD)/signoff/plecta_th_pvt/spec/stress)
+	tclsh doc/th_grid.tcl $(BUILD)/signoff/plecta_th_pvt/spec/values.csv \
+	    signoff/plecta_th_pvt.limits.toml "$$(cat $(GRID_RUN))" doc/plecta_th_grid.rst
+
+grid: all
+	start=$$(date +%s); \
+	signoff run signoff/plecta_th_pvt.toml; status=$$?; \
+	echo "make characterise (signoff run plecta_th_pvt) at commit $$(git describe --always --dirty)" \
+	    "on $$(date -u +%F), $$(nproc) cores, $$(( ($$(date +%s) - start + 30) / 60 )) min" > $(GRID_RUN); \
+	exit $$status
+
+# The shortest bench that runs the clock, feedthrough, at the crossings,
+# all at 1.62 V: slow and cold, slow and hot (ss and sf at 125 C, where a
+# switch is slowest), fast and hot, and the passives against the
+# transistors (ss_rc_low, ff_rc_high), each at -40 and 125 C.
+crossings: all
+	signoff sim signoff/plecta_th_pvt.toml feedthrough --corner ss,sf,ff,ss_rc_low,ff_rc_high \
+	    --at temp=-40,125 --at vdd=1.62 --out $(BUILD)/signoff/plecta_th_crossings
 
 clean:
 	rm -rf $(BUILD)

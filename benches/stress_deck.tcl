@@ -202,6 +202,9 @@ clp voutp 0 50f
 cln voutn 0 50f
 .control
 set num_threads=1
+* KLU stopped the clk-low ramp at ss, 125 C, 1.8 V (timestep too small at
+* the first falling edge); the default solver runs every grid point.
+option sparse
 }
 foreach run {low high} value {0 1} {
     if {$run eq "high"} {

@@ -741,8 +741,9 @@ The figures come from checks/model_agreement.tcl run on 2026-12-25 against the s
        same differential coupling with positive capacitances only.
      - The pedestal figures of make check-model (met at every corner, within 0.10 mV).
    * - 63
-     - The model's THD is −112.4, −111.6 and −113.3 dBc against the block's −89.1, −94.0 and
-       −77.9 dBc. The on-resistance is fitted with C3 forced to vdd in a DC operating point,
+     - The model's THD is −112.6, −111.7 and −114.0 dBc against the block's −92.8, −105.5 and
+       −94.5 dBc at a tenth of the bench's reltol (−89.1, −94.0 and −77.9 dBc before the
+       resizing of row 65). The on-resistance is fitted with C3 forced to vdd in a DC operating point,
        where the bootstrapped gate drive is fixed, so the fit holds only the channel's own
        input dependence (55 to 58 Ω at tt) and none of the gate's movement in operation.
      - serious (an agreement figure missed)
@@ -751,9 +752,10 @@ The figures come from checks/model_agreement.tcl run on 2026-12-25 against the s
        committed), read 67.6 to 77.6 Ω at tt and gave the model −113.3 dBc, so the static
        on-resistance does not set the block's THD. The study of the sample's memory
        (study/thd_memory, run of 2026-12-25 at tt) found that the block's sample depends on
-       the input before the edge: a step in the previous hold phase moves it by 1.3e-4 of the
-       step, and a step 10 or 25 ns before the edge by 40 to 154 uV, unequally for the two
-       signs, where the memoryless model moves by nothing. A model with a state for that
+       the input before the edge: a step in the previous hold phase moves it by 7.6e-5 of the
+       step, and a step 10 or 25 ns before the edge by 7 to 55 uV, unequally for the two
+       signs (1.3e-4 and 40 to 154 uV before the resizing of row 65), where the memoryless
+       model moves by nothing. A model with a state for that
        memory is not built; plecta:model_agreement stands in signoff/pending.
      - make check-model, THD figure.
    * - 64
@@ -764,3 +766,31 @@ The figures come from checks/model_agreement.tcl run on 2026-12-25 against the s
      - None. The model's noise is kT/C of its own capacitance by design, and the tolerance is
        not widened; plecta:model_agreement stands in signoff/pending.
      - make check-model, noise figure.
+   * - 65
+     - Over the full grid the hold step's 3σ band at tt reached −2.43 to 2.29 mV at −40 °C,
+       1.8 V and −2.26 to 2.06 mV at 27 °C, 1.62 V against ±1.5 mV (the first make
+       characterise run). Two effects set the two sides' C3 voltages apart. At −40 °C the
+       doubler's pump node reached only 2.57 V, so C3's top recharged to 1.68 V instead of
+       1.8 V and its charge followed the thresholds of M1, M2 and M3 (over the 40 samples the
+       two sides' C3 voltages differed by 50 mV rms, with a correlation of −0.95 to the step).
+       At track start M5 (1 um) still conducts from C3's top to M8's gate while M6 and M7 pull
+       that gate down, so C3 loses charge until the gate turns M5 off. With the doubler
+       already widened and M5 at 2 um in a trial netlist, C3 lost 194 and 295 fC through M5
+       on the two sides of one sample at tt, 27 °C, 1.8 V, and the band at that point grew.
+       These figures come from probe decks on the grid's extracted netlists, which are not
+       committed.
+     - serious
+     - M5 0.42 um, M3 4 um, M1 and M2 2 um, M12 4 um (row 66). The sizing then gives C1 and C2
+       of 0.25 pF, C5 and C6 of 90 fF and the larger clock drivers; the block's outline is
+       unchanged, with the MiM column's gaps closed from 1.5 to 0.85 um.
+     - hold_step row of plecta_th_pvt (make characterise, section 10 of the datasheet) and of
+       plecta_th in CI.
+   * - 66
+     - At 125 °C with the slow pfet (ss, fs and both ss passive corners) the droop row
+       (stretch, 0.1 mV) read up to 1.68 mV (fs, 1.8 V). On the side with the 0.6 V input the
+       gate was still at 0.85 V 2 ns after the edge: M10 holds M8's gate low, so M8 keeps
+       feeding the gate from C3's top while M25, M13 and M12 (1 um) pull it down, and the held
+       node was still settling when the bench began to measure.
+     - moderate (a stretch row)
+     - M12 4 um, with M5 as in row 65.
+     - droop row of plecta_th_pvt (make characterise).

@@ -31,7 +31,9 @@ At the start of track the pump clock rises after clkb has fallen, so M12 is alre
 pulls M8's gate down to C3's bottom. M8 joins C3's top to the switch gate, M9 joins C3's bottom
 to the input, and M10 keeps M8's gate on C3's bottom. C3 then sits across M11's gate and source,
 so M11 is on with a VGS of about 0.9·VDD whatever the input. C4 holds C3's bottom while the
-gate node takes its charge from C3.
+gate node takes its charge from C3. M5 conducts from C3's top to M8's gate until the switch gate
+has risen, and the charge it passes is lost to the gate drive, so M5 is drawn at the smallest
+width (design review row 65).
 
 At the sampling edge clkb rises: M12 discharges the gate through M13 and M25, M5 turns M8 off and
 M4 pulls C3's bottom to vss. A pair of switched-off dummies of M11's size (vinp to voutn, vinn to
@@ -114,12 +116,12 @@ datasheet describes.
      - Role
    * - M1, M2
      - nfet
-     - 1
+     - 2
      - vss
      - clock doubler
    * - M3
      - nfet
-     - 1
+     - 4
      - vss
      - charges C3's top to vdd in hold
    * - M4
@@ -129,7 +131,7 @@ datasheet describes.
      - holds C3's bottom at vss in hold
    * - M5
      - pfet
-     - 1
+     - 0.42
      - C3's top (own n-well)
      - ties M8's gate to C3's top in hold
    * - M6
@@ -164,7 +166,7 @@ datasheet describes.
      - sampling switch and its off dummy
    * - M12
      - nfet
-     - 1
+     - 4
      - vss
      - discharges the gate in hold
    * - M13
@@ -184,7 +186,7 @@ datasheet describes.
      - diode from vdd that precharges C3's top at power-up
    * - C1, C2
      - MiM
-     - 0.2 pF
+     - 0.25 pF
      - (none)
      - doubler capacitors, driven by the pump clock and by clkb
    * - C3
@@ -199,7 +201,7 @@ datasheet describes.
      - from C3's bottom to vss
    * - C5, C6
      - MiM
-     - 0.08 pF
+     - 0.09 pF
      - (none)
      - from the pump nodes to vss
 
@@ -216,7 +218,7 @@ The shared devices are listed below.
      - Role
    * - M15, M16
      - nfet, pfet
-     - 6, 12
+     - 7, 14
      - vss, vdd
      - inverter, clk to clkb
    * - M17, M18
@@ -236,7 +238,7 @@ The shared devices are listed below.
      - NAND pull-up, clk and clkd
    * - M23, M24
      - nfet, pfet
-     - 5.5, 11
+     - 6.5, 13
      - vss, vdd
      - inverter, NAND output to the pump clock
    * - CS
@@ -823,8 +825,8 @@ track, inputs at 0.6 to 1.2 V in steps of 0.1 V, C3 forced as in the noise bench
 benches/fit_pedestal.sp (held less tracked output at the same seven DC levels through the
 50 Ω sources) and benches/fit_hold.sp (the held change over a 0.6 V differential step in hold,
 and the vdd charge a period with the clock running and the inputs at 0.9 V). None uses the
-THD stimulus. The fitted values are listed below (make fit on 2026-12-25, on the tree of the
-commit that added the model).
+THD stimulus. The fitted values are listed below (make fit on 2026-12-25, on the tree
+committed with the resizing of design review row 65).
 
 .. list-table::
    :header-rows: 1
@@ -843,33 +845,33 @@ commit that added the model).
    * - ron1
      - Ω/V
      - 4.461
-     - 7.485
+     - 7.504
      - 2.373
    * - ron2
      - Ω/V²
-     - −1.528
+     - −1.529
      - −1.574
-     - −1.561
+     - −1.562
    * - ron3
      - Ω/V³
-     - 0.236
-     - 0.172
-     - 0.306
+     - 0.242
+     - −0.028
+     - 0.303
    * - ped0
      - mV
-     - −12.377
-     - −4.129
-     - −16.506
+     - −9.684
+     - −5.467
+     - −12.860
    * - ped1
      - mV/V
-     - 0.814
-     - 0.451
-     - 0.520
+     - −0.333
+     - −0.625
+     - −0.350
    * - ped2
      - mV/V²
-     - −0.494
-     - 5.931
-     - 0.831
+     - −0.390
+     - −0.290
+     - −0.579
    * - chold
      - pF
      - 2.1936
@@ -879,12 +881,12 @@ commit that added the model).
      - fF
      - −1.154
      - −1.155
-     - −1.152
+     - −1.153
    * - qsup
      - pC
-     - 1.4934
-     - 1.2671
-     - 2.1879
+     - 1.5766
+     - 1.3692
+     - 2.3560
 
 The pedestal coefficients are the bench's held-less-tracked steps scaled by
 (C + 50 fF)/C, because the model puts its charge on its own capacitance C = chold + cft and
@@ -899,9 +901,9 @@ rerun at reltol 1e-4, which becomes the reference where the two differ by more t
 the pedestal per side from the hold-step bench at its nominal sample (``signoff sim ...
 hold_step --samples 0``); the noise per side from the sign-off run. The tolerances are 3 dB
 for THD, 10 % or 0.2 mV for the pedestal, whichever is larger, and 5 % for the noise. The
-table below gives side p (side n is within 0.13 mV and 0.02 uV of it) from the check run on
-2026-12-25 against the sign-off run of .ci/run at commit 0febbac, whose layout this commit
-keeps.
+table below gives side p (side n is within 0.06 mV and 0.02 uV of it) from the check run on
+2026-12-25 against the sign-off run of plecta_th on the tree committed with the resizing of
+design review row 65.
 
 .. list-table::
    :header-rows: 1
@@ -915,39 +917,39 @@ keeps.
      - Verdict
    * - THD (dBc)
      - tt
-     - −112.40
-     - −87.89 (−89.12 at reltol 1e-4)
-     - −23.28
+     - −112.57
+     - −97.12 (−92.75 at reltol 1e-4)
+     - −19.82
      - missed
    * -
      - ss_cold_low
-     - −111.62
-     - −92.27 (−94.01)
-     - −17.61
+     - −111.72
+     - −90.39 (−105.51)
+     - −6.20
      - missed
    * -
      - ff_hot_high
-     - −113.25
-     - −77.87 (−78.55)
-     - −35.38
+     - −114.03
+     - −97.86 (−94.48)
+     - −19.55
      - missed
    * - pedestal (mV)
      - tt
-     - −12.101
-     - −12.048
-     - −0.053
+     - −9.469
+     - −9.442
+     - −0.026
      - met
    * -
      - ss_cold_low
-     - −4.047
-     - −3.947
-     - −0.100
+     - −5.357
+     - −5.352
+     - −0.005
      - met
    * -
      - ff_hot_high
-     - −16.094
-     - −16.022
-     - −0.073
+     - −12.539
+     - −12.511
+     - −0.028
      - met
    * - noise (uV)
      - tt
@@ -968,18 +970,19 @@ keeps.
      - 5.29 %
      - missed
 
-The pedestal agrees at every corner. THD misses by 18 to 35 dB. The on-resistance is fitted
+The pedestal agrees at every corner. THD misses by 6 to 20 dB, and at every corner the block's
+figure moves by 3 to 15 dB between the bench's reltol and a tenth of it. The on-resistance is fitted
 with C3 forced to vdd in a DC operating point, where the bootstrapped gate drive is fixed, so
 the fit holds only the channel's own input dependence (55 to 58 Ω at tt, almost linear). A
 trial fit of the on-resistance in operation (67.6 to 77.6 Ω at tt, read with a 10 uA probe
 late in track with the clock running) gave −113.3 dBc as well. The study of the sample's
 memory (study/thd_memory, run of 2026-12-25 at tt) shows why: the block's sample depends on
-the input before the edge (a step in the previous hold phase moves it by 1.3e-4 of the step,
-a step 10 to 25 ns before the edge by 40 to 154 uV, unequally for the two signs), and the
+the input before the edge (a step in the previous hold phase moves it by 7.6e-5 of the step,
+a step 10 to 25 ns before the edge by 7 to 55 uV, unequally for the two signs), and the
 model, whose sample depends on the input at the edge alone, moves by nothing. A model state
-for that memory is not built (design review row 63). The noise misses by 0.3 % at most, because the model integrates to
-exactly kT/C of its hold node and the block samples 0.957 to 0.959 of its own (design review
-rows 41 and 64). Both stay open in signoff/pending (plecta:model_agreement), and the model is
+for that memory is not built (design review row 63). The noise misses by 0.3 % at most,
+because the model integrates to exactly kT/C of its hold node and the block samples 0.957 to
+0.959 of its own (design review rows 41 and 64). Both stay open in signoff/pending (plecta:model_agreement), and the model is
 not retuned to meet them.
 
 The block is handed over with the views below.

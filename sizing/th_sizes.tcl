@@ -73,17 +73,17 @@ namespace eval plecta::th {
         routing_allowance  1.0
         array_clearance_um 5
 
-        m1_w_um            1
-        m2_w_um            1
-        m3_w_um            1
+        m1_w_um            2
+        m2_w_um            2
+        m3_w_um            4
         m4_w_um            2
-        m5_w_um            1
+        m5_w_um            0.42
         m6_w_um            1
         m7_w_um            1
         m8_w_um            2
         m9_w_um            2
         m10_w_um           1
-        m12_w_um           1
+        m12_w_um           4
         m13_w_um           2
         m14_w_um           0.5
         m25_w_um           2
@@ -1071,22 +1071,22 @@ proc plecta::th::nand_load {corner sizes} {
 # Time constants of clkd and of the NAND's output. The NAND falls through
 # M19 and M20 in series and rises through one pfet alone.
 proc plecta::th::clkd_tau {corner sizes} {
-    set resistance [expr {max([figure $corner redge_n_w] / [dict get $sizes m17_w], \
-        [figure $corner redge_p_w] / [dict get $sizes m18_w])}]
+    set resistance [expr {max(double([figure $corner redge_n_w]) / [dict get $sizes m17_w], \
+        double([figure $corner redge_p_w]) / [dict get $sizes m18_w])}]
     return [expr {$resistance * [clkd_load $corner $sizes]}]
 }
 
 proc plecta::th::nand_tau {corner sizes} {
-    set fall [expr {[figure $corner redge_n_w] / [dict get $sizes m19_w] + \
-        [figure $corner redge_n_w] / [dict get $sizes m20_w]}]
-    set rise [expr {[figure $corner redge_p_w] / min([dict get $sizes m21_w], [dict get $sizes m22_w])}]
+    set fall [expr {double([figure $corner redge_n_w]) / [dict get $sizes m19_w] + \
+        double([figure $corner redge_n_w]) / [dict get $sizes m20_w]}]
+    set rise [expr {double([figure $corner redge_p_w]) / min([dict get $sizes m21_w], [dict get $sizes m22_w])}]
     return [expr {max($fall, $rise) * [nand_load $corner $sizes]}]
 }
 
 # Time constant of an inverter's slower edge through its edge
 # resistance into the load that the named procedure gives.
 proc plecta::th::inverter_tau {load corner sizes wn wp} {
-    set resistance [expr {max([figure $corner redge_n_w] / $wn, [figure $corner redge_p_w] / $wp)}]
+    set resistance [expr {max(double([figure $corner redge_n_w]) / $wn, double([figure $corner redge_p_w]) / $wp)}]
     return [expr {$resistance * [parasitic_total [$load $corner $sizes $wn $wp]]}]
 }
 

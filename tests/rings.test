@@ -547,7 +547,7 @@ test block_built {the built track-and-hold passes through the cells that it plac
 test block_cells {a block of a switch cell and a single MiM cell passes; the MiM cell declares nothing} -body {
     file mkdir [file join $scratch block_cells]
     set switch [place_built cells plecta_nsw_w1_l0p15_f1_d1_none]
-    set mim [place_built cells plecta_mim_cc_1x1_u0p2_r0]
+    set mim [place_built cells plecta_mim_cc_1x1_u0p25_r0]
     check [block cells [list $switch $mim]]
 } -result {0 {{ring check: 1 rings closed and 2 dummy sites filled in 1 layouts}}}
 

@@ -17,7 +17,7 @@ namespace eval plecta::layout {
     variable array_y      16.2
     variable array_gap    1.2
     variable switch_gap   1.2
-    variable mim_gap      1.5
+    variable mim_gap      0.85
     variable trunk_width  0.8
     variable edge_margin  0.3
     variable top_margin   0.3

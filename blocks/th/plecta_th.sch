@@ -15,29 +15,29 @@ C {opin.sym} -700 120 0 0 {name=p_voutn lab=voutn}
 C {ipin.sym} -700 160 0 0 {name=p_clk lab=clk}
 C {iopin.sym} -700 200 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -700 240 0 0 {name=p_vss lab=vss}
-C {plecta_nsw_w1_l0p15_f1_d1_none.sym} 0 100 0 0 {name=xm1_p}
+C {plecta_nsw_w2_l0p15_f1_d1_none.sym} 0 100 0 0 {name=xm1_p}
 C {lab_pin.sym} 100 80 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 80 0 0 {name=l2 sig_type=std_logic lab=pump_b_p}
 C {lab_pin.sym} 100 100 0 1 {name=l3 sig_type=std_logic lab=pump_a_p}
 C {lab_pin.sym} 100 120 0 1 {name=l4 sig_type=std_logic lab=vss}
-C {plecta_nsw_w1_l0p15_f1_d1_none.sym} 0 280 0 0 {name=xm2_p}
+C {plecta_nsw_w2_l0p15_f1_d1_none.sym} 0 280 0 0 {name=xm2_p}
 C {lab_pin.sym} 100 260 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 260 0 0 {name=l6 sig_type=std_logic lab=pump_a_p}
 C {lab_pin.sym} 100 280 0 1 {name=l7 sig_type=std_logic lab=pump_b_p}
 C {lab_pin.sym} 100 300 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {plecta_mim_cc_1x1_u0p2_r0.sym} 0 460 0 0 {name=xc1_p}
+C {plecta_mim_cc_1x1_u0p25_r0.sym} 0 460 0 0 {name=xc1_p}
 C {lab_pin.sym} 100 450 0 1 {name=l9 sig_type=std_logic lab=pump_a_p}
 C {lab_pin.sym} 100 470 0 1 {name=l10 sig_type=std_logic lab=pump_clk}
-C {plecta_mim_cc_1x1_u0p2_r0.sym} 0 620 0 0 {name=xc2_p}
+C {plecta_mim_cc_1x1_u0p25_r0.sym} 0 620 0 0 {name=xc2_p}
 C {lab_pin.sym} 100 610 0 1 {name=l11 sig_type=std_logic lab=pump_b_p}
 C {lab_pin.sym} 100 630 0 1 {name=l12 sig_type=std_logic lab=clkb}
-C {plecta_mim_cc_1x1_u0p08_r0.sym} 0 780 0 0 {name=xc5_p}
+C {plecta_mim_cc_1x1_u0p09_r0.sym} 0 780 0 0 {name=xc5_p}
 C {lab_pin.sym} 100 770 0 1 {name=l13 sig_type=std_logic lab=pump_a_p}
 C {lab_pin.sym} 100 790 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {plecta_mim_cc_1x1_u0p08_r0.sym} 0 940 0 0 {name=xc6_p}
+C {plecta_mim_cc_1x1_u0p09_r0.sym} 0 940 0 0 {name=xc6_p}
 C {lab_pin.sym} 100 930 0 1 {name=l15 sig_type=std_logic lab=pump_b_p}
 C {lab_pin.sym} 100 950 0 1 {name=l16 sig_type=std_logic lab=vss}
-C {plecta_nsw_w1_l0p15_f1_d1_none.sym} 0 1120 0 0 {name=xm3_p}
+C {plecta_nsw_w4_l0p15_f1_d1_none.sym} 0 1120 0 0 {name=xm3_p}
 C {lab_pin.sym} 100 1100 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 1100 0 0 {name=l18 sig_type=std_logic lab=pump_b_p}
 C {lab_pin.sym} 100 1120 0 1 {name=l19 sig_type=std_logic lab=boot_top_p}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 100 1980 0 1 {name=l33 sig_type=std_logic lab=boot_bot_p}
 C {lab_pin.sym} -100 1980 0 0 {name=l34 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 100 2000 0 1 {name=l35 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 100 2020 0 1 {name=l36 sig_type=std_logic lab=vss}
-C {plecta_psw_w1_l0p15_f1_d1_none.sym} 0 2180 0 0 {name=xm5_p}
+C {plecta_psw_w0p42_l0p15_f1_d1_none.sym} 0 2180 0 0 {name=xm5_p}
 C {lab_pin.sym} 100 2160 0 1 {name=l37 sig_type=std_logic lab=m8_gate_p}
 C {lab_pin.sym} -100 2160 0 0 {name=l38 sig_type=std_logic lab=gate_p}
 C {lab_pin.sym} 100 2180 0 1 {name=l39 sig_type=std_logic lab=boot_top_p}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 100 3240 0 1 {name=l61 sig_type=std_logic lab=discharge_upper_p}
 C {lab_pin.sym} -100 3240 0 0 {name=l62 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 100 3260 0 1 {name=l63 sig_type=std_logic lab=discharge_lower_p}
 C {lab_pin.sym} 100 3280 0 1 {name=l64 sig_type=std_logic lab=vss}
-C {plecta_nsw_w1_l0p15_f1_d1_none.sym} 0 3440 0 0 {name=xm12_p}
+C {plecta_nsw_w4_l0p15_f1_d1_none.sym} 0 3440 0 0 {name=xm12_p}
 C {lab_pin.sym} 100 3420 0 1 {name=l65 sig_type=std_logic lab=discharge_lower_p}
 C {lab_pin.sym} -100 3420 0 0 {name=l66 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 100 3440 0 1 {name=l67 sig_type=std_logic lab=vss}
@@ -112,29 +112,29 @@ C {lab_pin.sym} 600 110 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 800 150 0 1 {name=l74 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 800 170 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 190 0 1 {name=l76 sig_type=std_logic lab=vss}
-C {plecta_nsw_w1_l0p15_f1_d1_none.sym} 1400 100 0 0 {name=xm1_n}
+C {plecta_nsw_w2_l0p15_f1_d1_none.sym} 1400 100 0 0 {name=xm1_n}
 C {lab_pin.sym} 1500 80 0 1 {name=l77 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 80 0 0 {name=l78 sig_type=std_logic lab=pump_b_n}
 C {lab_pin.sym} 1500 100 0 1 {name=l79 sig_type=std_logic lab=pump_a_n}
 C {lab_pin.sym} 1500 120 0 1 {name=l80 sig_type=std_logic lab=vss}
-C {plecta_nsw_w1_l0p15_f1_d1_none.sym} 1400 280 0 0 {name=xm2_n}
+C {plecta_nsw_w2_l0p15_f1_d1_none.sym} 1400 280 0 0 {name=xm2_n}
 C {lab_pin.sym} 1500 260 0 1 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 260 0 0 {name=l82 sig_type=std_logic lab=pump_a_n}
 C {lab_pin.sym} 1500 280 0 1 {name=l83 sig_type=std_logic lab=pump_b_n}
 C {lab_pin.sym} 1500 300 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {plecta_mim_cc_1x1_u0p2_r0.sym} 1400 460 0 0 {name=xc1_n}
+C {plecta_mim_cc_1x1_u0p25_r0.sym} 1400 460 0 0 {name=xc1_n}
 C {lab_pin.sym} 1500 450 0 1 {name=l85 sig_type=std_logic lab=pump_a_n}
 C {lab_pin.sym} 1500 470 0 1 {name=l86 sig_type=std_logic lab=pump_clk}
-C {plecta_mim_cc_1x1_u0p2_r0.sym} 1400 620 0 0 {name=xc2_n}
+C {plecta_mim_cc_1x1_u0p25_r0.sym} 1400 620 0 0 {name=xc2_n}
 C {lab_pin.sym} 1500 610 0 1 {name=l87 sig_type=std_logic lab=pump_b_n}
 C {lab_pin.sym} 1500 630 0 1 {name=l88 sig_type=std_logic lab=clkb}
-C {plecta_mim_cc_1x1_u0p08_r0.sym} 1400 780 0 0 {name=xc5_n}
+C {plecta_mim_cc_1x1_u0p09_r0.sym} 1400 780 0 0 {name=xc5_n}
 C {lab_pin.sym} 1500 770 0 1 {name=l89 sig_type=std_logic lab=pump_a_n}
 C {lab_pin.sym} 1500 790 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {plecta_mim_cc_1x1_u0p08_r0.sym} 1400 940 0 0 {name=xc6_n}
+C {plecta_mim_cc_1x1_u0p09_r0.sym} 1400 940 0 0 {name=xc6_n}
 C {lab_pin.sym} 1500 930 0 1 {name=l91 sig_type=std_logic lab=pump_b_n}
 C {lab_pin.sym} 1500 950 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {plecta_nsw_w1_l0p15_f1_d1_none.sym} 1400 1120 0 0 {name=xm3_n}
+C {plecta_nsw_w4_l0p15_f1_d1_none.sym} 1400 1120 0 0 {name=xm3_n}
 C {lab_pin.sym} 1500 1100 0 1 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 1100 0 0 {name=l94 sig_type=std_logic lab=pump_b_n}
 C {lab_pin.sym} 1500 1120 0 1 {name=l95 sig_type=std_logic lab=boot_top_n}
@@ -160,7 +160,7 @@ C {lab_pin.sym} 1500 1980 0 1 {name=l109 sig_type=std_logic lab=boot_bot_n}
 C {lab_pin.sym} 1300 1980 0 0 {name=l110 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1500 2000 0 1 {name=l111 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 1500 2020 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {plecta_psw_w1_l0p15_f1_d1_none.sym} 1400 2180 0 0 {name=xm5_n}
+C {plecta_psw_w0p42_l0p15_f1_d1_none.sym} 1400 2180 0 0 {name=xm5_n}
 C {lab_pin.sym} 1500 2160 0 1 {name=l113 sig_type=std_logic lab=m8_gate_n}
 C {lab_pin.sym} 1300 2160 0 0 {name=l114 sig_type=std_logic lab=gate_n}
 C {lab_pin.sym} 1500 2180 0 1 {name=l115 sig_type=std_logic lab=boot_top_n}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1500 3240 0 1 {name=l137 sig_type=std_logic lab=discharge_upper_
 C {lab_pin.sym} 1300 3240 0 0 {name=l138 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1500 3260 0 1 {name=l139 sig_type=std_logic lab=discharge_lower_n}
 C {lab_pin.sym} 1500 3280 0 1 {name=l140 sig_type=std_logic lab=vss}
-C {plecta_nsw_w1_l0p15_f1_d1_none.sym} 1400 3440 0 0 {name=xm12_n}
+C {plecta_nsw_w4_l0p15_f1_d1_none.sym} 1400 3440 0 0 {name=xm12_n}
 C {lab_pin.sym} 1500 3420 0 1 {name=l141 sig_type=std_logic lab=discharge_lower_n}
 C {lab_pin.sym} 1300 3420 0 0 {name=l142 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 1500 3440 0 1 {name=l143 sig_type=std_logic lab=vss}
@@ -213,12 +213,12 @@ C {plecta_mim_cc_2x2_u1p0_r1.sym} 700 600 0 0 {name=xcs}
 C {lab_pin.sym} 800 580 0 1 {name=l153 sig_type=std_logic lab=voutp}
 C {lab_pin.sym} 800 600 0 1 {name=l154 sig_type=std_logic lab=voutn}
 C {lab_pin.sym} 800 620 0 1 {name=l155 sig_type=std_logic lab=vss}
-C {plecta_nsw_w6_l0p15_f2_d1_none.sym} 2300 100 0 0 {name=xm15}
+C {plecta_nsw_w7_l0p15_f2_d1_none.sym} 2300 100 0 0 {name=xm15}
 C {lab_pin.sym} 2400 80 0 1 {name=l156 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 2200 80 0 0 {name=l157 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2400 100 0 1 {name=l158 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 120 0 1 {name=l159 sig_type=std_logic lab=vss}
-C {plecta_psw_w12_l0p15_f3_d1_none.sym} 2300 280 0 0 {name=xm16}
+C {plecta_psw_w14_l0p15_f4_d1_none.sym} 2300 280 0 0 {name=xm16}
 C {lab_pin.sym} 2400 260 0 1 {name=l160 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 2200 260 0 0 {name=l161 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2400 280 0 1 {name=l162 sig_type=std_logic lab=vdd}
@@ -253,12 +253,12 @@ C {lab_pin.sym} 2400 1340 0 1 {name=l184 sig_type=std_logic lab=pump_clk_b}
 C {lab_pin.sym} 2200 1340 0 0 {name=l185 sig_type=std_logic lab=clkd}
 C {lab_pin.sym} 2400 1360 0 1 {name=l186 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2400 1380 0 1 {name=l187 sig_type=std_logic lab=vdd}
-C {plecta_nsw_w5p5_l0p15_f2_d1_none.sym} 2300 1540 0 0 {name=xm23}
+C {plecta_nsw_w6p5_l0p15_f2_d1_none.sym} 2300 1540 0 0 {name=xm23}
 C {lab_pin.sym} 2400 1520 0 1 {name=l188 sig_type=std_logic lab=pump_clk}
 C {lab_pin.sym} 2200 1520 0 0 {name=l189 sig_type=std_logic lab=pump_clk_b}
 C {lab_pin.sym} 2400 1540 0 1 {name=l190 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2400 1560 0 1 {name=l191 sig_type=std_logic lab=vss}
-C {plecta_psw_w11_l0p15_f4_d1_none.sym} 2300 1720 0 0 {name=xm24}
+C {plecta_psw_w13_l0p15_f4_d1_none.sym} 2300 1720 0 0 {name=xm24}
 C {lab_pin.sym} 2400 1700 0 1 {name=l192 sig_type=std_logic lab=pump_clk}
 C {lab_pin.sym} 2200 1700 0 0 {name=l193 sig_type=std_logic lab=pump_clk_b}
 C {lab_pin.sym} 2400 1720 0 1 {name=l194 sig_type=std_logic lab=vdd}

@@ -26,182 +26,182 @@ namespace eval plecta::th {
     }
     variable m11_scan {
         # width_um c3_f worst_ron_ohm thd_estimate_dbc worst_ron_corner
-        {2 3e-13 907.6 -88.80 ss_hot_low}
-        {3 3e-13 612.8 -85.78 ss_hot_low}
-        {4 3.5e-13 441.1 -97.66 ss_hot_low}
-        {5 3.5e-13 355.8 -97.56 ss_hot_low}
-        {6 3.5e-13 299.1 -97.37 ss_hot_low}
-        {7 4e-13 249.1 -98.05 ss_hot_low}
-        {8 4e-13 219.6 -97.75 ss_hot_low}
-        {9 4e-13 196.6 -97.46 ss_hot_low}
-        {10 4e-13 178.2 -97.18 ss_hot_low}
-        {11 4.5e-13 158.1 -97.33 ss_hot_low}
-        {12 4.5e-13 145.9 -97.04 ss_hot_low}
-        {13 4.5e-13 135.6 -96.76 ss_hot_low}
-        {14 4.5e-13 126.7 -96.50 ss_hot_low}
-        {15 5e-13 115.7 -96.48 ss_hot_low}
-        {16 5e-13 109.1 -96.22 ss_hot_low}
-        {18 5e-13 98.15 -95.73 ss_hot_low}
-        {20 5.5e-13 87.12 -95.41 ss_hot_low}
-        {24 6e-13 72.47 -94.64 ss_hot_low}
-        {28 6.5e-13 62.02 -93.92 ss_hot_low}
-        {32 7e-13 54.2 -93.25 ss_hot_low}
+        {2 3e-13 903.9 -92.46 ss_hot_low}
+        {3 3e-13 610.3 -87.93 ss_hot_low}
+        {4 3.5e-13 440 -99.81 ss_hot_low}
+        {5 3.5e-13 354.9 -100.72 ss_hot_low}
+        {6 3.5e-13 298.2 -100.67 ss_hot_low}
+        {7 4e-13 248.6 -101.79 ss_hot_low}
+        {8 4e-13 219.1 -101.48 ss_hot_low}
+        {9 4e-13 196.2 -101.19 ss_hot_low}
+        {10 4e-13 177.8 -100.92 ss_hot_low}
+        {11 4.5e-13 157.8 -101.31 ss_hot_low}
+        {12 4.5e-13 145.6 -101.00 ss_hot_low}
+        {13 4.5e-13 135.3 -100.71 ss_hot_low}
+        {14 4.5e-13 126.4 -100.43 ss_hot_low}
+        {15 5e-13 115.5 -100.55 ss_hot_low}
+        {16 5e-13 108.9 -100.27 ss_hot_low}
+        {18 5e-13 97.97 -99.75 ss_hot_low}
+        {20 5.5e-13 86.98 -99.50 ss_hot_low}
+        {24 6e-13 72.36 -98.76 ss_hot_low}
+        {28 6.5e-13 61.94 -98.05 ss_hot_low}
+        {32 7e-13 54.13 -97.38 ss_hot_low}
     }
     variable settling {
         ron_max_ohm 2048
         ron_target_ohm 159.8
-        ron_worst_ohm 115.7
+        ron_worst_ohm 115.5
         ron_worst_corner ss_hot_low
         time_constants 8.294
         window_s 4e-08
         load_f 2.299e-12
-        tau_s 3.81e-10
+        tau_s 3.805e-10
         tau_budget_s 4.823e-09
-        constants_available 105
+        constants_available 105.1
     }
     variable thd {
-        estimate_dbc -96.48
+        estimate_dbc -100.6
         estimate_corner ss_hot_low
         lag_dbc -111.7
         injection_dbc -126.5
-        delay_dbc -96.7
+        delay_dbc -100.9
         limit_dbc -64
-        margin_db 32.48
+        margin_db 36.55
     }
     variable bootstrap {
         c3_corner ss_cold_low
         k_least 0.9075
         k_least_corner ss_cold_low
         k_minimum 0.9
-        vgs_tt_low_v 1.607
-        vgs_tt_mid_v 1.586
-        vgs_tt_high_v 1.566
-        vgs_least_v 1.402
+        vgs_tt_low_v 1.608
+        vgs_tt_mid_v 1.588
+        vgs_tt_high_v 1.568
+        vgs_least_v 1.403
         vgs_least_corner ss_hot_low
     }
     variable bottom_plate {
         c4_f 1.5e-13
-        gate_f 5.196e-14
+        gate_f 5.117e-14
         bottom_f 2.732e-14
         vdd_v 1.98
-        dip_v 0.4487
+        dip_v 0.4434
         dip_corner ff_hot_high
         dip_limit_v 0.45
     }
     variable doubler {
-        c1_f 2e-13
-        c5_f 8e-14
-        load_f 2.509e-14
+        c1_f 2.5e-13
+        c5_f 9e-14
+        load_f 3.61e-14
         load_corner ss_hot_low
-        devices_f 2.215e-15
+        devices_f 7.435e-15
         devices_corner sf_hot_low
-        kd_least 0.6556
+        kd_least 0.6647
         kd_least_corner ss_hot_low
-        kd_most 0.7087
+        kd_most 0.7196
         kd_most_corner sf_hot_low
         kd_minimum 0.65
         kd_maximum 0.72
         m3_threshold_v 0.9868
-        m3_headroom_v 0.07538
+        m3_headroom_v 0.09015
         m3_corner ss_cold_low
     }
     variable clkb {
-        nfet_w_um 6
-        pfet_w_um 12
-        load_f 2.335e-13
-        gates_f 8.984e-15
+        nfet_w_um 7
+        pfet_w_um 14
+        load_f 2.804e-13
+        gates_f 1.797e-14
         inverter_f 8.385e-15
-        c2_series_f 1.377e-13
-        c2_bottom_f 2e-14
-        junction_f 1.841e-14
+        c2_series_f 1.676e-13
+        c2_bottom_f 2.5e-14
+        junction_f 2.148e-14
         wiring_f 4e-14
-        tau_s 2.426e-10
+        tau_s 2.498e-10
         tau_limit_s 2.5e-10
         tau_corner ss_cold_low
         edge_s 1e-09
     }
     variable pump_clk {
-        nfet_w_um 5.5
-        pfet_w_um 11
-        load_f 2.176e-13
+        nfet_w_um 6.5
+        pfet_w_um 13
+        load_f 2.556e-13
         gates_f 2.995e-15
-        c1_series_f 1.377e-13
-        c1_bottom_f 2e-14
-        junction_f 1.688e-14
+        c1_series_f 1.676e-13
+        c1_bottom_f 2.5e-14
+        junction_f 1.995e-14
         wiring_f 4e-14
-        tau_s 2.466e-10
+        tau_s 2.452e-10
         tau_limit_s 2.5e-10
         tau_corner ss_cold_low
     }
     variable clock_generator {
-        clkd_tau_s 6.804e-11
+        clkd_tau_s 6.805e-11
         clkd_corner ss_cold_low
         clkd_load_f 2.183e-14
-        nand_tau_s 2.444e-10
+        nand_tau_s 2.706e-10
         nand_corner ss_cold_low
-        nand_load_f 3.92e-14
+        nand_load_f 4.339e-14
     }
     variable gate {
-        rise_tau_s 2.343e-10
+        rise_tau_s 2.325e-10
         rise_corner ss_hot_low
         rise_limit_s 6.514e-10
-        fall_tau_s 1.448e-10
+        fall_tau_s 8.915e-11
         fall_corner ss_hot_low
-        recharge_tau_s 1.455e-09
+        recharge_tau_s 7.02e-10
         recharge_corner ss_hot_low
         recharge_limit_s 7.673e-09
     }
     variable hold_step {
-        pedestal_v 0.006376
+        pedestal_v 0.006382
         switch_pair_sigma 0.005935
         cs_pair_sigma 0.0002102
         c3_pair_sigma 0.0004204
-        switch_v 3.784e-05
-        cs_v 1.34e-06
-        booster_v 1.975e-07
-        sigma_v 3.786e-05
+        switch_v 3.788e-05
+        cs_v 1.342e-06
+        booster_v 1.961e-07
+        sigma_v 3.79e-05
         sigma_pct 0.5939
-        estimate_v 0.0001136
+        estimate_v 0.0001137
         limit_v 0.0015
         plan_sigma_pct 10
-        margin_pct 92.43
+        margin_pct 92.42
     }
     variable feedthrough {
         allowed_f 3.138e-15
         cs_low_f 1.765e-12
         cds_difference_f 0
         cds_bound_f 4.173e-19
-        gate_path_f 1.004e-18
+        gate_path_f 6.277e-19
         gate_path_corner ss_hot_low
-        estimate_f 1.421e-18
-        estimate_db -121.9
+        estimate_f 1.045e-18
+        estimate_db -124.6
         limit_db -55
         margin_f 3.137e-15
-        margin_db 66.88
+        margin_db 69.55
     }
     variable supply {
-        side_charge_c 8.789e-13
-        clkb_charge_c 4.166e-13
-        clock_charge_c 4.958e-13
-        charge_c 2.67e-12
-        estimate_a 2.67e-05
+        side_charge_c 1.034e-12
+        clkb_charge_c 5.004e-13
+        clock_charge_c 5.709e-13
+        charge_c 3.138e-12
+        estimate_a 3.138e-05
         limit_a 4e-05
-        margin_pct 33.24
+        margin_pct 21.54
         input_charge_c 1.35e-13
         input_a 1.35e-06
     }
     variable sizes {
-        m1_w 1
-        m2_w 1
-        m3_w 1
+        m1_w 2
+        m2_w 2
+        m3_w 4
         m4_w 2
-        m5_w 1
+        m5_w 0.42
         m6_w 1
         m7_w 1
         m8_w 2
         m9_w 2
         m10_w 1
-        m12_w 1
+        m12_w 4
         m13_w 2
         m14_w 0.5
         m25_w 2
@@ -216,22 +216,22 @@ namespace eval plecta::th {
         m11_l 0.15
         c3_f 5e-13
         c4_f 1.5e-13
-        c1_f 2e-13
-        c2_f 2e-13
-        c5_f 8e-14
-        c6_f 8e-14
-        m15_w 6
-        m16_w 12
-        m23_w 5.5
-        m24_w 11
+        c1_f 2.5e-13
+        c2_f 2.5e-13
+        c5_f 9e-14
+        c6_f 9e-14
+        m15_w 7
+        m16_w 14
+        m23_w 6.5
+        m24_w 13
     }
     variable devices {
         # name type w_um l_um role
-        {M1 nfet 1 0.15 {clock doubler}}
-        {M2 nfet 1 0.15 {clock doubler}}
-        {M3 nfet 1 0.15 {charges C3's top to vdd in hold}}
+        {M1 nfet 2 0.15 {clock doubler}}
+        {M2 nfet 2 0.15 {clock doubler}}
+        {M3 nfet 4 0.15 {charges C3's top to vdd in hold}}
         {M4 nfet 2 0.15 {holds C3's bottom at vss in hold}}
-        {M5 pfet 1 0.15 {M8's gate}}
+        {M5 pfet 0.42 0.15 {M8's gate}}
         {M6 nfet 1 0.15 {M8's gate}}
         {M7 nfet 1 0.15 {reliability, in series with M6}}
         {M8 pfet 2 0.15 {C3's top to the gate in track}}
@@ -239,75 +239,75 @@ namespace eval plecta::th {
         {M10 nfet 1 0.15 {M8's gate}}
         {M11 nfet 15 0.15 {sampling switch}}
         {M11D nfet 15 0.15 {off dummy, input to the other side's hold node}}
-        {M12 nfet 1 0.15 {discharges the gate in hold}}
+        {M12 nfet 4 0.15 {discharges the gate in hold}}
         {M13 nfet 2 0.15 {reliability, in series with M12}}
         {M14 nfet 0.5 0.15 {diode from vdd that precharges C3's top at power-up}}
         {M25 nfet 2 0.15 {reliability, gate discharge, gate on C3's top}}
-        {M15 nfet 6 0.15 {clkb inverter, shared}}
-        {M16 pfet 12 0.15 {clkb inverter, shared}}
+        {M15 nfet 7 0.15 {clkb inverter, shared}}
+        {M16 pfet 14 0.15 {clkb inverter, shared}}
         {M17 nfet 2 0.15 {clkd inverter, shared}}
         {M18 pfet 4 0.15 {clkd inverter, shared}}
         {M19 nfet 2 0.15 {pump clock NAND, clkd, at the output}}
         {M20 nfet 2 0.15 {pump clock NAND, clk, at vss}}
         {M21 pfet 2 0.15 {pump clock NAND, clk, shared}}
         {M22 pfet 2 0.15 {pump clock NAND, clkd, shared}}
-        {M23 nfet 5.5 0.15 {pump clock inverter, shared}}
-        {M24 pfet 11 0.15 {pump clock inverter, shared}}
-        {C1 cap_mim_m3_1 9.85 9.85 {clock doubler, on the pump clock}}
-        {C2 cap_mim_m3_1 9.85 9.85 {clock doubler, on clkb}}
+        {M23 nfet 6.5 0.15 {pump clock inverter, shared}}
+        {M24 pfet 13 0.15 {pump clock inverter, shared}}
+        {C1 cap_mim_m3_1 11.03 11.03 {clock doubler, on the pump clock}}
+        {C2 cap_mim_m3_1 11.03 11.03 {clock doubler, on clkb}}
         {C3 cap_mim_m3_1 15.66 15.66 bootstrap}
         {C4 cap_mim_m3_1 8.51 8.51 {holds C3's bottom at track start}}
-        {C5 cap_mim_m3_1 6.17 6.17 {pump ratio, on C1's top}}
-        {C6 cap_mim_m3_1 6.17 6.17 {pump ratio, on C2's top}}
+        {C5 cap_mim_m3_1 6.56 6.56 {pump ratio, on C1's top}}
+        {C6 cap_mim_m3_1 6.56 6.56 {pump ratio, on C2's top}}
         {CS cap_mim_m3_1 22.21 22.21 {sampling, one of 2 units}}
     }
     variable cells {
         # devices count cell width_um height_um generator arguments
         # count is the instances in the block; a count of 0 is a
         # content cell, drawn before the ring that holds it
-        {M1 2 plecta_nsw_w1_l0p15_f1_d1_none 4.310 4.810 prims/switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1}}
-        {M2 2 plecta_nsw_w1_l0p15_f1_d1_none 4.310 4.810 prims/switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1}}
-        {M3 2 plecta_nsw_w1_l0p15_f1_d1_none 4.310 4.810 prims/switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1}}
+        {M1 2 plecta_nsw_w2_l0p15_f1_d1_none 4.310 5.810 prims/switch_pair.tcl {type=n w=2 l=0.15 fingers=1 devices=1}}
+        {M2 2 plecta_nsw_w2_l0p15_f1_d1_none 4.310 5.810 prims/switch_pair.tcl {type=n w=2 l=0.15 fingers=1 devices=1}}
+        {M3 2 plecta_nsw_w4_l0p15_f1_d1_none 4.310 7.810 prims/switch_pair.tcl {type=n w=4 l=0.15 fingers=1 devices=1}}
         {M4 2 plecta_nsw_w2_l0p15_f1_d1_none 4.310 5.810 prims/switch_pair.tcl {type=n w=2 l=0.15 fingers=1 devices=1}}
-        {M5 2 plecta_psw_w1_l0p15_f1_d1_none 4.670 5.215 prims/switch_pair.tcl {type=p w=1 l=0.15 fingers=1 devices=1}}
+        {M5 2 plecta_psw_w0p42_l0p15_f1_d1_none 4.670 4.635 prims/switch_pair.tcl {type=p w=0.42 l=0.15 fingers=1 devices=1}}
         {M6 2 plecta_nsw_w1_l0p15_f1_d1_none 4.310 4.810 prims/switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1}}
         {M7 2 plecta_nsw_w1_l0p15_f1_d1_none 4.310 4.810 prims/switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1}}
         {M8 2 plecta_psw_w2_l0p15_f1_d1_none 4.670 6.215 prims/switch_pair.tcl {type=p w=2 l=0.15 fingers=1 devices=1}}
         {M9 2 plecta_nsw_w2_l0p15_f1_d1_none 4.310 5.810 prims/switch_pair.tcl {type=n w=2 l=0.15 fingers=1 devices=1}}
         {M10 2 plecta_nsw_w1_l0p15_f1_d1_none 4.310 4.810 prims/switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1}}
-        {M12 2 plecta_nsw_w1_l0p15_f1_d1_none 4.310 4.810 prims/switch_pair.tcl {type=n w=1 l=0.15 fingers=1 devices=1}}
+        {M12 2 plecta_nsw_w4_l0p15_f1_d1_none 4.310 7.810 prims/switch_pair.tcl {type=n w=4 l=0.15 fingers=1 devices=1}}
         {M13 2 plecta_nsw_w2_l0p15_f1_d1_none 4.310 5.810 prims/switch_pair.tcl {type=n w=2 l=0.15 fingers=1 devices=1}}
         {M14 2 plecta_nsw_w0p5_l0p15_f1_d1_none 4.310 4.310 prims/switch_pair.tcl {type=n w=0.5 l=0.15 fingers=1 devices=1}}
         {M25 2 plecta_nsw_w2_l0p15_f1_d1_none 4.310 5.810 prims/switch_pair.tcl {type=n w=2 l=0.15 fingers=1 devices=1}}
         {{} 0 plecta_nsw_w15_l0p15_f4_d2_none 13.020 9.720 prims/switch_pair.tcl {type=n w=15 l=0.15 fingers=4 devices=2}}
         {{M11 M11D} 2 plecta_dnw_ring_r0p41_nsw_w15_l0p15_f4_d2_none 17.960 14.660 prims/dnw_ring.tcl content=plecta_nsw_w15_l0p15_f4_d2_none}
-        {C1 2 plecta_mim_cc_1x1_u0p2_r0 13.105 15.835 prims/mim_array.tcl {groups=1 units=1 unit=0.2 ring=0}}
-        {C2 2 plecta_mim_cc_1x1_u0p2_r0 13.105 15.835 prims/mim_array.tcl {groups=1 units=1 unit=0.2 ring=0}}
+        {C1 2 plecta_mim_cc_1x1_u0p25_r0 14.285 17.015 prims/mim_array.tcl {groups=1 units=1 unit=0.25 ring=0}}
+        {C2 2 plecta_mim_cc_1x1_u0p25_r0 14.285 17.015 prims/mim_array.tcl {groups=1 units=1 unit=0.25 ring=0}}
         {C3 2 plecta_mim_cc_1x1_u0p5_r0 18.915 21.645 prims/mim_array.tcl {groups=1 units=1 unit=0.5 ring=0}}
         {C4 2 plecta_mim_cc_1x1_u0p15_r0 11.765 14.495 prims/mim_array.tcl {groups=1 units=1 unit=0.15 ring=0}}
-        {C5 2 plecta_mim_cc_1x1_u0p08_r0 9.425 12.155 prims/mim_array.tcl {groups=1 units=1 unit=0.08 ring=0}}
-        {C6 2 plecta_mim_cc_1x1_u0p08_r0 9.425 12.155 prims/mim_array.tcl {groups=1 units=1 unit=0.08 ring=0}}
+        {C5 2 plecta_mim_cc_1x1_u0p09_r0 9.815 12.545 prims/mim_array.tcl {groups=1 units=1 unit=0.09 ring=0}}
+        {C6 2 plecta_mim_cc_1x1_u0p09_r0 9.815 12.545 prims/mim_array.tcl {groups=1 units=1 unit=0.09 ring=0}}
         {CS 1 plecta_mim_cc_2x2_u1p0_r1 105.430 102.825 prims/mim_array.tcl {groups=2 units=2 unit=1 ring=1}}
-        {M15 1 plecta_nsw_w6_l0p15_f2_d1_none 5.340 6.810 prims/switch_pair.tcl {type=n w=6 l=0.15 fingers=2 devices=1}}
-        {M16 1 plecta_psw_w12_l0p15_f3_d1_none 6.730 8.215 prims/switch_pair.tcl {type=p w=12 l=0.15 fingers=3 devices=1}}
+        {M15 1 plecta_nsw_w7_l0p15_f2_d1_none 5.340 7.310 prims/switch_pair.tcl {type=n w=7 l=0.15 fingers=2 devices=1}}
+        {M16 1 plecta_psw_w14_l0p15_f4_d1_none 7.760 7.715 prims/switch_pair.tcl {type=p w=14 l=0.15 fingers=4 devices=1}}
         {M17 1 plecta_nsw_w2_l0p15_f1_d1_none 4.310 5.810 prims/switch_pair.tcl {type=n w=2 l=0.15 fingers=1 devices=1}}
         {M18 1 plecta_psw_w4_l0p15_f1_d1_none 4.670 8.215 prims/switch_pair.tcl {type=p w=4 l=0.15 fingers=1 devices=1}}
         {M19 1 plecta_nsw_w2_l0p15_f1_d1_none 4.310 5.810 prims/switch_pair.tcl {type=n w=2 l=0.15 fingers=1 devices=1}}
         {M20 1 plecta_nsw_w2_l0p15_f1_d1_none 4.310 5.810 prims/switch_pair.tcl {type=n w=2 l=0.15 fingers=1 devices=1}}
         {M21 1 plecta_psw_w2_l0p15_f1_d1_none 4.670 6.215 prims/switch_pair.tcl {type=p w=2 l=0.15 fingers=1 devices=1}}
         {M22 1 plecta_psw_w2_l0p15_f1_d1_none 4.670 6.215 prims/switch_pair.tcl {type=p w=2 l=0.15 fingers=1 devices=1}}
-        {M23 1 plecta_nsw_w5p5_l0p15_f2_d1_none 5.340 6.560 prims/switch_pair.tcl {type=n w=5.5 l=0.15 fingers=2 devices=1}}
-        {M24 1 plecta_psw_w11_l0p15_f4_d1_none 7.760 6.965 prims/switch_pair.tcl {type=p w=11 l=0.15 fingers=4 devices=1}}
+        {M23 1 plecta_nsw_w6p5_l0p15_f2_d1_none 5.340 7.060 prims/switch_pair.tcl {type=n w=6.5 l=0.15 fingers=2 devices=1}}
+        {M24 1 plecta_psw_w13_l0p15_f4_d1_none 7.760 7.465 prims/switch_pair.tcl {type=p w=13 l=0.15 fingers=4 devices=1}}
     }
     variable area {
         array_um2 1.084e+04
-        column_um2 1805
-        clock_um2 352.3
-        cells_um2 1.48e+04
-        routing_um2 3962
+        column_um2 1925
+        clock_um2 366.1
+        cells_um2 1.506e+04
+        routing_um2 4215
         clearance_um2 1028
-        estimate_um2 1.979e+04
+        estimate_um2 2.03e+04
         limit_um2 2e+04
-        margin_pct 1.039
+        margin_pct -1.499
     }
 }

@@ -3,7 +3,7 @@ G {}
 K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
-description="pfet_01v8 switch, 1 fingers of 1/0.15 per device"
+description="nfet_01v8 switch, 1 fingers of 4/0.15 per device"
 }
 V {}
 S {}

@@ -3,7 +3,7 @@ G {}
 K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
-description="MiM array, 1 groups of 1 x 0.08 pF, common centroid, ring 0"
+description="MiM array, 1 groups of 1 x 0.09 pF, common centroid, ring 0"
 }
 V {}
 S {}

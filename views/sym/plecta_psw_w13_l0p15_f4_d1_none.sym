@@ -3,7 +3,7 @@ G {}
 K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
-description="pfet_01v8 switch, 4 fingers of 2.75/0.15 per device"
+description="pfet_01v8 switch, 4 fingers of 3.25/0.15 per device"
 }
 V {}
 S {}

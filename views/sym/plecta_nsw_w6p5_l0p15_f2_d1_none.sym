@@ -3,7 +3,7 @@ G {}
 K {type=primitive
 format="@name @pinlist @symname"
 template="name=x1"
-description="nfet_01v8 switch, 2 fingers of 3/0.15 per device"
+description="nfet_01v8 switch, 2 fingers of 3.25/0.15 per device"
 }
 V {}
 S {}

@@ -75,7 +75,14 @@ and, after `signoff sim signoff/plecta_th.toml tnoise --schematic` (signoff run 
 bench that no row uses), on the transient-noise bench (checks/tnoise.tcl). An own check that
 misses while its row stands in signoff/pending is reported as open; one that is met while its
 row still stands there fails. Test cases that fail and are kept, with their cause, are listed
-in tests/misses. `tclsh tests/all.tcl -suites FOLDER` runs only the suites of one folder
+in tests/misses.
+
+`make characterise` runs the track-and-hold over the full grid outside CI
+(signoff/plecta_th_pvt.toml: the nine locked corners, each at −40, 27 and 125 °C and 1.62,
+1.8 and 1.98 V, on the capacitance-only extraction; about 40 minutes on eight cores), reads
+the junction goal from its stress runs, runs the feedthrough bench at the corner crossings
+(`make crossings`) and types the grid's table into doc/plecta_th_grid.rst with
+doc/th_grid.tcl. `tclsh tests/all.tcl -suites FOLDER` runs only the suites of one folder
 against that folder's misses file, without the sign-off runs; tests/runner.test uses it on the
 small suites of tests/cases/runner.
 
