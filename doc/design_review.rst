@@ -564,9 +564,10 @@ requirement was eased.
      - make signoff-rc; signoff/pending.
    * - 52
      - The plan's budget of 30 minutes for the sign-off runs of the CI configurations is nearly
-       spent before the charge front end exists. .ci/run took 27.8 minutes on two cores, of
-       which plecta_th's sign-off with capacitance only took 17.5 (550 s of rows and 499 s of
-       faults), the transient-noise runs 5.4, and the build, the suites and plecta_prims 5.
+       spent before the charge front end exists. .ci/run took 29.8 minutes on two cores (clean
+       clone of commit 99da135), of which plecta_th's sign-off with capacitance only took 17
+       (534 s of rows and 481 s of faults); the build, the suites, plecta_prims, the
+       transient-noise runs and make check-model took the rest.
      - moderate
      - None in this step; the times are measured and reported, and the front end's step must
        find the room (the faults' re-runs of the hold step and THD are the largest part).
@@ -783,8 +784,8 @@ The figures come from checks/model_agreement.tcl run on 2026-12-25 against the s
      - M5 0.42 um, M3 4 um, M1 and M2 2 um, M12 4 um (row 66). The sizing then gives C1 and C2
        of 0.25 pF, C5 and C6 of 90 fF and the larger clock drivers; the block's outline is
        unchanged, with the MiM column's gaps closed from 1.5 to 0.85 um.
-     - hold_step row of plecta_th_pvt (make characterise, section 10 of the datasheet) and of
-       plecta_th in CI.
+     - hold_step row of plecta_th_pvt (make characterise on the tree of commit 99da135: at most
+       −0.66 to 0.72 mV, at tt, −40 °C, 1.62 V) and of plecta_th in CI (−0.25 to 0.32 mV).
    * - 66
      - At 125 °C with the slow pfet (ss, fs and both ss passive corners) the droop row
        (stretch, 0.1 mV) read up to 1.68 mV (fs, 1.8 V). On the side with the 0.6 V input the
@@ -793,4 +794,20 @@ The figures come from checks/model_agreement.tcl run on 2026-12-25 against the s
        node was still settling when the bench began to measure.
      - moderate (a stretch row)
      - M12 4 um, with M5 as in row 65.
-     - droop row of plecta_th_pvt (make characterise).
+     - droop row of plecta_th_pvt (make characterise on the tree of commit 99da135: at most
+       0.0016 mV, at ss_rc_low, 125 °C, 1.62 V).
+   * - 67
+     - After the resizing of rows 65 and 66, the schematic (no wiring) reads a stress of 1.200
+       at ss_cold_low against 1.10, the largest difference being C3's top to the node between
+       M25 and M13 (1.943 V at 1.62 V), and a THD of −77.7 dBc at tt, from errors of about
+       89 uV on the samples near ±0.55 V. The extracted block, which the rows judge, reads
+       1.079 and −97.1 dBc there, and over the whole grid a stress of 1.079 at most and a THD
+       of −83.4 dBc at worst (datasheet section 10). The schematic figures were read from
+       ``signoff sim ... --schematic`` of 2026-12-25; why the wiring's capacitance removes
+       them (the faster gate discharge with M12 at 4 um racing C3's bottom plate is the likely
+       cause) was not checked.
+     - moderate (the schematic only; no row judges it once the layout exists)
+     - None yet. The extracted figures stand; the schematic margin is open and named in the
+       datasheet (section 5).
+     - stress and THD rows of plecta_th (CI) and plecta_th_pvt on the extracted block;
+       ``signoff sim signoff/plecta_th.toml stress thd --schematic`` for the schematic.

@@ -339,24 +339,24 @@ signoff's rebuilt check holds them equal to a fresh build.
 ===========================
 
 Every row is judged at the three CI corners, tt (27 °C, 1.8 V), ss_cold_low (ss, −40 °C,
-1.62 V, res and cap high) and ff_hot_high (ff, 125 °C, 1.98 V, res and cap low), on three
-netlists, each from a run of 2026-12-25 with signoff 1.6c on the same layout:
+1.62 V, res and cap high) and ff_hot_high (ff, 125 °C, 1.98 V, res and cap low). The table
+gives three netlists, each from a run of 2026-12-25 with signoff 1.6c:
 
 - schematic: ``signoff sim signoff/plecta_th.toml BENCH --schematic`` for each bench, on the
-  tree of commit 62e45e5;
+  tree of commit 99da135 (the sizes of design review rows 65 and 66);
 - c: the layout extracted with capacitance only, in ``signoff run signoff/plecta_th.toml`` as
-  ``make test`` runs it in CI (.ci/run on a clean clone of commit d1a0003, two cores, 28
-  minutes in all);
-- rc: Magic's rc extraction, in ``make signoff-rc`` on a clean clone of commit f7c95bd (the
-  run plecta_th-rc, six cores, 35 minutes for the rows and 42 for the faults).
+  ``make test`` runs it in CI (.ci/run on a clean clone of commit 99da135, two cores);
+- rc, before: Magic's rc extraction, in ``make signoff-rc`` on a clean clone of commit f7c95bd
+  (the run plecta_th-rc, six cores, 35 minutes for the rows and 42 for the faults), with the
+  sizes before rows 65 and 66. ``make signoff-rc`` was not rerun after the resizing, so these
+  figures, and those of the rc paragraphs below, are of the earlier sizes.
 
 Magic numbers the pieces of the rc netlist differently from one extraction to the next, so
-two rc runs of one layout differ slightly (THD at tt −83.90 and −83.92 dBc); the c runs of
-62e45e5 and d1a0003 gave the same figures.
+two rc runs of one layout differ slightly (THD at tt −83.90 and −83.92 dBc).
 
 The junction goal, the noise band and the transient-noise ratio are the project's own checks
 (tests/all.tcl) on the same runs; the transient-noise bench runs on the schematic only. The
-area is 19,894 um2 against 20,000 um2 (met), and the c extraction puts 1,041 fF of wiring
+area is 19,894 um2 against 20,000 um2 (met), and the c extraction puts 1,062 fF of wiring
 capacitance in the block (plecta_th.wiring_fF).
 
 .. list-table::
@@ -373,20 +373,20 @@ capacitance in the block (plecta_th.wiring_fF).
    * - THD (dBc)
      - ≤ −64
      - schematic
-     - −95.3
-     - −98.9
-     - −76.8
+     - −77.7
+     - −100.1
+     - −89.6
      - met
    * -
      -
      - c
-     - −87.9
-     - −92.3
-     - −77.9
+     - −97.1
+     - −90.4
+     - −97.9
      -
    * -
      -
-     - rc
+     - rc, before
      - −83.9
      - −92.2
      - −77.4
@@ -394,20 +394,20 @@ capacitance in the block (plecta_th.wiring_fF).
    * - THD, stretch (dBc)
      - ≤ −70
      - schematic
-     - −95.3
-     - −98.9
-     - −76.8
+     - −77.7
+     - −100.1
+     - −89.6
      - met
    * -
      -
      - c
-     - −87.9
-     - −92.3
-     - −77.9
+     - −97.1
+     - −90.4
+     - −97.9
      -
    * -
      -
-     - rc
+     - rc, before
      - −83.9
      - −92.2
      - −77.4
@@ -415,20 +415,20 @@ capacitance in the block (plecta_th.wiring_fF).
    * - settling error (mV)
      - ≤ 0.3
      - schematic
-     - 0.00009
-     - 0.000004
-     - 0.00013
+     - 0.000033
+     - 0.0000005
+     - 0.00025
      - met
    * -
      -
      - c
-     - 0.00093
-     - 0.00042
-     - 0.0015
+     - 0.00076
+     - 0.00041
+     - 0.0017
      -
    * -
      -
-     - rc
+     - rc, before
      - 0.012
      - 0.0040
      - 0.027
@@ -436,20 +436,20 @@ capacitance in the block (plecta_th.wiring_fF).
    * - stress (VDD)
      - ≤ 1.10
      - schematic
-     - 1.034
-     - 1.068
-     - 1.036
-     - met
+     - 1.042
+     - 1.200
+     - 1.042
+     - met on c; 1.200 on the schematic (design review row 67)
    * -
      -
      - c
-     - 1.032
-     - 1.080
-     - 1.027
+     - 1.044
+     - 1.079
+     - 1.035
      -
    * -
      -
-     - rc
+     - rc, before
      - 1.030
      - 1.076
      - 1.026
@@ -457,20 +457,20 @@ capacitance in the block (plecta_th.wiring_fF).
    * - supply (uA)
      - ≤ 40
      - schematic
-     - 9.09
+     - 10.04
      - (tt only)
      - (tt only)
      - met
    * -
      -
      - c
-     - 14.91
+     - 15.87
      - (tt only)
      - (tt only)
      -
    * -
      -
-     - rc
+     - rc, before
      - 15.08
      - (tt only)
      - (tt only)
@@ -478,20 +478,20 @@ capacitance in the block (plecta_th.wiring_fF).
    * - junction forward bias (V), own goal
      - ≤ 0.3
      - schematic
-     - 0.265
-     - 0.110
-     - 0.076
+     - 0.087
+     - 0.107
+     - 0.099
      - met (stand-in check)
    * -
      -
      - c
-     - 0.231
-     - 0.130
-     - 0.113
+     - 0.097
+     - 0.127
+     - 0.077
      -
    * -
      -
-     - rc
+     - rc, before
      - 0.207
      - 0.124
      - 0.103
@@ -499,20 +499,20 @@ capacitance in the block (plecta_th.wiring_fF).
    * - hold step (mV), mean ± 3σ of 40 samples at tt
      - −1.5 to 1.5
      - schematic
-     - −0.83 to 0.98
+     - −0.25 to 0.26
      - (tt only)
      - (tt only)
      - met
    * -
      -
      - c
-     - −0.79 to 1.00
+     - −0.25 to 0.32
      - (tt only)
      - (tt only)
      -
    * -
      -
-     - rc
+     - rc, before
      - −0.94 to 0.98
      - (tt only)
      - (tt only)
@@ -520,9 +520,9 @@ capacitance in the block (plecta_th.wiring_fF).
    * - feedthrough (dB)
      - ≤ −55
      - schematic
-     - −126.4
-     - −129.2
-     - −124.4
+     - −128.8
+     - −132.1
+     - −127.2
      - met
    * -
      -
@@ -533,7 +533,7 @@ capacitance in the block (plecta_th.wiring_fF).
      -
    * -
      -
-     - rc
+     - rc, before
      - −65.8
      - −66.7
      - −64.8
@@ -554,7 +554,7 @@ capacitance in the block (plecta_th.wiring_fF).
      -
    * -
      -
-     - rc
+     - rc, before
      - 115.9
      - 115.4
      - 116.5
@@ -590,13 +590,13 @@ capacitance in the block (plecta_th.wiring_fF).
    * -
      -
      - c
+     - 0.0002
      - 0.0003
-     - 0.0005
      - 0.0001
      -
    * -
      -
-     - rc
+     - rc, before
      - 0.0074
      - 0.0021
      - 0.0019
@@ -604,32 +604,33 @@ capacitance in the block (plecta_th.wiring_fF).
    * - transient over .noise, side p, own item
      - 0.85 to 1.15
      - schematic
-     - 0.923
-     - 0.927
-     - 0.924
+     - 1.034
+     - 1.035
+     - 1.023
      - met on the schematic (plecta:tnoise)
 
 On the c netlist, which CI signs off, every row of the specification is met, and the run ends
 SIGNOFF OPEN for the junction goal alone, which signoff can't judge (section 6). On the rc
-netlist every row but noise is met; noise stands in signoff/pending with its cause below.
+netlist, before the resizing, every row but noise was met; noise stands in signoff/pending
+with its cause below.
 
-What the wiring changes:
+What the wiring changes, from the schematic to the c netlist:
 
-- THD at tt falls from −95.3 to −87.9 dBc with the wiring's capacitance and to −83.9 dBc with
-  its resistance, about 20 dB inside the row. At ff_hot_high, the worst corner, it moves by
-  1.1 dB at most, because there the switch's own nonlinearity dominates.
-- Feedthrough rises from −126 to −65 dB, the same on c and rc, so it is capacitive: the pair
-  cell puts 1.2 fF more between the drains and the dummy's source than between the drains and
-  M11's source (section 4.2), against 2.29 pF of hold node. By hand, 20·log10(1.2 fF /
-  2.29 pF) = −65.6 dB, against −65.8 dB at tt.
-- Supply current rises from 9.1 to 14.9 uA. The extraction puts 205 fF on the clock nets
-  (pump_clk 83, clkb 81, pump_clk_b 16, clkd 13 and clk 12 fF) and 107 fF on each side's C3
-  plates, which swing by up to VDD each period. Were all 0.42 pF charged from vdd by the full
-  1.8 V once a period at 10 MHz, they would draw 7.6 uA; 5.8 uA is seen.
+- THD at tt rises from −77.7 to −97.1 dBc, and at ff_hot_high from −89.6 to −97.9 dBc; at
+  ss_cold_low it falls from −100.1 to −90.4 dBc. On the schematic a few samples near ±0.55 V
+  carry errors of about 89 uV that the c netlist does not show (design review row 67). Before
+  the resizing the c netlist gave −87.9, −92.3 and −77.9 dBc and the rc netlist −83.9, −92.2
+  and −77.4 dBc.
+- Feedthrough rises from about −130 to −65 dB, so it is capacitive: the pair cell puts 1.2 fF
+  more between the drains and the dummy's source than between the drains and M11's source
+  (section 4.2), against 2.29 pF of hold node. By hand, 20·log10(1.2 fF / 2.29 pF) =
+  −65.6 dB, against −65.8 dB at tt.
+- Supply current rises from 10.0 to 15.9 uA, with the wiring's capacitance on the clock nets
+  and on each side's C3 plates, which swing by up to VDD each period.
 - The hold node grows from 2.10 to 2.29 pF at tt (the noise bench's 1 MHz probe); the
-  extraction gives voutp and voutn 127.8 and 128.6 fF to vss. The hold step's mean moves by
-  less than 0.1 mV.
-- Stress at ss_cold_low rises from 1.068 to 1.080, 0.02 inside the row.
+  extraction gives voutp and voutn 127.8 and 128.6 fF to vss.
+- Stress at ss_cold_low falls from 1.200 on the schematic to 1.079 on the c netlist (design
+  review row 67).
 
 The noise row on the rc netlist. The bench integrates the .noise of the output port from 1 Hz
 to 100 GHz. On the rc netlist the port, with the bench's 50 fF load, lies a few ohms of wiring
@@ -653,16 +654,17 @@ THD deck on the schematic at tt gave −93.7 dBc against −95.3 dBc, and one ho
 moved by 0.7 uV, so a THD figure below about −90 dBc carries the solver's own error, far inside
 the row's limit.
 
-Under the planted fault th_bootcap_tenth (C3 at a tenth of its sized value, through the sizing
-code) the THD row on the schematic reads −24.7, −8.3 and −45.9 dBc at the three corners and
-fails. Under th_unit_dropped (one 1 pF unit of voutp's group drawn as a dummy by the array
-generator, so that layout and schematic agree) the hold step on the schematic lies between
-−10.23 and −7.88 mV (mean ± 3σ) and fails. Both fail their rows again on the c netlist in CI
-and on the rc netlist in make signoff-rc, and th_unit_dropped_layout (the same unit dropped
-from the layout only) fails LVS in both.
+With the sizes before the resizing, under the planted fault th_bootcap_tenth (C3 at a tenth
+of its sized value, through the sizing code) the THD row on the schematic read −24.7, −8.3 and
+−45.9 dBc at the three corners and failed. Under th_unit_dropped (one 1 pF unit of voutp's
+group drawn as a dummy by the array generator, so that layout and schematic agree) the hold
+step on the schematic lay between −10.23 and −7.88 mV (mean ± 3σ) and failed. With the
+present sizes both fail their rows on the c netlist in CI, and th_unit_dropped_layout (the
+same unit dropped from the layout only) fails LVS.
 
 The hold step is the mean of 40 fixed-seed mismatch samples at tt, plus and minus three sigma.
-Each side's pedestal is −11.99 mV at tt on the schematic without mismatch, of which about 5 mV
+Before the resizing each side's pedestal was −11.99 mV at tt on the schematic without
+mismatch, of which about 5 mV
 comes from the input's dip through the 50 Ω source at the sampling edge (design review row 39);
 from a 1 mΩ source the pedestal is −7.12 mV against the sizing's hand figure of −6.38 mV. The
 droop is below the simulator's voltage resolution on the schematic and the c netlist, because
@@ -670,12 +672,12 @@ the hold node sees only switches held well below threshold and reverse-biased ju
 
 On the schematic and the c netlist the noise row holds with margin, but the sampled noise lies
 below the kT/C of the hold node's own capacitance, at 0.955 of it on the schematic and 0.957 to
-0.959 on the c netlist, where the band of the design review starts at 0.97. A lone M11 with an
+0.960 on the c netlist, where the band of the design review starts at 0.97. A lone M11 with an
 ideal gate drive samples 0.949 of kT/C in the kit's model (study/noise_model/lone_switch.sp), so
 the shortfall comes with the model of the switch in triode (design review row 41). The own
 check stays open in signoff/pending. The transient-noise bench runs at each corner's own
 temperature on the schematic (``signoff sim`` of tnoise, from ``make test``, because no row of
-the specification uses it): 39.0, 32.5 and 47.9 uV of sampled noise against 42.2, 35.1 and
+the specification uses it): 43.7, 36.3 and 53.1 uV of sampled noise against 42.2, 35.1 and
 51.9 uV from .noise.
 
 6. Benches
@@ -1003,3 +1005,84 @@ The block is handed over with the views below.
      - models/plecta_th.va with models/plecta_th_params.va, written by models/fit.tcl
    * - datasheet
      - this document
+
+10. Characterisation over the full grid
+=======================================
+
+The specification holds every row at tt, ss, ff, sf and fs, at −40, 27 and 125 °C and at 1.62
+to 1.98 V. signoff/plecta_th_pvt.toml judges the same extracted block with the same benches and
+goals as CI (both include signoff/plecta_th.common.toml) at the nine locked corners: the five
+processes with nominal passives, and ss and ff each with res and cap low and high. Each corner
+runs at −40, 27 and 125 °C and at 1.62, 1.8 and 1.98 V, so the grid has 81 points (27 for
+the noise row, which the specification gives at 125 °C, and the supply row at tt, 27 °C and
+1.8 V only). The hold step takes its 40 fixed-seed mismatch samples at the nine points of tt.
+Like CI, the grid uses the capacitance-only extraction. ``make characterise`` runs it on every
+core that the process may use, reads the junction goal from its stress runs, runs the
+crossings and types the table below.
+
+Before the first run, one grid point (sf, 125 °C, 1.98 V, every bench but the sampled hold
+step) took 59 s on eight cores and 172 s of processor time. The whole grid was estimated at
+81 such points and 360 hold-step samples of about 18 s, about 20,400 s of processor time or
+43 minutes on eight cores. The first run took 39.3 minutes on eight cores (18,264 s of
+processor time). It met every binding row except the hold step at tt, whose 3σ band reached
+−2.43 to 2.29 mV at −40 °C and 1.8 V, and the droop stretch row missed at 13 hot points (up to
+1.68 mV at fs, 125 °C, 1.8 V). The stress bench also stopped at one point (ss, 125 °C, 1.8 V)
+on a timestep failure under KLU, so the generated stress deck now runs on ngspice's default
+solver, which gives the same figures at the CI corners. Design review rows 65 and 66 give the
+causes and the mend: M5
+at 0.42 um, M3 at 4 um, M1 and M2 at 2 um and M12 at 4 um, with the doubler capacitors and the
+clock drivers that the sizing then gives. The block's outline did not change. Every figure of
+this datasheet is of the mended design unless it names another commit.
+
+The second run, on the mended design, took 54 minutes on six cores (18,873 s of processor
+time; two cores ran CI beside it) and ended SIGNOFF OPEN with the junction goal alone, which
+signoff can't judge (signoff/pending, plecta_th_pvt:goals). Every row is met at every point.
+The table below is typed from its values by doc/th_grid.tcl; the typical value is the worst at
+tt and 1.8 V, at 27 °C or, for the noise row, at 125 °C.
+
+.. include:: plecta_th_grid.rst
+
+After the mend the worst THD is at ff_rc_high, −40 °C, 1.98 V (−83.4 dBc), no longer at the
+hot corners with small passives, where the first run found −77.9 dBc. The worst stress is at
+ss_rc_high, −40 °C, 1.62 V and the worst feedthrough at the corners with small capacitance
+(ff_rc_low). The hold step's band is widest at tt, −40 °C, 1.62 V (−0.66 to 0.72 mV), where
+the doubler's headroom is least. checks/stress_junction.tcl reads the junction goal from the
+grid's 81 stress runs: the largest forward bias is 0.127 V at ss_rc_high, −40 °C, 1.62 V,
+against 0.3 V.
+
+10.1 Crossings
+--------------
+
+Before the corners count as closed, the shortest bench that runs the clock, feedthrough (5 to
+6 s a run; the noise bench is shorter but forces its operating point), runs at the crossings
+that the specification's ranges allow, all at 1.62 V: slow and cold and slow and hot (ss and
+sf at −40 and 125 °C, where a switch is slowest), fast and hot (ff), and the passives against
+the transistors (ss_rc_low and ff_rc_high), each at −40 and 125 °C. ``make crossings`` runs
+them with ``signoff sim`` and writes build/signoff/plecta_th_crossings. Feedthrough is met at
+every crossing, against at most −55 dB, with the switch turned off and the clock running; the
+figures are listed below (make crossings of 2026-12-25 on the tree of commit 99da135).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Corner, 1.62 V
+     - −40 °C (dB)
+     - 125 °C (dB)
+   * - ss
+     - −65.78
+     - −65.79
+   * - sf
+     - −65.76
+     - −65.77
+   * - ff
+     - −65.77
+     - −65.77
+   * - ss_rc_low
+     - −64.84
+     - −64.84
+   * - ff_rc_high
+     - −66.67
+     - −66.68
+
+Every crossing is also a point of the grid, where every bench runs.
