@@ -230,7 +230,8 @@ signoff-rc: all
 # The track-and-hold over the full grid, outside CI, as the run
 # plecta_th_pvt (build/signoff/plecta_th_pvt), on every core that this
 # process may use, then the crossings; doc/th_grid.tcl types the grid's
-# table into doc/plecta_th_grid.rst from the run's values, naming the
+# table into doc/plecta_th_grid.rst and doc/th_grid_plot.tcl draws
+# doc/plecta_th_grid.svg from the run's values, naming the
 # commit, date, cores and minutes that build/signoff/plecta_th_pvt.run
 # records. checks/stress_junction.tcl stands in for the junction goal, as
 # in make test (signoff/pending, plecta_th_pvt:goals).
@@ -241,6 +242,7 @@ characterise: grid crossings
 	    $$(ls $(BUILD)/signoff/plecta_th_pvt/spec/stress)
 	tclsh doc/th_grid.tcl $(BUILD)/signoff/plecta_th_pvt/spec/values.csv \
 	    signoff/plecta_th_pvt.limits.toml "$$(cat $(GRID_RUN))" doc/plecta_th_grid.rst
+	tclsh doc/th_grid_plot.tcl $(BUILD)/signoff/plecta_th_pvt/spec/values.csv doc/plecta_th_grid.svg
 
 grid: all
 	start=$$(date +%s); \

@@ -1042,6 +1042,13 @@ tt and 1.8 V, at 27 °C or, for the noise row, at 125 °C.
 
 .. include:: plecta_th_grid.rst
 
+The plot below shows THD at every grid point and the hold step's band at the nine points of
+tt. No plotting package is installed on the machine, so doc/th_grid_plot.tcl writes the SVG
+directly from the same values file.
+
+.. image:: plecta_th_grid.svg
+   :width: 100%
+
 After the mend the worst THD is at ff_rc_high, −40 °C, 1.98 V (−83.4 dBc), no longer at the
 hot corners with small passives, where the first run found −77.9 dBc. The worst stress is at
 ss_rc_high, −40 °C, 1.62 V and the worst feedthrough at the corners with small capacitance

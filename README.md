@@ -81,8 +81,8 @@ in tests/misses.
 (signoff/plecta_th_pvt.toml: the nine locked corners, each at −40, 27 and 125 °C and 1.62,
 1.8 and 1.98 V, on the capacitance-only extraction; about 40 minutes on eight cores), reads
 the junction goal from its stress runs, runs the feedthrough bench at the corner crossings
-(`make crossings`) and types the grid's table into doc/plecta_th_grid.rst with
-doc/th_grid.tcl. `tclsh tests/all.tcl -suites FOLDER` runs only the suites of one folder
+(`make crossings`), types the grid's table into doc/plecta_th_grid.rst with
+doc/th_grid.tcl and draws doc/plecta_th_grid.svg with doc/th_grid_plot.tcl. `tclsh tests/all.tcl -suites FOLDER` runs only the suites of one folder
 against that folder's misses file, without the sign-off runs; tests/runner.test uses it on the
 small suites of tests/cases/runner.
 
